@@ -1,0 +1,120 @@
+# ==============================================================================
+# cli.py : kemlay command line
+# ==============================================================================
+
+import argparse
+import inspect
+import sys
+import tomllib
+from pathlib import Path
+
+from kemlay import netlist, tech
+from kemlay.primitives import PRIMITIVES
+
+# ------------------------------------------------------------------------------
+# Values
+# ------------------------------------------------------------------------------
+
+def parse_value(text):
+    if text in ("None", "none"):
+        return None
+    for kind in (int, float):
+        try:
+            return kind(text)
+        except ValueError:
+            pass
+    return text
+
+
+def parse_pairs(pairs):
+    params = {}
+    for pair in pairs:
+        key, sep, text = pair.partition("=")
+        if not sep or not key:
+            raise ValueError(f"expected key=value, not {pair!r}")
+        params[key] = parse_value(text)
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+def header(command):
+    return [f"Written by: {command}",
+            "Generated from Kemlay's parameters; edit those, not this file."]
+
+
+def draw(primitive, params, folder, command):
+    if primitive not in PRIMITIVES:
+        known = ", ".join(sorted(PRIMITIVES))
+        raise ValueError(f"no primitive {primitive!r}; known: {known}")
+    function = PRIMITIVES[primitive]
+    known = inspect.signature(function).parameters
+    unknown = sorted(set(params) - set(known))
+    if unknown:
+        raise ValueError(f"{primitive} takes no parameter {', '.join(unknown)}; "
+                         f"it takes {', '.join(known)}")
+    params = dict(params)
+    params.setdefault("name", primitive)
+    cell = function(**params)
+    folder = Path(folder)
+    cell.write_gds(folder / f"{cell.name}.gds")
+    text = netlist.subcircuit(cell, header(command))
+    (folder / f"{cell.name}.spice").write_text(text)
+    return cell
+
+
+def load_sets(path):
+    with open(path, "rb") as handle:
+        sets = tomllib.load(handle)
+    for name, params in sets.items():
+        if "primitive" not in params:
+            raise ValueError(f"{path}: [{name}] names no primitive")
+        # TOML has no null: "none" stands for None, as on the command line
+        for key, item in params.items():
+            if item == "none":
+                params[key] = None
+    return sets
+
+
+def build(path, folder, command):
+    sets = load_sets(path)
+    for name, params in sets.items():
+        params = dict(params)
+        primitive = params.pop("primitive")
+        params["name"] = name
+        draw(primitive, params, folder, command)
+    return sorted(sets)
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kemlay")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("cell", help="draw one cell")
+    one.add_argument("primitive")
+    one.add_argument("params", nargs="*", metavar="key=value")
+    one.add_argument("-o", "--out", required=True)
+    many = commands.add_parser("build", help="draw every parameter set of a file")
+    many.add_argument("sets")
+    many.add_argument("-o", "--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "cell":
+            words = ["kemlay", "cell", args.primitive] + args.params + ["-o", args.out]
+            draw(args.primitive, parse_pairs(args.params), args.out, " ".join(words))
+        else:
+            words = f"kemlay build {args.sets} -o {args.out}"
+            build(args.sets, args.out, words)
+    except (ValueError, tech.KitError) as error:
+        print(f"kemlay: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+# ==============================================================================
+# devices.py : kit devices placed from SG13_dev PCells
+# ==============================================================================
+
+import klayout.db as db
+
+from kemlay import route, tech
+from kemlay.cell import Device, Placed
+
+# ------------------------------------------------------------------------------
+# Ranges
+# ------------------------------------------------------------------------------
+
+NX_RANGE       = (1, 10)
+NPN_LE         = "0.9u"
+NPN_WE         = "0.07u"
+MOS_W_RANGE    = (0.15, 100.0)
+MOS_L_RANGE    = (0.13, 100.0)
+RPPD_W_RANGE   = (0.5, 100.0)
+RPPD_L_RANGE   = (0.5, 1000.0)
+
+
+def microns(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def check_size(what, value, limits):
+    low, high = limits
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError(f"{what} must be a number, not {value!r}")
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise ValueError(f"{what} = {value} um is outside {low} to {high} um")
+    if not tech.on_grid(value):
+        raise ValueError(f"{what} = {value} um is off the {tech.grid()} um grid")
+
+
+def check_count(what, value, limits):
+    low, high = limits
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{what} must be a whole number, not {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{what} = {value} is outside {low} to {high}")
+
+
+# ------------------------------------------------------------------------------
+# npn13G2
+# ------------------------------------------------------------------------------
+
+def npn13g2(cell, name, x, y, nx, collector, base, emitter, substrate):
+    """One npn13G2 with its emitter stripe centred on (x, y)."""
+    check_count("nx", nx, NX_RANGE)
+    params = {"Nx": nx, "le": NPN_LE, "we": NPN_WE}
+    instance = cell.place_pcell("npn13G2", params, db.DTrans(x, y))
+    metal1 = sorted(cell.shapes_of(instance, "Metal1.pin"), key=lambda b: b.center().y)
+    metal2 = cell.shapes_of(instance, "Metal2.pin")
+    ring   = cell.shapes_of(instance, "pSD")
+    if len(metal1) != 2 or len(metal2) != 1 or len(ring) != 1:
+        raise tech.KitError("npn13G2 PCell pins are not as Kemlay expects")
+    cell.add_device(Device(name, "npn13G2", (collector, base, emitter, substrate),
+                           {"Nx": nx, "le": NPN_LE, "we": NPN_WE}))
+    terminals = {"C": metal1[1], "B": metal1[0], "E": metal2[0]}
+    return Placed(instance, terminals, ring[0])
+
+
+# ------------------------------------------------------------------------------
+# sg13_lv_nmos
+# ------------------------------------------------------------------------------
+
+def nmos(cell, name, x, y, w, l, drain, gate, source, body, mirror=False):
+    """One finger with its Activ's lower left corner at (x, y)."""
+    check_size("w", w, MOS_W_RANGE)
+    check_size("l", l, MOS_L_RANGE)
+    params = {"w": microns(w), "l": microns(l), "ng": "1"}
+    instance = cell.place_pcell("nmos", params, db.DTrans(x, y))
+    strips = sorted(cell.shapes_of(instance, "Metal1"), key=lambda b: b.center().x)
+    gates  = cell.shapes_of(instance, "GatPoly")
+    active = cell.shapes_of(instance, "Activ")
+    if len(strips) != 2 or len(gates) != 1 or len(active) != 1:
+        raise tech.KitError("nmos PCell shapes are not as Kemlay expects")
+    left, right = strips
+    source_strip, drain_strip = (right, left) if mirror else (left, right)
+    cell.add_device(Device(name, "sg13_lv_nmos", (drain, gate, source, body),
+                           {"w": microns(w), "l": microns(l), "ng": 1}))
+    terminals = {"S": source_strip, "D": drain_strip, "G": gates[0],
+                 "A": active[0]}
+    return Placed(instance, terminals, active[0])
+
+
+# ------------------------------------------------------------------------------
+# rppd
+# ------------------------------------------------------------------------------
+
+def rppd(cell, name, x, y, w, l, end_a, end_b, substrate):
+    """One straight rppd with its body's lower left corner at (x, y)."""
+    check_size("w", w, RPPD_W_RANGE)
+    check_size("l", l, RPPD_L_RANGE)
+    params = {"w": microns(w), "l": microns(l), "b": "0"}
+    instance = cell.place_pcell("rppd", params, db.DTrans(x, y))
+    heads = sorted(cell.shapes_of(instance, "Metal1"), key=lambda b: b.center().y)
+    body  = cell.shapes_of(instance, "EXTBlock")
+    if len(heads) != 2 or len(body) != 1:
+        raise tech.KitError("rppd PCell shapes are not as Kemlay expects")
+    cell.add_device(Device(name, "rppd", (end_a, end_b, substrate),
+                           {"w": microns(w), "l": microns(l), "b": 0}))
+    return Placed(instance, {"A": heads[1], "B": heads[0]}, body[0])
+
+
+# ------------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------------
+# Drawn as the kit's ptap1 and ntap1 draw them, but at any size and without
+# their sub! text, which would name the substrate net apart from VSS.
+
+def ptap(cell, box, margin=None):
+    """p+ substrate tap: Activ in pSD with contacts and Metal1."""
+    enclose = tech.rule("pSD_c1") + 0.07
+    cell.draw("Activ", box)
+    cell.draw("pSD", box.enlarged(enclose, enclose))
+    _tap_contacts(cell, box, margin)
+
+
+def ntap(cell, box, margin=None):
+    """n+ well tap: Activ with contacts and Metal1, inside an n-well."""
+    cell.draw("Activ", box)
+    _tap_contacts(cell, box, margin)
+
+
+def _tap_contacts(cell, box, margin):
+    inset = tech.rule("Cnt_c") if margin is None else margin
+    route.cut_array(cell, "Cont", box, inset)
+    cell.draw("Metal1", box)

@@ -1,0 +1,78 @@
+# ==============================================================================
+# guard_ring.py : substrate and n-well guard rings around a box
+# ==============================================================================
+
+import klayout.db as db
+
+from kemlay import devices, tech
+
+# ------------------------------------------------------------------------------
+# Dimensions
+# ------------------------------------------------------------------------------
+
+RING_WIDTH   = 0.50     # Activ of each ring
+CLEARANCE    = 1.00     # content bounding box to the inner ring
+RING_GAP     = 1.00     # p ring Activ to n ring Activ
+KINDS        = ("p", "pn", None)
+
+
+def sides(inner, outer):
+    """Bottom, top, left and right of a ring, the corners in the first two."""
+    return [db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+            db.DBox(outer.left, inner.top, outer.right, outer.top),
+            db.DBox(outer.left, inner.bottom, inner.left, inner.top),
+            db.DBox(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+def _tap_ring(cell, inner, width, tap):
+    outer = inner.enlarged(width, width)
+    space = tech.rule("Cnt_b")
+    margin = tech.rule("Cnt_c")
+    for index, side in enumerate(sides(inner, outer)):
+        if index < 2:
+            tap(cell, side, margin)
+        else:
+            # Upright sides keep one contact space clear of the corner arrays
+            trimmed = db.DBox(side.left, side.bottom + space,
+                              side.right, side.top - space)
+            cell.draw("Activ", side)
+            cell.draw("Metal1", side)
+            if trimmed.height() >= 2 * margin + tech.rule("Cnt_a"):
+                tap(cell, trimmed, margin)
+    return outer
+
+
+# ------------------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------------------
+
+def p_ring(cell, inner, width=RING_WIDTH):
+    """Closed p+ substrate ring; returns its outer box."""
+    return _tap_ring(cell, inner, width, devices.ptap)
+
+
+def pn_ring(cell, inner, width=RING_WIDTH, gap=RING_GAP):
+    """p+ ring inside an n-well ring, both on one Metal1 band."""
+    p_outer = p_ring(cell, inner, width)
+    n_inner = p_outer.enlarged(gap, gap)
+    n_outer = _tap_ring(cell, n_inner, width, devices.ntap)
+    enclose = tech.rule("NW_c")
+    well_inner = n_inner.enlarged(-enclose, -enclose)
+    well_outer = n_outer.enlarged(enclose, enclose)
+    for side in sides(well_inner, well_outer):
+        cell.draw("NWell", side)
+    for side in sides(inner, n_outer):
+        cell.draw("Metal1", side)
+    return n_outer
+
+
+def draw(cell, kind, content):
+    """Ring of the given kind around content; returns (inner, outer) boxes."""
+    if kind not in KINDS:
+        raise ValueError(f"ring must be one of p, pn or None, not {kind!r}")
+    inner = content.enlarged(CLEARANCE, CLEARANCE)
+    if kind is None:
+        return inner, inner
+    if kind == "p":
+        return inner, p_ring(cell, inner)
+    return inner, pn_ring(cell, inner)

@@ -1,0 +1,119 @@
+# ==============================================================================
+# tech.py : kit paths, SG13_dev PCells, layers and rules
+# ==============================================================================
+
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+KIT         = "ihp-sg13g2"
+LIBRARY     = "SG13_dev"
+TECHNOLOGY  = "sg13g2"
+DBU         = 0.001
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"unknown kit '{kit}': Kemlay draws only {KIT}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: it must name the folder that holds "
+                       f"{KIT}")
+    path = Path(root) / kit
+    if not (path / "libs.tech" / "klayout").is_dir():
+        raise KitError(f"{path} holds no KLayout technology of {KIT}")
+    return path
+
+
+def klayout_root(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "klayout"
+
+
+# ------------------------------------------------------------------------------
+# PCell library
+# ------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def pcell_library(kit=KIT):
+    root = klayout_root(kit)
+    for folder in (root / "python",
+                   root / "python" / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise KitError(f"the kit's PCell library {LIBRARY} did not register")
+    return library
+
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def layers(kit=KIT):
+    """Layer name such as 'Metal1.pin' to (layer, datatype), from the .lyp."""
+    path = klayout_root(kit) / "tech" / f"{TECHNOLOGY}.lyp"
+    table = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        name   = entry.findtext("name")
+        source = entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        table[name.strip()] = (int(layer), int(datatype))
+    if "Metal1.drawing" not in table:
+        raise KitError(f"{path} gives no Metal1.drawing layer")
+    return table
+
+
+def layer(name, kit=KIT):
+    """'Metal1' means Metal1.drawing; other purposes are named in full."""
+    full = name if "." in name else f"{name}.drawing"
+    try:
+        return layers(kit)[full]
+    except KeyError:
+        raise KitError(f"the kit has no layer {full}") from None
+
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def rules(kit=KIT):
+    """Rule values in um, keyed as in the kit's tech file (Cnt_b, M1_a, ...)."""
+    path = (klayout_root(kit) / "python" / "sg13g2_pycell_lib"
+            / "sg13g2_tech.json")
+    with open(path) as handle:
+        return json.load(handle)["techParams"]
+
+
+def rule(name, kit=KIT):
+    try:
+        return float(rules(kit)[name])
+    except KeyError:
+        raise KitError(f"the kit's tech file has no rule {name}") from None
+
+
+def grid(kit=KIT):
+    return rule("grid", kit)
+
+
+def on_grid(value, kit=KIT):
+    step = grid(kit)
+    return abs(value / step - round(value / step)) < 1e-6

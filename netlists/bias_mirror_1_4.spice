@@ -1,0 +1,11 @@
+* Written by: kemlay build designs/primitives/cells.toml -o build/primitives
+* Generated from Kemlay's parameters; edit those, not this file.
+.subckt bias_mirror_1_4 REF OUT1 VSS
+XMDUMMY1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMOUT1_1 OUT1 REF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMOUT1_2 OUT1 REF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMREF_1 REF REF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMOUT1_3 OUT1 REF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMOUT1_4 OUT1 REF VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+.ends bias_mirror_1_4

@@ -1,0 +1,188 @@
+# ==============================================================================
+# test_bench.py : characterisation figures and their failures
+# ==============================================================================
+
+import os
+import tomllib
+
+import pytest
+
+from kemlay import bench
+from tests.conftest import CASES, ROOT
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def limit(row):
+    with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return next(s for s in config["spec"] if s["name"] == row)["max"]
+
+
+def typical_header(folder):
+    models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_tt",
+             f".lib {models}/cornerRES.lib res_typ",
+             f".lib {models}/cornerHBT.lib hbt_typ",
+             ".temp 27",
+             ".param vdd=2.5"]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def spice_init(folder):
+    """The kit's compiled models for ngspice, as signoff gives them."""
+    osdi = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "r3_cmc")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.fixture
+def signoff_run(monkeypatch, tmp_path):
+    """A run folder as signoff sets it up, for one test netlist."""
+    def setup(case):
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(spice_init(tmp_path)))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(typical_header(tmp_path)))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / case))
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        return tmp_path
+    return setup
+
+
+# ------------------------------------------------------------------------------
+# Spread
+# ------------------------------------------------------------------------------
+
+def test_spread_by_hand():
+    assert bench.spread_pct([1.0e-3, 1.1e-3, 0.9e-3]) == pytest.approx(20.0)
+
+
+def test_spread_in_both_orders():
+    assert bench.spread_pct([2.0, 1.0]) == bench.spread_pct([1.0, 2.0])
+    assert bench.spread_pct([-2.0, -1.0]) == pytest.approx(200.0 / 3)
+
+
+def test_spread_just_past_and_inside_its_limit():
+    row = limit("hbt_current_spread")
+    def around_one(spread):
+        return [1.0 - spread / 2, 1.0 + spread / 2]
+    past = bench.spread_pct(around_one(row / 100 + 0.0002))
+    inside = bench.spread_pct(around_one(row / 100 - 0.0002))
+    assert past > row > inside
+
+
+@pytest.mark.parametrize("currents", [[], [1.0], [0.0, 0.0], [1.0, float("nan")]])
+def test_spread_refuses(currents):
+    with pytest.raises(bench.BenchError):
+        bench.spread_pct(currents)
+
+
+# ------------------------------------------------------------------------------
+# Ratio error
+# ------------------------------------------------------------------------------
+
+def test_ratio_error_by_hand():
+    errors = bench.ratio_errors_pct(100e-6, [404e-6, 990e-6], [1, 4, 10])
+    assert errors == pytest.approx([1.0, -1.0])
+
+
+def test_worst_in_both_orders():
+    assert bench.worst([1.0, -3.0]) == 3.0
+    assert bench.worst([-3.0, 1.0]) == 3.0
+    assert bench.worst([0.5, 2.0]) == bench.worst([2.0, 0.5]) == 2.0
+
+
+def test_ratio_error_just_past_and_inside_its_limit():
+    row = limit("mirror_ratio_error")
+    past = bench.worst(bench.ratio_errors_pct(1.0, [4 * (1 + row / 100 + 1e-4)], [1, 4]))
+    inside = bench.worst(bench.ratio_errors_pct(1.0, [4 * (1 - row / 100 + 1e-4)], [1, 4]))
+    assert past > row > inside
+
+
+@pytest.mark.parametrize("reference, outputs, ratios", [
+    (100e-6, [400e-6], [1, 4, 10]),
+    (0.0, [400e-6], [1, 4]),
+    (100e-6, [-400e-6], [1, 4]),
+])
+def test_ratio_error_refuses(reference, outputs, ratios):
+    with pytest.raises(bench.BenchError):
+        bench.ratio_errors_pct(reference, outputs, ratios)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(bench.BenchError):
+        bench.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Reading ngspice
+# ------------------------------------------------------------------------------
+
+def test_printed_values_are_read():
+    log = "i(vsense_out1) = 4.0e-04\n@q.xdut.x2.qnpn13g2[ie] = -2.00000e-03\n"
+    assert bench.printed(log, ["i(vsense_out1)", "@q.xdut.x2.qnpn13g2[ie]"]) \
+        == [4.0e-4, -2.0e-3]
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "i(vsense_out1) = 4.0e-04x\n",
+    "i(vsense_out1) = nan\n",
+    "i(vsense_out1) =\n",
+])
+def test_missing_or_garbled_values_fail(log):
+    with pytest.raises(bench.BenchError):
+        bench.printed(log, ["i(vsense_out1)"])
+
+
+def test_subcircuits_and_devices_are_read():
+    cells = bench.subcircuits((CASES / "hand_spread.spice").read_text())
+    ports, body = cells["hand_spread"]
+    assert ports == ["C", "B", "E", "VSS"]
+    assert bench.npn_devices(body) == [("xq1", 1), ("xq2", 2)]
+
+
+def test_template_with_a_placeholder_left_fails():
+    with pytest.raises(bench.BenchError):
+        bench.fill("Xdut @NODES@ @CELL@", {"CELL": "x"})
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.run_ngspice("* broken\nR1 a 0 nosuchmodel\n.op\n.end\n", tmp_path, "broken")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["spread"]) == 1
+    assert "not set" in capsys.readouterr().err
+    assert bench.main(["nosuchbench"]) == 2
+
+
+def test_mirror_without_its_parameter_set_fails(signoff_run):
+    signoff_run("hand_mirror.spice")
+    with pytest.raises(bench.BenchError, match="not a sign-off parameter set"):
+        bench.mirror_ratio()
+
+
+# ------------------------------------------------------------------------------
+# Hand calculations against ngspice
+# ------------------------------------------------------------------------------
+
+def test_spread_bench_against_hand_calculation(signoff_run):
+    signoff_run("hand_spread.spice")
+    [(figure, value, cell)] = bench.hbt_spread()
+    assert (figure, cell) == ("spread_pct", "hand_spread")
+    assert value == pytest.approx(200.0 / 3, rel=0.05)
+
+
+def test_mirror_bench_against_hand_calculation(signoff_run):
+    signoff_run("hand_mirror.spice")
+    [(figure, value, cell)] = bench.mirror_ratio({"hand_mirror": {"ratios": "1:4"}})
+    assert (figure, cell) == ("ratio_error_pct", "hand_mirror")
+    assert value == pytest.approx(25.0, abs=0.5)

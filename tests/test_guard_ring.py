@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_guard_ring.py : rings closed and clean at any size
+# ==============================================================================
+
+import klayout.db as db
+import pytest
+
+from kemlay import guard_ring, tech
+from kemlay.cell import Cell
+
+SIZES = [(0.5, 0.5), (1.0, 7.3), (13.37, 2.0), (40.0, 40.0), (101.155, 3.05)]
+
+
+def rings(kind, width, height):
+    cell = Cell("ring", ["VSS"])
+    content = db.DBox(0, 0, width, height)
+    inner, outer = guard_ring.draw(cell, kind, content)
+    return cell, inner, outer
+
+
+def microns(value):
+    return int(round(value / tech.DBU))
+
+
+@pytest.mark.parametrize("width, height", SIZES)
+@pytest.mark.parametrize("kind", ["p", "pn"])
+def test_ring_is_closed(kind, width, height):
+    cell, inner, outer = rings(kind, width, height)
+    activ = cell.region("Activ").merged()
+    metal = cell.region("Metal1").merged()
+    expected = 1 if kind == "p" else 2
+    assert activ.count() == expected
+    assert metal.count() == 1
+    for polygon in activ.each():
+        assert polygon.holes() == 1
+    assert metal.bbox() == outer.to_itype(tech.DBU)
+
+
+@pytest.mark.parametrize("width, height", SIZES)
+@pytest.mark.parametrize("kind", ["p", "pn"])
+def test_contacts_keep_their_rules(kind, width, height):
+    cell, _, _ = rings(kind, width, height)
+    contacts = cell.region("Cont")
+    activ = cell.region("Activ")
+    size = microns(tech.rule("Cnt_a"))
+    for polygon in contacts.each():
+        box = polygon.bbox()
+        assert box.width() == box.height() == size
+    assert contacts.space_check(microns(tech.rule("Cnt_b"))).is_empty()
+    assert (contacts - activ.sized(-microns(tech.rule("Cnt_c")))).is_empty()
+    assert contacts.count() > 0
+
+
+def test_well_ring_keeps_its_enclosure():
+    cell, _, _ = rings("pn", 10.0, 10.0)
+    well = cell.region("NWell")
+    pplus = cell.region("pSD")
+    ntap = cell.region("Activ") - pplus
+    enclosure = microns(tech.rule("NW_c"))
+    assert (ntap - well.sized(-enclosure)).is_empty()
+    assert well.merged().count() == 1
+
+
+def test_no_ring_draws_nothing():
+    cell, inner, outer = rings(None, 5.0, 5.0)
+    assert inner == outer
+    assert cell.region("Activ").is_empty()
+
+
+def test_unknown_ring_fails():
+    with pytest.raises(ValueError):
+        rings("n", 5.0, 5.0)

@@ -1,0 +1,42 @@
+# Kemlay
+
+Kemlay draws the recurring pieces of IHP SG13G2 transmit chains as
+parameterised cells. Each cell is placed with klayout.db around the kit's own
+SG13_dev PCells, comes with its own SPICE subcircuit written from the same
+parameters, and passes the kit's DRC and LVS on its own. The library is to
+prove itself on a two-stage inductorless differential class-A HBT driver for a
+64-QAM transmit path.
+
+## 1. Primitives
+
+The primitives built so far and their ports are listed below.
+
+| Primitive   | Devices                                             | Ports                                         |
+|-------------|-----------------------------------------------------|-----------------------------------------------|
+| hbt_array   | npn13G2 in a row, each emitter through its own rppd | C B E VSS; as an ABBA pair CA BA EA CB BB EB VSS |
+| bias_mirror | sg13_lv_nmos unit fingers, dummies at both ends     | REF OUT1 ... OUTk VSS                         |
+
+The library manual, doc/kemlay.rst, gives their parameters and figures.
+
+## 2. Commands
+
+`make` installs what is missing into a virtual environment, draws every
+signed-off layout and netlist into build/, runs the tests and both sign-offs,
+and prints their verdict lines. `make test` runs the tests. One cell is drawn
+with
+
+    kemlay cell hbt_array devices=4 nx=2 pattern=ABBA name=stage1 -o build/cells
+
+which writes stage1.gds and stage1.spice.
+
+## 3. Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the
+machine and not part of this repository. `signoff run signoff/primitives.toml`
+judges the primitives and `signoff run signoff/driver.toml` the driver. Only a
+run whose last line reads SIGNOFF PASS is signed off. Every figure not yet met
+and every part of the plan not built yet stands in signoff/pending, which CI
+prints.
+
+The kit is found through PDK_ROOT, which must name the folder that holds
+ihp-sg13g2.
