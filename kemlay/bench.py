@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kemlay import cli
+from kemlay import cli, tech
 from kemlay.primitives.bias_mirror import parse_ratios
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -24,6 +24,9 @@ VALUE     = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 
 EMITTER_DENSITY = 0.5e-3   # A per emitter (Nx unit), about 0.22 of ikf
 REFERENCE       = 100e-6   # A into REF, the driver's IREF
+FORCE           = 0.04     # of vdd across each resistor, 0.1 V at tt
+FREQUENCY       = 10e6     # Hz of the capacitance bench
+TNOM            = 27.0
 
 
 class BenchError(RuntimeError):
@@ -67,6 +70,48 @@ def worst(values):
     if not values:
         raise BenchError("no value to pick a worst from")
     return max(abs(v) for v in values)
+
+
+def error_pct(measured, nominal):
+    """Magnitude of measured against nominal, in percent."""
+    if not nominal > 0:
+        raise BenchError(f"nominal value {nominal} is not positive")
+    if not measured > 0 or math.isinf(measured):
+        raise BenchError(f"measured value {measured} is not a positive number")
+    return abs(100.0 * (measured / nominal - 1.0))
+
+
+def matching_pct(values):
+    """Worst of each value against the first, in percent."""
+    if len(values) < 2:
+        raise BenchError("matching needs two values or more")
+    return worst([error_pct(v, values[0]) for v in values[1:]])
+
+
+# ------------------------------------------------------------------------------
+# Nominal values in closed form
+# ------------------------------------------------------------------------------
+
+def nominal_resistance(params, corner, temp):
+    """Sheet resistance times squares plus two heads, at corner and temp."""
+    w, l = params["w"], params["l"]
+    sheet = tech.corner_parameter("cornerRES.lib", f"res_{corner}", "rsh_rppd")
+    model = lambda name: tech.model_value("resistors_mod.lib", ".subckt rppd", name)
+    rise = temp - TNOM
+    body  = sheet * l / w * (1 + model("tc1") * rise + model("tc2") * rise ** 2)
+    heads = 2 * model("rzspec") / (w * 1e-6) * (1 + model("tc1rc") * rise)
+    return params.get("series", 1) / params.get("parallel", 1) * (body + heads)
+
+
+def nominal_capacitance(params, corner, temp):
+    """Area times capacitance per area plus perimeter, for every unit."""
+    w, l = params["w"], params["l"]
+    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
+    model = lambda name: tech.model_value("capacitors_mod.lib", ".model cmim_core", name)
+    rise = temp - TNOM
+    unit = (area * w * l + model("CJSW") * 2 * (w + l)) \
+        * (1 + model("TC1") * rise + model("TC2") * rise ** 2)
+    return params.get("rows", 1) * params.get("columns", 1) * unit
 
 
 # ------------------------------------------------------------------------------
@@ -149,6 +194,19 @@ def printed(log, names):
     return [values[n.lower()] for n in names]
 
 
+def corner():
+    """Resistor and capacitor corners and the temperature of this run."""
+    names = ("SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run under signoff")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}") from None
+    return os.environ["SIGNOFF_RES"], os.environ["SIGNOFF_CAP"], temp
+
+
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [n for n in names if not os.environ.get(n)]
@@ -157,12 +215,27 @@ def environment():
     return [Path(os.environ[n]) for n in names]
 
 
+def run_deck(template, cell, label, values):
+    """Fill a deck of benches/primitives for one cell and run it."""
+    header, netlist, folder = environment()
+    deck = fill((DECKS / template).read_text(), {
+        "HEADER": str(header), "NETLIST": str(netlist), "CELL": cell, **values})
+    return run_ngspice(deck, folder, f"{label}_{cell}")
+
+
+def parameter_set(sets, name):
+    sets = cli.load_sets(CELLS) if sets is None else sets
+    if name not in sets:
+        raise BenchError(f"{name} is not a sign-off parameter set")
+    return sets[name]
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
 def hbt_spread():
-    header, netlist, folder = environment()
+    _, netlist, _ = environment()
     cells = subcircuits(netlist.read_text())
     figures = []
     for name, (ports, body) in cells.items():
@@ -179,28 +252,21 @@ def hbt_spread():
                 raise BenchError(f"{name}: unknown port {port}")
         probes = [f"@q.xdut.{instance}.qnpn13g2[ie]" for instance, _ in devices]
         current = EMITTER_DENSITY * sum(nx for _, nx in devices)
-        deck = fill((DECKS / "hbt_spread.sp").read_text(), {
-            "HEADER":  str(header),
-            "NETLIST": str(netlist),
-            "CELL":    name,
+        log = run_deck("hbt_spread.sp", name, "spread", {
             "NODES":   " ".join(nodes),
             "CURRENT": f"{current:.6g}",
             "PRINTS":  "\n".join(f"print {p}" for p in probes),
         })
-        log = run_ngspice(deck, folder, f"spread_{name}")
         figures.append((name, spread_pct(printed(log, probes))))
     return [("spread_pct", value, name) for name, value in figures]
 
 
 def mirror_ratio(sets=None):
-    header, netlist, folder = environment()
+    _, netlist, _ = environment()
     cells = subcircuits(netlist.read_text())
-    sets = cli.load_sets(CELLS) if sets is None else sets
     figures = []
     for name, (ports, _) in cells.items():
-        if name not in sets:
-            raise BenchError(f"{name} is not a sign-off parameter set")
-        ratios = parse_ratios(sets[name]["ratios"])
+        ratios = parse_ratios(parameter_set(sets, name)["ratios"])
         outputs = [p for p in ports if p.startswith("OUT")]
         if ports[0] != "REF" or len(outputs) != len(ratios) - 1:
             raise BenchError(f"{name}: ports {' '.join(ports)} do not fit "
@@ -217,22 +283,104 @@ def mirror_ratio(sets=None):
                 holds.append(f"Ehold_{node} hold_{node} 0 ref 0 1")
                 holds.append(f"Vsense_{node} hold_{node} {node} 0")
                 probes.append(f"i(vsense_{node})")
-        deck = fill((DECKS / "mirror_ratio.sp").read_text(), {
-            "HEADER":    str(header),
-            "NETLIST":   str(netlist),
-            "CELL":      name,
+        log = run_deck("mirror_ratio.sp", name, "mirror", {
             "REFERENCE": f"{REFERENCE:.6g}",
             "NODES":     " ".join(nodes),
             "HOLDS":     "\n".join(holds),
             "PRINTS":    "\n".join(f"print {p}" for p in probes),
         })
-        log = run_ngspice(deck, folder, f"mirror_{name}")
         errors = ratio_errors_pct(REFERENCE, printed(log, probes), ratios)
         figures.append((name, worst(errors)))
     return [("ratio_error_pct", value, name) for name, value in figures]
 
 
-BENCHES = {"spread": hbt_spread, "mirror": mirror_ratio}
+def pairs(ports, first, second):
+    """(first, second) port pairs in order: A B, or A1 B1 A2 B2 ..."""
+    firsts = [p for p in ports if p.startswith(first)]
+    found = []
+    for port in firsts:
+        other = second + port[len(first):]
+        if other not in ports:
+            raise BenchError(f"port {port} has no {other}")
+        found.append((port, other))
+    if not found:
+        raise BenchError(f"no {first} port among {' '.join(ports)}")
+    return found
+
+
+def measure(kind, sets):
+    """Resistance or capacitance of every resistor or capacitor of each cell."""
+    _, netlist, _ = environment()
+    cells = subcircuits(netlist.read_text())
+    template = "resistance.sp" if kind == "resistance" else "capacitance.sp"
+    first, second = ("A", "B") if kind == "resistance" else ("T", "B")
+    sets = cli.load_sets(CELLS) if sets is None else sets
+    measured = {}
+    for name, (ports, _) in cells.items():
+        parameter_set(sets, name)
+        ends = pairs(ports, first, second)
+        nodes, sources, prints = [], [], []
+        for port in ports:
+            nodes.append("0" if port == "VSS" else port.lower())
+        for drive, sense in ends:
+            drive, sense = drive.lower(), sense.lower()
+            if kind == "resistance":
+                sources.append(f"Eforce_{drive} {drive} 0 vdd 0 {FORCE}")
+                prints += [f"v({drive})", f"i(vsense_{sense})"]
+            else:
+                sources.append(f"Vforce_{drive} {drive} 0 dc 0 ac 1")
+                prints += [f"imag(i(vsense_{sense}))"]
+            sources.append(f"Vsense_{sense} {sense} 0 0")
+        values = printed(run_deck(template, name, kind, {
+            "NODES":     " ".join(nodes),
+            "SOURCES":   "\n".join(sources),
+            "FREQUENCY": f"{FREQUENCY:.6g}",
+            "PRINTS":    "\n".join(f"print {p}" for p in prints),
+        }), prints)
+        if kind == "resistance":
+            volts, amps = values[0::2], values[1::2]
+            if any(not a > 0 for a in amps):
+                raise BenchError(f"{name}: a resistor carries no current")
+            measured[name] = [v / a for v, a in zip(volts, amps)]
+        else:
+            measured[name] = [v / (2 * math.pi * FREQUENCY) for v in values]
+    return measured, sets
+
+
+def resistance(sets=None):
+    res, _, temp = corner()
+    measured, sets = measure("resistance", sets)
+    return [("error_pct", error_pct(r, nominal_resistance(sets[name], res, temp)), name)
+            for name, values in measured.items() for r in values]
+
+
+def capacitance(sets=None):
+    _, cap, temp = corner()
+    measured, sets = measure("capacitance", sets)
+    return [("error_pct", error_pct(c, nominal_capacitance(sets[name], cap, temp)), name)
+            for name, values in measured.items() for c in values]
+
+
+def resistor_ratio(sets=None):
+    measured, _ = measure("resistance", sets)
+    return [("error_pct", matching_pct(values), name)
+            for name, values in measured.items()]
+
+
+def capacitor_ratio(sets=None):
+    measured, _ = measure("capacitance", sets)
+    return [("error_pct", matching_pct(values), name)
+            for name, values in measured.items()]
+
+
+BENCHES = {
+    "spread":           hbt_spread,
+    "mirror":           mirror_ratio,
+    "resistance":       resistance,
+    "resistor_ratio":   resistor_ratio,
+    "capacitance":      capacitance,
+    "capacitor_ratio":  capacitor_ratio,
+}
 
 
 def main(argv=None):

@@ -18,6 +18,7 @@ MOS_W_RANGE    = (0.15, 100.0)
 MOS_L_RANGE    = (0.13, 100.0)
 RPPD_W_RANGE   = (0.5, 100.0)
 RPPD_L_RANGE   = (0.5, 1000.0)
+CMIM_RANGE     = (5.0, 150.0)    # a top plate keeps TopMetal1 1.64 um wide
 
 
 def microns(value):
@@ -104,6 +105,29 @@ def rppd(cell, name, x, y, w, l, end_a, end_b, substrate):
     cell.add_device(Device(name, "rppd", (end_a, end_b, substrate),
                            {"w": microns(w), "l": microns(l), "b": 0}))
     return Placed(instance, {"A": heads[1], "B": heads[0]}, body[0])
+
+
+# ------------------------------------------------------------------------------
+# cap_cmim
+# ------------------------------------------------------------------------------
+
+def cmim(cell, name, x, y, w, l, top, bottom):
+    """One cap_cmim with its MIM's lower left corner at (x, y)."""
+    check_size("w", w, CMIM_RANGE)
+    check_size("l", l, CMIM_RANGE)
+    if w * l > tech.rule("Mim_g") + 1e-9:
+        raise ValueError(f"a {w} x {l} um MIM exceeds {tech.rule('Mim_g'):g} um2 "
+                         "(rule MIM.g)")
+    params = {"w": microns(w), "l": microns(l)}
+    instance = cell.place_pcell("cmim", params, db.DTrans(x, y))
+    plate_top    = cell.shapes_of(instance, "TopMetal1")
+    plate_bottom = cell.shapes_of(instance, "Metal5")
+    body         = cell.shapes_of(instance, "MIM")
+    if len(plate_top) != 1 or len(plate_bottom) != 1 or len(body) != 1:
+        raise tech.KitError("cmim PCell shapes are not as Kemlay expects")
+    cell.add_device(Device(name, "cap_cmim", (top, bottom),
+                           {"w": microns(w), "l": microns(l)}))
+    return Placed(instance, {"T": plate_top[0], "B": plate_bottom[0]}, body[0])
 
 
 # ------------------------------------------------------------------------------

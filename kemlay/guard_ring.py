@@ -66,13 +66,28 @@ def pn_ring(cell, inner, width=RING_WIDTH, gap=RING_GAP):
     return n_outer
 
 
+def tie(cell, content):
+    """Open p+ strip along the lower edge, the substrate tie of a cell
+    drawn without a ring; returns its box."""
+    strip = db.DBox(content.left, content.bottom - CLEARANCE - RING_WIDTH,
+                    content.right, content.bottom - CLEARANCE)
+    devices.ptap(cell, strip)
+    return strip
+
+
 def draw(cell, kind, content):
-    """Ring of the given kind around content; returns (inner, outer) boxes."""
+    """Ring of the given kind around content.
+
+    Returns the inner box, the outer box and the Metal1 band that carries
+    the VSS label. Without a ring only an open tie strip is drawn.
+    """
     if kind not in KINDS:
         raise ValueError(f"ring must be one of p, pn or None, not {kind!r}")
     inner = content.enlarged(CLEARANCE, CLEARANCE)
     if kind is None:
-        return inner, inner
-    if kind == "p":
-        return inner, p_ring(cell, inner)
-    return inner, pn_ring(cell, inner)
+        strip = tie(cell, content)
+        return inner, inner, strip
+    outer = p_ring(cell, inner) if kind == "p" else pn_ring(cell, inner)
+    band = db.DBox(outer.left, outer.bottom, outer.right,
+                   outer.bottom + RING_WIDTH)
+    return inner, outer, band

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
@@ -117,3 +118,67 @@ def grid(kit=KIT):
 def on_grid(value, kit=KIT):
     step = grid(kit)
     return abs(value / step - round(value / step)) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# ngspice models
+# ------------------------------------------------------------------------------
+
+ARITHMETIC = re.compile(r"^[0-9eE.+\-*/() ]+$")
+
+
+def models_root(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "ngspice" / "models"
+
+
+def arithmetic(text):
+    """Value of a plain number or product such as 0.9*1.5E-15."""
+    text = text.strip().strip("'\"")
+    if not ARITHMETIC.match(text):
+        raise KitError(f"cannot read the model value {text!r}")
+    return float(eval(text, {"__builtins__": {}}, {}))  # only digits and + - * /
+
+
+@lru_cache(maxsize=None)
+def corner_parameter(library, section, name, kit=KIT):
+    """A .param of one .LIB section of a corner library, as a number."""
+    path = models_root(kit) / library
+    inside = False
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].upper() == ".LIB" and len(words) > 1:
+            inside = words[1] == section
+        elif words[0].upper() == ".ENDL":
+            inside = False
+        elif inside and words[0].lower() == ".param":
+            match = re.match(rf"\s*\.param\s+{re.escape(name)}\s*=\s*(.+)$", line,
+                             re.IGNORECASE)
+            if match:
+                return arithmetic(match.group(1))
+    raise KitError(f"{library} gives no {name} in section {section}")
+
+
+@lru_cache(maxsize=None)
+def model_value(library, block, name, kit=KIT):
+    """NAME=value inside one '.subckt X' (to its .ends) or one '.model X'
+    (with its + lines) of a model library, as a number."""
+    lines = (models_root(kit) / library).read_text(errors="replace").splitlines()
+    kind, _, title = block.partition(" ")
+    start = next((i for i, line in enumerate(lines)
+                  if line.split()[:2] == [kind, title]), None)
+    if start is None:
+        raise KitError(f"{library} has no {block}")
+    body = [lines[start]]
+    for line in lines[start + 1:]:
+        if kind == ".subckt" and line.lower().startswith(".ends"):
+            break
+        if kind == ".model" and not line.startswith("+"):
+            break
+        body.append(line)
+    text = "\n".join(line.split(";")[0] for line in body)
+    match = re.search(rf"(?<![\w.]){re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise KitError(f"{library} gives no {name} in {block}")
+    return arithmetic(match.group(1))

@@ -24,6 +24,7 @@ def typical_header(folder):
     models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f".lib {models}/cornerMOSlv.lib mos_tt",
              f".lib {models}/cornerRES.lib res_typ",
+             f".lib {models}/cornerCAP.lib cap_typ",
              f".lib {models}/cornerHBT.lib hbt_typ",
              ".temp 27",
              ".param vdd=2.5"]
@@ -46,6 +47,9 @@ def signoff_run(monkeypatch, tmp_path):
     """A run folder as signoff sets it up, for one test netlist."""
     def setup(case):
         monkeypatch.setenv("SPICE_USERINIT_DIR", str(spice_init(tmp_path)))
+        monkeypatch.setenv("SIGNOFF_RES", "typ")
+        monkeypatch.setenv("SIGNOFF_CAP", "typ")
+        monkeypatch.setenv("SIGNOFF_TEMP", "27")
         monkeypatch.setenv("SIGNOFF_HEADER", str(typical_header(tmp_path)))
         monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / case))
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -186,3 +190,97 @@ def test_mirror_bench_against_hand_calculation(signoff_run):
     [(figure, value, cell)] = bench.mirror_ratio({"hand_mirror": {"ratios": "1:4"}})
     assert (figure, cell) == ("ratio_error_pct", "hand_mirror")
     assert value == pytest.approx(25.0, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Resistance and capacitance
+# ------------------------------------------------------------------------------
+
+HAND_RESISTOR  = {"w": 1.0, "l": 4.0, "series": 2, "parallel": 2}
+HAND_CAPACITOR = {"w": 10.0, "l": 10.0, "rows": 2, "columns": 1}
+
+
+def test_nominal_values_by_hand():
+    assert bench.nominal_resistance(HAND_RESISTOR, "typ", 27.0) \
+        == pytest.approx(1110.0, rel=1e-6)
+    assert bench.nominal_resistance(HAND_RESISTOR, "wcs", 27.0) \
+        == pytest.approx(286.0 * 4 + 70.0, rel=1e-6)
+    assert bench.nominal_capacitance(HAND_CAPACITOR, "typ", 27.0) \
+        == pytest.approx(303.2e-15, rel=1e-6)
+    assert bench.nominal_capacitance(HAND_CAPACITOR, "bcs", 27.0) \
+        == pytest.approx(2 * (0.9 * 150.0 + 1.6) * 1e-15, rel=1e-6)
+
+
+def test_nominal_resistance_rises_with_temperature():
+    cold = bench.nominal_resistance(HAND_RESISTOR, "typ", -40.0)
+    hot = bench.nominal_resistance(HAND_RESISTOR, "typ", 125.0)
+    assert cold < 1110.0 < hot
+
+
+def test_error_and_matching_by_hand():
+    assert bench.error_pct(101.0, 100.0) == pytest.approx(1.0)
+    assert bench.error_pct(99.0, 100.0) == pytest.approx(1.0)
+    assert bench.matching_pct([100.0, 101.0, 97.0]) == pytest.approx(3.0)
+    assert bench.matching_pct([100.0, 97.0, 101.0]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("row, figure", [
+    ("resistor_value", lambda e: bench.error_pct(100.0 + e, 100.0)),
+    ("capacitor_value", lambda e: bench.error_pct(100.0 - e, 100.0)),
+    ("resistor_matching", lambda e: bench.matching_pct([100.0, 100.0 + e])),
+    ("capacitor_matching", lambda e: bench.matching_pct([100.0, 100.0 - e])),
+])
+def test_value_rows_just_past_and_inside_their_limits(row, figure):
+    bound = limit(row)
+    assert figure(bound * 1.001) > bound > figure(bound * 0.999)
+
+
+@pytest.mark.parametrize("measured, nominal", [
+    (1.0, 0.0), (0.0, 1.0), (-1.0, 1.0), (float("inf"), 1.0)])
+def test_error_refuses(measured, nominal):
+    with pytest.raises(bench.BenchError):
+        bench.error_pct(measured, nominal)
+
+
+def test_matching_of_one_value_fails():
+    with pytest.raises(bench.BenchError):
+        bench.matching_pct([1.0])
+
+
+def test_port_pairs():
+    assert bench.pairs(["A1", "B1", "A2", "B2", "VSS"], "A", "B") \
+        == [("A1", "B1"), ("A2", "B2")]
+    with pytest.raises(bench.BenchError):
+        bench.pairs(["A1", "B2", "VSS"], "A", "B")
+    with pytest.raises(bench.BenchError):
+        bench.pairs(["X", "VSS"], "T", "B")
+
+
+def test_corner_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RES", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_RES"):
+        bench.corner()
+
+
+def test_garbled_temperature_fails(monkeypatch):
+    for name, value in (("SIGNOFF_RES", "typ"), ("SIGNOFF_CAP", "typ"),
+                        ("SIGNOFF_TEMP", "hot")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_TEMP"):
+        bench.corner()
+
+
+def test_resistance_bench_against_hand_calculation(signoff_run):
+    signoff_run("hand_resistor.spice")
+    measured, _ = bench.measure("resistance", {"hand_resistor": HAND_RESISTOR})
+    assert measured["hand_resistor"] == [pytest.approx(1110.0, rel=0.02)]
+    [(figure, value, cell)] = bench.resistance({"hand_resistor": HAND_RESISTOR})
+    assert (figure, cell) == ("error_pct", "hand_resistor") and value < 2.0
+
+
+def test_capacitance_bench_against_hand_calculation(signoff_run):
+    signoff_run("hand_capacitor.spice")
+    sets = {"hand_capacitor": HAND_CAPACITOR}
+    measured, _ = bench.measure("capacitance", sets)
+    assert measured["hand_capacitor"] == [pytest.approx(303.2e-15, rel=0.01)] * 2
+    assert [v for _, v, _ in bench.capacitor_ratio(sets)] == [pytest.approx(0.0, abs=1e-6)]

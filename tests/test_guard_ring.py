@@ -14,8 +14,8 @@ SIZES = [(0.5, 0.5), (1.0, 7.3), (13.37, 2.0), (40.0, 40.0), (101.155, 3.05)]
 def rings(kind, width, height):
     cell = Cell("ring", ["VSS"])
     content = db.DBox(0, 0, width, height)
-    inner, outer = guard_ring.draw(cell, kind, content)
-    return cell, inner, outer
+    inner, outer, band = guard_ring.draw(cell, kind, content)
+    return cell, inner, outer, band
 
 
 def microns(value):
@@ -25,7 +25,7 @@ def microns(value):
 @pytest.mark.parametrize("width, height", SIZES)
 @pytest.mark.parametrize("kind", ["p", "pn"])
 def test_ring_is_closed(kind, width, height):
-    cell, inner, outer = rings(kind, width, height)
+    cell, inner, outer, band = rings(kind, width, height)
     activ = cell.region("Activ").merged()
     metal = cell.region("Metal1").merged()
     expected = 1 if kind == "p" else 2
@@ -34,12 +34,13 @@ def test_ring_is_closed(kind, width, height):
     for polygon in activ.each():
         assert polygon.holes() == 1
     assert metal.bbox() == outer.to_itype(tech.DBU)
+    assert band.bottom == outer.bottom and band.width() == outer.width()
 
 
 @pytest.mark.parametrize("width, height", SIZES)
 @pytest.mark.parametrize("kind", ["p", "pn"])
 def test_contacts_keep_their_rules(kind, width, height):
-    cell, _, _ = rings(kind, width, height)
+    cell, _, _, _ = rings(kind, width, height)
     contacts = cell.region("Cont")
     activ = cell.region("Activ")
     size = microns(tech.rule("Cnt_a"))
@@ -52,7 +53,7 @@ def test_contacts_keep_their_rules(kind, width, height):
 
 
 def test_well_ring_keeps_its_enclosure():
-    cell, _, _ = rings("pn", 10.0, 10.0)
+    cell, _, _, _ = rings("pn", 10.0, 10.0)
     well = cell.region("NWell")
     pplus = cell.region("pSD")
     ntap = cell.region("Activ") - pplus
@@ -61,10 +62,15 @@ def test_well_ring_keeps_its_enclosure():
     assert well.merged().count() == 1
 
 
-def test_no_ring_draws_nothing():
-    cell, inner, outer = rings(None, 5.0, 5.0)
+@pytest.mark.parametrize("width, height", SIZES)
+def test_no_ring_draws_an_open_tie(width, height):
+    cell, inner, outer, band = rings(None, width, height)
     assert inner == outer
-    assert cell.region("Activ").is_empty()
+    activ = cell.region("Activ").merged()
+    assert activ.count() == 1
+    assert next(activ.each()).holes() == 0
+    assert band.top < 0 and band.width() == pytest.approx(width)
+    assert not cell.region("Cont").is_empty()
 
 
 def test_unknown_ring_fails():

@@ -11,8 +11,10 @@ from kemlay import netlist
 from kemlay.cell import Device
 from tests.conftest import ROOT
 
-PCELL_MODEL = {"npn13G2": "npn13G2", "nmos": "sg13_lv_nmos", "rppd": "rppd"}
-SIZE_KEYS   = {"npn13G2": ("Nx",), "nmos": ("w", "l", "ng"), "rppd": ("w", "l")}
+PCELL_MODEL = {"npn13G2": "npn13G2", "nmos": "sg13_lv_nmos", "rppd": "rppd",
+               "cmim": "cap_cmim"}
+SIZE_KEYS   = {"npn13G2": ("Nx",), "nmos": ("w", "l", "ng"), "rppd": ("w", "l"),
+               "cmim": ("w", "l")}
 
 
 def microns(text):

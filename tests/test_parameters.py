@@ -5,7 +5,8 @@
 import pytest
 
 from kemlay import tech
-from kemlay.primitives import bias_mirror, hbt_array
+from kemlay.primitives import (bias_mirror, capacitor_array, hbt_array,
+                               resistor_array)
 
 
 @pytest.fixture
@@ -57,8 +58,53 @@ def test_bias_mirror_refuses(no_drawing, params):
         bias_mirror(**params)
 
 
+@pytest.mark.parametrize("params", [
+    {"w": 0.45},
+    {"w": -1.0},
+    {"w": 1.003},
+    {"l": 0.0},
+    {"series": 0},
+    {"parallel": 0},
+    {"resistors": 0},
+    {"resistors": 9},
+    {"dummies": 5},
+    {"series": 2.0},
+    {"ring": "n"},
+    {"series": 64, "parallel": 7},
+])
+def test_resistor_array_refuses(no_drawing, params):
+    with pytest.raises(ValueError):
+        resistor_array(**params)
+
+
+@pytest.mark.parametrize("params", [
+    {"w": 4.995},
+    {"w": 150.005},
+    {"w": -10.0},
+    {"l": 20.001},
+    {"w": 75.0, "l": 75.01},
+    {"w": 150.0, "l": 37.6},
+    {"rows": 0},
+    {"columns": 17},
+    {"capacitors": 3},
+    {"capacitors": 0},
+    {"ring": "n"},
+])
+def test_capacitor_array_refuses(no_drawing, params):
+    with pytest.raises(ValueError):
+        capacitor_array(**params)
+
+
+def test_largest_mim_unit_is_the_rule_mim_g():
+    assert capacitor_array(w=75.0, l=75.0).devices
+    with pytest.raises(ValueError, match="MIM.g"):
+        capacitor_array(w=75.0, l=75.005)
+
+
 def test_limits_themselves_are_accepted():
     hbt_array(devices=1, nx=1, ballast_w=0.5, ballast_l=0.5)
     hbt_array(devices=1, nx=10, ballast_w=0.5, ballast_l=0.5)
     bias_mirror(ratios="1:1", w=0.5, l=0.13)
     bias_mirror(ratios="1:1", w=50.0, l=20.0)
+    resistor_array(w=0.5, l=0.5, dummies=0)
+    capacitor_array(w=5.0, l=5.0)

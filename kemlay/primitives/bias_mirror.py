@@ -6,6 +6,7 @@ import klayout.db as db
 
 from kemlay import devices as kit
 from kemlay import guard_ring, route
+from kemlay.pattern import centroid_order
 from kemlay.cell import Cell
 
 # ------------------------------------------------------------------------------
@@ -40,23 +41,6 @@ def parse_ratios(ratios):
     for r in ratios:
         kit.check_count("ratio", r, (1, MAX_FINGERS))
     return ratios
-
-
-def centroid_order(counts):
-    """One row, each device's centroid at the middle; odd halves sit there."""
-    labels = list(counts)
-    half   = {k: counts[k] // 2 for k in labels}
-    total  = sum(half.values())
-    placed = {k: 0 for k in labels}
-    left   = []
-    for position in range(total):
-        def deficit(k):
-            return (position + 1) * half[k] / total - placed[k]
-        choice = max(labels, key=lambda k: (deficit(k), -labels.index(k)))
-        left.append(choice)
-        placed[choice] += 1
-    middle = [k for k in labels if counts[k] % 2]
-    return left + middle + left[::-1]
 
 
 def check(ratios, w, l, dummies, ring):
@@ -147,15 +131,14 @@ def bias_mirror(name="bias_mirror", ratios="1:4", w=4.0, l=1.0, dummies=1,
 
     # Guard ring, with the VSS bus run out to it
     # --------------------------------------------------------------------------
-    inner, outer = guard_ring.draw(cell, ring, cell.bbox())
-    cell.draw("Metal1", db.DBox(inner.left, vss_bus.bottom,
-                                inner.right, vss_bus.top))
+    inner, outer, band = guard_ring.draw(cell, ring, cell.bbox())
     if ring is None:
-        cell.port("VSS", "Metal1", vss_bus)
+        cell.draw("Metal1", db.DBox(vss_bus.left, band.bottom, vss_bus.right,
+                                    vss_bus.top))
     else:
-        band = db.DBox(outer.left, outer.bottom, outer.right,
-                       outer.bottom + guard_ring.RING_WIDTH)
-        cell.port("VSS", "Metal1", band)
+        cell.draw("Metal1", db.DBox(inner.left, vss_bus.bottom,
+                                    inner.right, vss_bus.top))
+    cell.port("VSS", "Metal1", band)
     return cell
 
 

@@ -133,13 +133,11 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
     bottom = db.DBox(row.left + 0.2, row.bottom + 0.2, row.right - 0.2,
                      row.bottom + 0.2 + NPN_RING_WIDTH)
     kit.ptap(cell, bottom)
-    inner, outer = guard_ring.draw(cell, ring, cell.bbox())
     if ring is None:
         cell.port("VSS", "Metal1", bottom)
         return cell
+    inner, outer, band = guard_ring.draw(cell, ring, cell.bbox())
     cell.draw("Metal1", db.DBox(inner.left, bottom.bottom, inner.right, bottom.top))
-    band = db.DBox(outer.left, outer.bottom, outer.right,
-                   outer.bottom + guard_ring.RING_WIDTH)
     cell.port("VSS", "Metal1", band)
     return cell
 

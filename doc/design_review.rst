@@ -1,0 +1,125 @@
+=============
+Design review
+=============
+
+This table follows the findings of the plan's design review, DR1 to DR7, and
+the cases of its second review, S1 and S2. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers
+it. A row whose covering test is not built yet says so and names the planned
+part, which stands in signoff/pending under the project's key ``planned:``.
+
+1. Findings of the design review
+================================
+
+The findings are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Halving Nx of an oversized output array adds emitter degeneration and
+       lowers eps, so the emitter_area_halved fault is not caught.
+     - high
+     - The output emitter count is the smallest whose peak current stays at
+       or below 0.7 of the knee current. The patch halves Nx and keeps the
+       ballast.
+     - Not built yet: the schematic run of the halved copy in
+       planned:driver_sizing, and planned:fault:emitter_area_halved.
+   * - DR2
+     - Direct coupling leaves the stage-2 base-collector junction forward
+       biased at the record's peaks, and one mismatch sample saturates it.
+     - high
+     - A level-shift resistor over both stage-1 loads, stage 1 split into at
+       least four interleaved devices a side, the real mirror from sizing
+       step 2, and the SOA constraints.
+     - Built: the ABBA pair of hbt_array, signed off as hbt_array_pair with
+       four devices a side. Not built yet: the SOA test over five corners and
+       ten samples, in planned:driver_schematic and planned:driver_sizing.
+   * - DR3
+     - Compression and gain are worst at 125 C with low-resistance passives
+       and a slow HBT, a corner outside the first set.
+     - medium
+     - The crossed corners hot_low_r and cold_high_r are in the locked
+       specification.
+     - Built: every row of signoff/primitives.toml runs at all five corners.
+       Not built yet: the driver rows, in planned:driver_benches.
+   * - DR4
+     - Output noise grows with gain, so excess gain fails the 20 nV/rtHz row
+       and the first estimate has no common window.
+     - high
+     - A gain window of 21 dB to 24 dB at every corner, a noise figure budget
+       of 4.5 dB, and noise_out and nf as sizing constraints from step 2.
+     - Not built yet: the noise bench with its attenuator comparison in
+       planned:driver_benches, and planned:driver_sizing.
+   * - DR5
+     - Transients with an extracted mirror of many fingers overrun the CI
+       budget on two cores.
+     - high
+     - Short fixed transients, the 0 dBm figure at corners only, a 16-symbol
+       EVM comparison in CI, and a resistor-degenerated mirror if needed.
+     - Built: the step times that .ci/run prints on every run. Not built yet:
+       the driver benches, in planned:driver_benches.
+   * - DR6
+     - GDS is not committed, so on a clean clone and in a fault copy nothing
+       is drawn and no fault can be caught.
+     - medium
+     - ``make build`` draws every layout and netlist, .ci/run runs it first,
+       and every fault entry has build = "make build".
+     - Built: CI on a clean clone, and the faults check of
+       signoff/primitives.toml, which catches guard_ring_removed.
+   * - DR7
+     - With the small-signal gain taken from .ac, the compression index has a
+       floor of a tenth of its limit, set by the HBT self-heating network.
+     - medium
+     - The small-signal gain comes from the same transient and DFT at 30 dB
+       below the rated drive, with the .ac value printed beside it.
+     - Not built yet: the floor tests of the tone bench, in
+       planned:driver_benches.
+
+2. Cases of the second review
+=============================
+
+The cases are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With VCC on and IREF off, stage 1 draws nothing, the stage-2 bases sit
+       at VCC and the tail node follows the emitters. The 1.2 V sg13_lv_nmos
+       that forms the tail then holds about 2 V. The deck
+       benches/cases/tail_without_iref.sp, run by ``make cases`` on the
+       signed-off netlists of hbt_array_pair and bias_mirror_1_10_40 at
+       2.625 V and 27 C, gave a tail node of 2.07 V with the mirror's gate
+       at 36 mV.
+     - high
+     - The driver holds the mirror's drains within the device's rating, for
+       example with an sg13_hv_nmos cascode at a fixed gate bias. A gating dc
+       bench sweeps IREF from 0 to 100 uA at 2.625 V and checks every
+       device's rating.
+     - Not built yet: planned:case:tail_overstress, with the rule written
+       into planned:driver_schematic.
+   * - S2
+     - vce_max_v, vbc_peak_v and mu_min are stretch rows, held only at
+       schematic level. Extraction adds collector-base and interstage
+       capacitance, so the extracted driver may oscillate into another
+       passive termination, or push a junction past its limit, while every
+       binding row passes at 100 ohm.
+     - high
+     - The three figures become binding rows of the project's own driver
+       configuration, on the extracted netlist at all five corners, with ten
+       samples for the voltages.
+     - Not built yet: planned:case:driver_binding_rows, with the rule
+       written into planned:driver_benches.

@@ -1,0 +1,8 @@
+.. Written by: python3 -m kemlay.report build/signoff/primitives/spec
+..   from the runs of bench resistor_ratio in signoff run signoff/primitives.toml.
+
+=====================  ========  ======================
+Set                    Worst     Where
+=====================  ========  ======================
+resistor_array_pair     0.973 %  slow_hot sample 3
+=====================  ========  ======================

@@ -1,0 +1,192 @@
+# ==============================================================================
+# resistor_array.py : matched rppd resistors from straight unit segments
+# ==============================================================================
+
+import klayout.db as db
+
+from kemlay import devices as kit
+from kemlay import guard_ring, route
+from kemlay.cell import Cell
+from kemlay.pattern import centroid_order
+
+# ------------------------------------------------------------------------------
+# Geometry
+# ------------------------------------------------------------------------------
+
+SEGMENT_GAP    = 0.60     # EXTBlock to EXTBlock
+EXTBLOCK       = 0.20     # EXTBlock beyond the body, each side
+TRACK          = 0.60
+TRACK_SPACE    = 0.50
+ROW_TO_TRACK   = 0.60     # head Metal1 to the first track
+MAX_SEGMENTS   = 400
+
+
+def check(w, l, series, parallel, resistors, dummies, ring):
+    kit.check_size("w", w, kit.RPPD_W_RANGE)
+    kit.check_size("l", l, kit.RPPD_L_RANGE)
+    kit.check_count("series", series, (1, 64))
+    kit.check_count("parallel", parallel, (1, 64))
+    kit.check_count("resistors", resistors, (1, 8))
+    kit.check_count("dummies", dummies, (0, 4))
+    if resistors * series * parallel + 2 * dummies > MAX_SEGMENTS:
+        raise ValueError(f"more than {MAX_SEGMENTS} segments in one row")
+    if ring not in guard_ring.KINDS:
+        raise ValueError(f"ring must be p, pn or None, not {ring!r}")
+
+
+def port_names(resistors):
+    if resistors == 1:
+        return [("A", "B")]
+    return [(f"A{k}", f"B{k}") for k in range(1, resistors + 1)]
+
+
+def chains(order, resistors, series, parallel):
+    """Segment positions of each chain, in row order, for each resistor."""
+    result = {}
+    for k in range(resistors):
+        positions = [i for i, label in enumerate(order) if label == k]
+        result[k] = [positions[c * series:(c + 1) * series]
+                     for c in range(parallel)]
+    return result
+
+
+def lanes(intervals):
+    """Greedy lane for each (left, right) interval, so that none overlap."""
+    ends, assigned = [], []
+    for left, right in intervals:
+        for lane, end in enumerate(ends):
+            if left > end:
+                ends[lane] = right
+                assigned.append(lane)
+                break
+        else:
+            ends.append(right)
+            assigned.append(len(ends) - 1)
+    return assigned
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
+                   resistors=1, dummies=1, ring="p"):
+    check(w, l, series, parallel, resistors, dummies, ring)
+    names  = port_names(resistors)
+    cell   = Cell(name, [p for pair in names for p in pair] + ["VSS"])
+    units  = centroid_order({k: series * parallel for k in range(resistors)})
+    order  = ["DUMMY"] * dummies + units + ["DUMMY"] * dummies
+    pitch  = w + 2 * EXTBLOCK + SEGMENT_GAP
+
+    # Segments
+    # --------------------------------------------------------------------------
+    segments    = {}
+    heads       = {}
+    dummy_heads = []
+    plan = chains([None] * dummies + units, resistors, series, parallel)
+
+    # Node names of each segment end, top (A side) and bottom
+    ends = {}
+    for k, resistor_chains in plan.items():
+        a_port, b_port = names[k]
+        for c, chain in enumerate(resistor_chains):
+            for j, position in enumerate(chain):
+                enter = a_port if j == 0 else f"n{k + 1}_{c + 1}_{j}"
+                leave = b_port if j == series - 1 else f"n{k + 1}_{c + 1}_{j + 1}"
+                # Serpentine: even segments run top to bottom, odd ones back up
+                top, bottom = (enter, leave) if j % 2 == 0 else (leave, enter)
+                ends[position] = (top, bottom)
+
+    count = {k: 0 for k in range(resistors)}
+    dummy_count = 0
+    for index, label in enumerate(order):
+        x, y = index * pitch, 0.0
+        if label == "DUMMY":
+            dummy_count += 1
+            placed = kit.rppd(cell, f"RDUMMY{dummy_count}", x, y, w, l,
+                              "VSS", "VSS", "VSS")
+            dummy_heads.append(placed)
+            continue
+        count[label] += 1
+        top, bottom = ends[index]
+        placed = kit.rppd(cell, f"R{label + 1}_{count[label]}", x, y, w, l,
+                          top, bottom, "VSS")
+        heads[index] = (placed.terminals["A"], placed.terminals["B"])
+        segments[index] = (top, bottom)
+
+    # Lanes: port tracks outermost, links nearer the row
+    # --------------------------------------------------------------------------
+    sides = {"top": {}, "bottom": {}}
+    for index, (top, bottom) in segments.items():
+        sides["top"].setdefault(top, []).append(index)
+        sides["bottom"].setdefault(bottom, []).append(index)
+    ports = {p for pair in names for p in pair}
+    row_left = min(h[0].left for h in heads.values()) - 0.5
+    row_right = max(h[0].right for h in heads.values()) + 0.5
+    top_edge = max(h[0].top for h in heads.values())
+    bottom_edge = min(h[1].bottom for h in heads.values())
+
+    for side, nets in sides.items():
+        links = sorted((n for n in nets if n not in ports),
+                       key=lambda n: min(nets[n]))
+        spans = [(min(nets[n]), max(nets[n])) for n in links]
+        link_lane = dict(zip(links, lanes(spans)))
+        depth = max(link_lane.values(), default=-1) + 1
+        port_nets = [n for n in sorted(nets) if n in ports]
+        for net, indices in nets.items():
+            if net in ports:
+                lane = depth + port_nets.index(net)
+                left, right = row_left, row_right
+            else:
+                lane = link_lane[net]
+                left = heads[min(indices)][0].left - 0.1
+                right = heads[max(indices)][0].right + 0.1
+            offset = ROW_TO_TRACK + lane * (TRACK + TRACK_SPACE)
+            if side == "top":
+                track = db.DBox(left, top_edge + offset, right,
+                                top_edge + offset + TRACK)
+            else:
+                track = db.DBox(left, bottom_edge - offset - TRACK, right,
+                                bottom_edge - offset)
+            for index in indices:
+                head = heads[index][0 if side == "top" else 1]
+                _stub(cell, head, track, side)
+            if net in ports:
+                cell.port(net, "Metal3", track)
+            else:
+                cell.draw("Metal3", track)
+
+    # Dummies tied to VSS, out to the ring or down to the tie strip
+    # --------------------------------------------------------------------------
+    inner, outer, band = guard_ring.draw(cell, ring, cell.bbox())
+    middle = 0.5 * (row_left + row_right)
+    for placed in dummy_heads:
+        top, bottom = placed.terminals["A"], placed.terminals["B"]
+        outward = top.center().x < middle
+        edge = inner.left if outward else inner.right
+        if ring is None:
+            # A bar beside the dummy joins both heads and drops to the strip
+            bar_x = (top.left - 0.5) if outward else (top.right + 0.2)
+            bar = db.DBox(bar_x, band.bottom, bar_x + 0.3, top.top)
+            cell.draw("Metal1", bar)
+            for head in (top, bottom):
+                cell.draw("Metal1", db.DBox(min(head.left, bar.left), head.bottom,
+                                            max(head.right, bar.right), head.top))
+            continue
+        for head in (top, bottom):
+            cell.draw("Metal1", db.DBox(min(edge, head.left), head.bottom,
+                                        max(edge, head.right), head.top))
+    cell.port("VSS", "Metal1", band)
+    return cell
+
+
+def _stub(cell, head, track, side):
+    """Metal2 from a segment head to its Metal3 track."""
+    cell.draw("Metal2", head)
+    route.cut_array(cell, "Via1", head, (0.05, 0.01))
+    if side == "top":
+        stub = db.DBox(head.left, head.bottom, head.right, track.top)
+    else:
+        stub = db.DBox(head.left, track.bottom, head.right, head.top)
+    route.strap(cell, "Metal2", stub)
+    route.cut_array(cell, "Via2", stub & track, 0.05)

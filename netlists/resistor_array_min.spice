@@ -1,0 +1,7 @@
+* Written by: kemlay build designs/primitives/cells.toml -o build/primitives
+* Generated from Kemlay's parameters; edit those, not this file.
+.subckt resistor_array_min A B VSS
+XRDUMMY1 VSS VSS VSS rppd w=0.5u l=0.5u b=0
+XR1_1 A B VSS rppd w=0.5u l=0.5u b=0
+XRDUMMY2 VSS VSS VSS rppd w=0.5u l=0.5u b=0
+.ends resistor_array_min

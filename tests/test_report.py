@@ -1,0 +1,58 @@
+# ==============================================================================
+# test_report.py : worst figure of each set, and unreadable runs
+# ==============================================================================
+
+import pytest
+
+from kemlay import report
+from tests.conftest import CASES
+
+SPEC = CASES / "report"
+
+
+def test_worst_of_each_set_and_where():
+    worst = report.worst_by_cell(report.collect(SPEC, "spread"))
+    assert worst["hbt_array_pair"] == (4.25, "tt sample 1")
+    assert worst["hbt_array_large"] == (2.5, "slow_hot")
+
+
+def test_worst_in_both_orders():
+    one = [("a", 1.0, "tt"), ("a", 3.0, "slow_hot")]
+    assert report.worst_by_cell(one) == report.worst_by_cell(one[::-1]) \
+        == {"a": (3.0, "slow_hot")}
+
+
+def test_where_reads_run_folders():
+    assert report.where("hot_low_r_sample_10") == "hot_low_r sample 10"
+    assert report.where("cold_high_r") == "cold_high_r"
+    with pytest.raises(report.ReportError):
+        report.where("Tt-1")
+
+
+def test_missing_bench_fails():
+    with pytest.raises(report.ReportError, match="no run"):
+        report.collect(SPEC, "mirror")
+
+
+def test_garbled_line_fails(tmp_path):
+    run = tmp_path / "spread" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("hbt_array_pair: spread_pct = 1.5.2\n")
+    with pytest.raises(report.ReportError, match="unreadable line"):
+        report.collect(tmp_path, "spread")
+
+
+def test_run_without_figures_fails(tmp_path):
+    run = tmp_path / "spread" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("ngspice failed\n")
+    with pytest.raises(report.ReportError, match="no figure"):
+        report.collect(tmp_path, "spread")
+
+
+def test_table_lists_each_set_once(tmp_path):
+    assert report.main([str(SPEC), str(tmp_path)]) == 1
+    text = report.table(SPEC, "spread", "hbt_current_spread", "%")
+    assert text.startswith(".. Written by: python3 -m kemlay.report")
+    assert text.count("hbt_array_pair") == 1
+    assert "4.25 %  tt sample 1" in text

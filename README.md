@@ -9,14 +9,17 @@ prove itself on a two-stage inductorless differential class-A HBT driver for a
 
 ## 1. Primitives
 
-The primitives built so far and their ports are listed below.
+The primitives and their ports are listed below.
 
-| Primitive   | Devices                                             | Ports                                         |
-|-------------|-----------------------------------------------------|-----------------------------------------------|
-| hbt_array   | npn13G2 in a row, each emitter through its own rppd | C B E VSS; as an ABBA pair CA BA EA CB BB EB VSS |
-| bias_mirror | sg13_lv_nmos unit fingers, dummies at both ends     | REF OUT1 ... OUTk VSS                         |
+| Primitive       | Devices                                              | Ports                                          |
+|-----------------|------------------------------------------------------|------------------------------------------------|
+| hbt_array       | npn13G2 in a row, each emitter through its own rppd  | C B E VSS, or CA BA EA CB BB EB VSS as a pair  |
+| bias_mirror     | sg13_lv_nmos unit fingers, dummies at both ends      | REF OUT1 ... OUTk VSS                          |
+| resistor_array  | straight rppd segments, dummies at both ends         | A B VSS, or A1 B1 A2 B2 ... VSS when matched   |
+| capacitor_array | cap_cmim units in columns                            | T B VSS, or T1 B1 T2 B2 VSS as a pair          |
 
-The library manual, doc/kemlay.rst, gives their parameters and figures.
+The library manual, doc/kemlay.rst, gives their parameters and figures, and
+doc/design_review.rst follows the findings of the plan's reviews.
 
 ## 2. Commands
 
