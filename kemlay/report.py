@@ -65,7 +65,9 @@ def worst_by_cell(found):
 def table(spec, bench, row, unit):
     rule = "=====================  ========  ======================"
     lines = [".. Written by: python3 -m kemlay.report build/signoff/primitives/spec",
-             f"..   from the runs of bench {bench} in signoff run signoff/primitives.toml.",
+             "",
+             f"Worst figures of bench {bench} in ``signoff run "
+             "signoff/primitives.toml``.",
              "",
              rule,
              "Set                    Worst     Where",

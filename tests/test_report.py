@@ -34,19 +34,15 @@ def test_missing_bench_fails():
         report.collect(SPEC, "mirror")
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("hbt_array_pair: spread_pct = 1.5.2\n", "unreadable line"),
+    ("ngspice failed\n", "no figure"),
+])
+def test_unreadable_run_fails(tmp_path, text, message):
     run = tmp_path / "spread" / "tt"
     run.mkdir(parents=True)
-    (run / "command.log").write_text("hbt_array_pair: spread_pct = 1.5.2\n")
-    with pytest.raises(report.ReportError, match="unreadable line"):
-        report.collect(tmp_path, "spread")
-
-
-def test_run_without_figures_fails(tmp_path):
-    run = tmp_path / "spread" / "tt"
-    run.mkdir(parents=True)
-    (run / "command.log").write_text("ngspice failed\n")
-    with pytest.raises(report.ReportError, match="no figure"):
+    (run / "command.log").write_text(text)
+    with pytest.raises(report.ReportError, match=message):
         report.collect(tmp_path, "spread")
 
 

@@ -1,5 +1,6 @@
 .. Written by: python3 -m kemlay.report build/signoff/primitives/spec
-..   from the runs of bench capacitor_ratio in signoff run signoff/primitives.toml.
+
+Worst figures of bench capacitor_ratio in ``signoff run signoff/primitives.toml``.
 
 =====================  ========  ======================
 Set                    Worst     Where

@@ -1,5 +1,6 @@
 .. Written by: python3 -m kemlay.report build/signoff/primitives/spec
-..   from the runs of bench resistance in signoff run signoff/primitives.toml.
+
+Worst figures of bench resistance in ``signoff run signoff/primitives.toml``.
 
 =====================  ========  ======================
 Set                    Worst     Where
