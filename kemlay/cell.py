@@ -53,7 +53,6 @@ class Cell:
         self.port_order = list(ports)
         self.ports     = {}
         self.devices   = []
-        self.pcells    = []
 
     # --------------------------------------------------------------------------
     # Drawing
@@ -82,7 +81,6 @@ class Cell:
         if variant is None:
             raise tech.KitError(f"{tech.LIBRARY} has no PCell {pcell}")
         instance = self.top.insert(db.DCellInstArray(variant.cell_index(), trans))
-        self.pcells.append((pcell, dict(params)))
         return instance
 
     def shapes_of(self, instance, layer):

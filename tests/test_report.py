@@ -5,13 +5,26 @@
 import pytest
 
 from kemlay import report
-from tests.conftest import CASES
+RUNS = {
+    "tt":          "spread_pct = 1.5\nhbt_array_pair: spread_pct = 1.5\n"
+                   "spread_pct = 2.5\nhbt_array_large: spread_pct = 2.5\n",
+    "tt_sample_1": "hbt_array_pair: spread_pct = 4.25\nhbt_array_large: spread_pct = 0.5\n",
+    "slow_hot":    "hbt_array_pair: spread_pct = 3\nhbt_array_large: spread_pct = 2.5\n",
+}
 
-SPEC = CASES / "report"
+
+@pytest.fixture
+def spec(tmp_path):
+    """Run folders of one bench, laid out as signoff leaves them."""
+    for run, text in RUNS.items():
+        folder = tmp_path / "spread" / run
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return tmp_path
 
 
-def test_worst_of_each_set_and_where():
-    worst = report.worst_by_cell(report.collect(SPEC, "spread"))
+def test_worst_of_each_set_and_where(spec):
+    worst = report.worst_by_cell(report.collect(spec, "spread"))
     assert worst["hbt_array_pair"] == (4.25, "tt sample 1")
     assert worst["hbt_array_large"] == (2.5, "slow_hot")
 
@@ -29,9 +42,9 @@ def test_where_reads_run_folders():
         report.where("Tt-1")
 
 
-def test_missing_bench_fails():
+def test_missing_bench_fails(spec):
     with pytest.raises(report.ReportError, match="no run"):
-        report.collect(SPEC, "mirror")
+        report.collect(spec, "mirror")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -46,9 +59,9 @@ def test_unreadable_run_fails(tmp_path, text, message):
         report.collect(tmp_path, "spread")
 
 
-def test_table_lists_each_set_once(tmp_path):
-    assert report.main([str(SPEC), str(tmp_path)]) == 1
-    text = report.table(SPEC, "spread", "hbt_current_spread", "%")
+def test_table_lists_each_set_once(spec, tmp_path):
+    assert report.main([str(spec), str(tmp_path / "out")]) == 1
+    text = report.table(spec, "spread", "hbt_current_spread", "%")
     assert text.startswith(".. Written by: python3 -m kemlay.report")
     assert text.count("hbt_array_pair") == 1
     assert "4.25 %  tt sample 1" in text
