@@ -82,7 +82,7 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
     # --------------------------------------------------------------------------
     segments    = {}
     heads       = {}
-    dummy_heads = []
+    dummy_segments = []
     plan = chains([None] * dummies + units, resistors, series, parallel)
 
     # Node names of each segment end, top (A side) and bottom
@@ -105,7 +105,7 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
             dummy_count += 1
             placed = kit.rppd(cell, f"RDUMMY{dummy_count}", x, y, w, l,
                               "VSS", "VSS", "VSS")
-            dummy_heads.append(placed)
+            dummy_segments.append(placed)
             continue
         count[label] += 1
         top, bottom = ends[index]
@@ -160,7 +160,7 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
     # --------------------------------------------------------------------------
     inner, outer, band = guard_ring.draw(cell, ring, cell.bbox())
     middle = 0.5 * (row_left + row_right)
-    for placed in dummy_heads:
+    for placed in dummy_segments:
         top, bottom = placed.terminals["A"], placed.terminals["B"]
         outward = top.center().x < middle
         edge = inner.left if outward else inner.right
