@@ -111,13 +111,17 @@ def rppd(cell, name, x, y, w, l, end_a, end_b, substrate):
 # cap_cmim
 # ------------------------------------------------------------------------------
 
-def cmim(cell, name, x, y, w, l, top, bottom):
-    """One cap_cmim with its MIM's lower left corner at (x, y)."""
+def check_cmim(w, l):
     check_size("w", w, CMIM_RANGE)
     check_size("l", l, CMIM_RANGE)
     if w * l > tech.rule("Mim_g") + 1e-9:
         raise ValueError(f"a {w} x {l} um MIM exceeds {tech.rule('Mim_g'):g} um2 "
                          "(rule MIM.g)")
+
+
+def cmim(cell, name, x, y, w, l, top, bottom):
+    """One cap_cmim with its MIM's lower left corner at (x, y)."""
+    check_cmim(w, l)
     params = {"w": microns(w), "l": microns(l)}
     instance = cell.place_pcell("cmim", params, db.DTrans(x, y))
     plate_top    = cell.shapes_of(instance, "TopMetal1")

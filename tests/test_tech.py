@@ -43,3 +43,22 @@ def test_pcell_library_loads():
     names = library.layout().pcell_names()
     for pcell in ("npn13G2", "nmos", "rppd"):
         assert pcell in names
+
+
+def test_model_values_come_from_the_kit():
+    assert tech.corner_parameter("cornerRES.lib", "res_wcs", "rsh_rppd") == 286.0
+    assert tech.model_value("resistors_mod.lib", ".subckt rppd", "tc1") \
+        == pytest.approx(170e-6)
+
+
+@pytest.mark.parametrize("text", ["__import__('os')", "1.5e-15 + x", ""])
+def test_garbled_model_value_fails(text):
+    with pytest.raises(tech.KitError):
+        tech.arithmetic(text)
+
+
+def test_missing_model_value_fails():
+    with pytest.raises(tech.KitError):
+        tech.corner_parameter("cornerRES.lib", "res_nokit", "rsh_rppd")
+    with pytest.raises(tech.KitError):
+        tech.model_value("resistors_mod.lib", ".subckt rppd", "nosuchname")

@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from kemlay import devices as kit
-from kemlay import guard_ring, tech
+from kemlay import guard_ring
 from kemlay.cell import Cell
 from kemlay.pattern import centroid_order
 
@@ -20,11 +20,7 @@ BUS_GAP        = 2.00     # array edge to bus, and bus to bus
 
 
 def check(w, l, rows, columns, capacitors, ring):
-    kit.check_size("w", w, kit.CMIM_RANGE)
-    kit.check_size("l", l, kit.CMIM_RANGE)
-    if w * l > tech.rule("Mim_g") + 1e-9:
-        raise ValueError(f"a {w} x {l} um unit exceeds {tech.rule('Mim_g'):g} um2 "
-                         "(rule MIM.g)")
+    kit.check_cmim(w, l)
     kit.check_count("rows", rows, (1, 16))
     kit.check_count("columns", columns, (1, 16))
     kit.check_count("capacitors", capacitors, (1, 2))
