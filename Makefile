@@ -5,6 +5,7 @@
 VENV      := .venv
 PYTHON    ?= $(VENV)/bin/python
 BUILD     := build/primitives
+DRIVER    := build/driver
 SIGNOFFS  := signoff/primitives.toml signoff/driver.toml
 
 # Sources of this tree win over any installed copy, also in fault copies
@@ -26,12 +27,14 @@ $(VENV)/installed: pyproject.toml
 # ------------------------------------------------------------------------------
 
 build: | $(VENV)/installed
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(DRIVER)
 	$(PYTHON) -m kemlay.cli build designs/primitives/cells.toml -o $(BUILD)
+	$(PYTHON) designs/driver/schematic.py designs/driver/sizing.toml -o $(DRIVER)
 
 # Committed schematic netlists, held equal to the built ones by [[rebuilt]]
 netlists: build
 	cp $(BUILD)/*.spice netlists/
+	cp $(DRIVER)/driver.spice netlists/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

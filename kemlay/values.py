@@ -1,0 +1,117 @@
+# ==============================================================================
+# values.py : rppd and cap_cmim geometry for a nominal value
+# ==============================================================================
+
+import math
+
+from kemlay import tech
+
+# ------------------------------------------------------------------------------
+# Ranges of the search
+# ------------------------------------------------------------------------------
+
+TNOM            = 27.0
+WIDTHS          = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+SEGMENT_L       = (1.0, 40.0)      # um of one resistor segment
+BALLAST_L       = (0.5, 10.0)      # um of one emitter ballast
+MAX_CHAINS      = 8
+MAX_SERIES      = 8
+MIM_SIDE        = (5.0, 75.0)      # um, square units up to MIM.g
+
+
+class GeometryError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Closed forms at the typical corner and 27 C
+# ------------------------------------------------------------------------------
+
+def rppd_model(corner="typ"):
+    """Sheet resistance in ohm a square and head resistance in ohm m."""
+    sheet = tech.corner_parameter("cornerRES.lib", f"res_{corner}", "rsh_rppd")
+    head  = tech.model_value("resistors_mod.lib", ".subckt rppd", "rzspec")
+    return sheet, head
+
+
+def rppd_ohms(w, l, series=1, parallel=1, corner="typ"):
+    """Body plus two heads of each segment, chains in parallel."""
+    sheet, head = rppd_model(corner)
+    segment = sheet * l / w + 2 * head / (w * 1e-6)
+    return series / parallel * segment
+
+
+def rppd_length(ohms, w, corner="typ"):
+    """Body length in um that gives one segment of w its value, on the grid."""
+    if not ohms > 0 or not w > 0 or math.isinf(ohms):
+        raise GeometryError(f"rppd of {ohms} ohm and w = {w} um has no length")
+    sheet, head = rppd_model(corner)
+    body = ohms - 2 * head / (w * 1e-6)
+    if body <= 0:
+        raise GeometryError(f"{ohms:g} ohm is less than the heads of a {w:g} um rppd")
+    return tech.snap(body * w / sheet)
+
+
+def cmim_farads(w, l, units=1, corner="typ"):
+    """Area and perimeter capacitance of units of w by l um."""
+    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
+    edge = tech.model_value("capacitors_mod.lib", ".model cmim_core", "CJSW")
+    return units * (area * w * l + edge * 2 * (w + l))
+
+
+# ------------------------------------------------------------------------------
+# Geometry for a value
+# ------------------------------------------------------------------------------
+
+def ballast_candidates(ohms, corner="typ"):
+    """(w, l) of one rppd that gives the value, narrowest first."""
+    found = []
+    for w in WIDTHS:
+        try:
+            l = rppd_length(ohms, w, corner)
+        except GeometryError:
+            continue
+        if BALLAST_L[0] <= l <= BALLAST_L[1]:
+            found.append(dict(w=w, l=l))
+    if not found:
+        raise GeometryError(f"no single rppd in range gives {ohms:g} ohm")
+    return found
+
+
+def resistor_candidates(ohms, corner="typ"):
+    """(w, l, series, parallel) that give the value: fewest segments first,
+    so that the body and not the heads sets the value, then the narrowest."""
+    if not ohms > 0 or math.isinf(ohms):
+        raise GeometryError(f"resistance {ohms!r} is not a positive number")
+    found = []
+    for parallel in range(1, MAX_CHAINS + 1):
+        for series in range(1, MAX_SERIES + 1):
+            segment = ohms * parallel / series
+            for w in WIDTHS:
+                try:
+                    l = rppd_length(segment, w, corner)
+                except GeometryError:
+                    continue
+                if SEGMENT_L[0] <= l <= SEGMENT_L[1]:
+                    found.append((series * parallel, w, l, series, parallel))
+    if not found:
+        raise GeometryError(f"no rppd geometry in range gives {ohms:g} ohm")
+    found.sort()
+    return [dict(w=w, l=l, series=s, parallel=p) for _, w, l, s, p in found]
+
+
+def capacitor_geometry(farads, corner="typ"):
+    """Square units of equal side, as few as MIM.g allows."""
+    if not farads > 0 or math.isinf(farads):
+        raise GeometryError(f"capacitance {farads!r} is not a positive number")
+    largest = cmim_farads(MIM_SIDE[1], MIM_SIDE[1], 1, corner)
+    units = math.ceil(farads / largest)
+    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
+    edge = tech.model_value("capacitors_mod.lib", ".model cmim_core", "CJSW")
+    # area w^2 + 4 edge w = C / units, in F/um2 and F/um
+    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * farads / units)) \
+        / (2 * area)
+    side = tech.snap(side)
+    if side < MIM_SIDE[0]:
+        raise GeometryError(f"{farads:g} F is under one {MIM_SIDE[0]:g} um unit")
+    return dict(w=side, l=side, rows=units)
