@@ -181,8 +181,9 @@ def flatten(text):
                     raise MeasureError(f"{where}: {len(mapped)} nodes on {model} "
                                        f"of {len(ports)} ports")
                 binding = dict(zip(ports, mapped))
-                walk(body, where,
-                     lambda n, b=binding, w=where: b.get(n, f"{w}.{n}"))
+                # Node 0 is the global ground at every level, as in ngspice
+                walk(body, where, lambda n, b=binding, w=where:
+                     b.get(n, n if n in ("0", "gnd") else f"{w}.{n}"))
             else:
                 raise MeasureError(f"{where}: no subcircuit {model}")
 
@@ -332,9 +333,10 @@ def bandwidth(frequencies, gains_db, reference_db, above):
         g0, g1 = gains_db[k - 1], gains_db[k]
         if f1 <= above:
             continue
+        if f0 < above:
+            g0 += (g1 - g0) * math.log(above / f0) / math.log(f1 / f0)
+            f0 = above
         if g0 >= target > g1:
-            if f0 < above:
-                f0, g0 = above, g0
             share = (g0 - target) / (g0 - g1)
             return math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
     raise MeasureError(f"the gain stays within 3 dB of {reference_db:.3g} dB "

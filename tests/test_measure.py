@@ -191,8 +191,6 @@ def test_continuation_with_no_line_before_fails():
         measure.logical_lines("+ w=1u\nXdut a b cell\n")
 
 
-@pytest.mark.xfail(strict=True, reason="flatten names node 0 inside a subcircuit "
-                   "xdut.0, where ngspice takes it as the global ground")
 def test_ground_inside_a_subcircuit_is_the_global_ground():
     text = ".subckt grounded C\nXC1 C 0 cap_cmim w=5u l=5u\n.ends\nXdut out grounded\n"
     assert measure.flatten(text)[0].terminals == {"plus": "out", "minus": "0"}
@@ -454,8 +452,6 @@ def test_dip_below_above_is_not_taken():
     assert 4e9 < measure.bandwidth(SWEEP, gains, 20.0, above) < 6e9
 
 
-@pytest.mark.xfail(strict=True, reason="bandwidth keeps the gain of a segment's "
-                   "lower end at `above`, which moves a crossing in that segment up")
 def test_crossing_does_not_move_with_above_inside_its_segment():
     # The line from 0 dB at 1 GHz to -4 dB at 10 GHz falls 3 dB at 10^9.75 Hz
     frequencies, gains = [1e9, 1e10], [0.0, -4.0]
