@@ -56,6 +56,7 @@ signoff: build
 # Figures come from the last sign-off run, pictures from the last build
 doc: | $(VENV)/installed
 	$(PYTHON) -m kemlay.report build/signoff/primitives/spec $(BUILD)/current.txt doc/figures
+	$(PYTHON) -m kemlay.datasheet build/signoff/driver/spec $(DRIVER)/current.txt doc/figures
 	$(PYTHON) doc/pictures.py $(BUILD) doc/pictures
 
 # ------------------------------------------------------------------------------

@@ -42,33 +42,40 @@ The findings are listed in the next table.
        step 2, and the SOA constraints.
      - Built: the interleaved pair of hbt_array, signed off as
        hbt_array_pair and as the driver's hbt_array_stage1, four devices a
-       side in the order ABBABAAB. Not built yet: the SOA test over five
-       corners and ten samples, in planned:driver_schematic and
-       planned:driver_sizing.
+       side in the order ABBABAAB, and the level shift of the driver
+       schematic. The rows vce_max and vbc_max of signoff/driver.toml hold
+       the rest point at five corners and ten samples on the schematic (the
+       driver datasheet, section 4). Not built yet: the record's peak, in the
+       tone bench of planned:driver_benches, and planned:driver_sizing.
    * - DR3
      - Compression and gain are worst at 125 C with low-resistance passives
        and a slow HBT, a corner outside the first set.
      - medium
      - The crossed corners hot_low_r and cold_high_r are in the locked
        specification.
-     - Built: every row of signoff/primitives.toml runs at all five corners.
-       Not built yet: the driver rows, in planned:driver_benches.
+     - Built: every row of signoff/primitives.toml and signoff/driver.toml
+       runs at all five corners. The rows gain_corners and idd_corners stand
+       in where signoff judges a row with samples at the typical corner
+       alone.
    * - DR4
      - Output noise grows with gain, so excess gain fails the 20 nV/rtHz row
        and the first estimate has no common window.
      - high
      - A gain window of 21 dB to 24 dB at every corner, a noise figure budget
        of 4.5 dB, and noise_out and nf as sizing constraints from step 2.
-     - Not built yet: the noise bench with its attenuator comparison in
-       planned:driver_benches, and planned:driver_sizing.
+     - Built: the noise bench with its attenuator comparison,
+       tests/test_driver.py (test_noise_of_an_attenuator_in_closed_form), and
+       the rows noise_out and nf on the schematic. Not built yet:
+       planned:driver_sizing.
    * - DR5
      - Transients with an extracted mirror of many fingers overrun the CI
        budget on two cores.
      - high
      - Short fixed transients, the 0 dBm figure at corners only, a 16-symbol
        EVM comparison in CI, and a resistor-degenerated mirror if needed.
-     - Built: the step times that .ci/run prints on every run. Not built yet:
-       the driver benches, in planned:driver_benches.
+     - Built: the step times that .ci/run prints on every run, with the
+       driver's dc, power_up, ac, noise and stability benches. Not built yet:
+       the transient benches, in planned:driver_benches.
    * - DR6
      - GDS is not committed, so on a clean clone and in a fault copy nothing
        is drawn and no fault can be caught.
@@ -112,8 +119,11 @@ The cases are listed in the next table.
      - The tail mirror is drawn with sg13_hv_nmos (row P1). A gating
        power-up bench sweeps IREF from 1 uA to 100 uA at 2.625 V, with
        IREF = 0 apart, and checks every device's rating.
-     - Not built yet: planned:case:tail_overstress, with the rule written
-       into planned:driver_schematic.
+     - Built: the power_up bench of signoff/driver.toml, whose rows
+       off_hv_nmos and power_up_hv_nmos hold every sg13_hv_nmos to 3.3 V
+       with IREF = 0 and over the IREF sweep at five corners, on the
+       schematic. Not built yet: the same rows on the extracted driver, in
+       planned:driver_layout.
    * - S2
      - vce_max_v, vbc_peak_v and mu_min are stretch rows, held only at
        schematic level. Extraction adds collector-base and interstage
@@ -124,8 +134,12 @@ The cases are listed in the next table.
      - The three figures become binding rows of the project's own driver
        configuration, on the extracted netlist at all five corners, with ten
        samples for the voltages.
-     - Not built yet: planned:case:driver_binding_rows, with the rule
-       written into planned:driver_benches.
+     - Built: vce_max, vbc_max, the power-up rows and mu_min are binding
+       rows of signoff/driver.toml at five corners, ten samples for the rest
+       voltages, held to the schematic until the layout exists. mu_min misses
+       on the schematic (signoff/pending). Not built yet: vbc_peak_v, in the
+       tone bench of planned:driver_benches, and the extracted driver, in
+       planned:driver_layout.
 
 3. Findings of the review of the changed plan
 =============================================
@@ -150,8 +164,10 @@ the review's own.
      - The tail mirror is a bias_mirror of sg13_hv_nmos units of 80/1 um.
      - Built: bias_mirror with device sg13_hv_nmos, signed off as
        bias_mirror_tail with its ratio row mirror_ratio_error_tail at five
-       corners and ten samples. Not built yet: the power_up bench and the
-       tail headroom of the dc bench, in planned:driver_benches.
+       corners and ten samples, and the driver's tail of 1:50:144:2 units.
+       The rows tail1_headroom and tail2_headroom of signoff/driver.toml hold
+       both tails at five corners and ten samples on the schematic, and the
+       power-up rows hold every sg13_hv_nmos.
    * - P2
      - hbt_array's 1.2 um Metal3 tracks carry 2.4 mA against 8 mA a side,
        a 12-emitter pair's emitter track has 5.6 ohm end to end, and a
@@ -178,16 +194,22 @@ the review's own.
      - The input common mode is a drop below VCC made by a mirror copy of
        IREF, so Vce is largest at the full IREF. Every HBT carrying current
        is held to 1.4 V.
-     - Not built yet: the input bias in planned:driver_schematic and the
-       power_up bench in planned:driver_benches.
+     - Built: the input bias of the driver schematic, a mirror copy of IREF
+       through a resistor from VCC (designs/driver/schematic.py), and the
+       row power_up_vce of signoff/driver.toml, which holds every HBT
+       carrying current to 1.4 V over the IREF sweep at the corner's supply
+       and at 2.625 V, at five corners. tests/test_driver.py
+       (test_power_up_device_just_past_its_rating) places a device past the
+       rating and just inside it.
    * - C2
      - Ten samples of vbc_peak_v through the 12-level qam bench would push CI
        to about 90 minutes on two cores.
      - medium
      - vbc_peak_v comes from one tone transient a sample, the qam bench runs
        at the corners only, and the budget has a line for each bench.
-     - Not built yet: planned:driver_benches. The step times that .ci/run
-       prints stand today.
+     - Built: the step times that .ci/run prints, with the driver's bench
+       time. Not built yet: the tone and qam benches, in
+       planned:driver_benches.
    * - C3
      - An hv unit at 250 uA leaves 0.224 V above saturation at slow_hot, so
        rppd source resistors are no fallback for a mirror with fewer fingers.

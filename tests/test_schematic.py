@@ -74,7 +74,7 @@ def test_tails_follow_the_mirror_units(written):
 # Current rating of the parts
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss driver:current:stage2 of signoff/"
+@pytest.mark.xfail(strict=True, reason="listed miss current:driver_stage2 of signoff/"
                    "pending: 1.8 mA a device on the 10 collector contacts of an Nx=2 "
                    "npn13G2, rated 1.749 mA at 125 C")
 def test_every_part_meets_its_current_rating(written):

@@ -1,0 +1,175 @@
+====================
+Two-stage HBT driver
+====================
+
+The driver is a two-stage inductorless differential class-A amplifier for a
+64-QAM transmit path, built only from Kemlay primitives. This datasheet
+describes its first cut (Kemlay architecture, section 3.2) at schematic
+level. The layout is not built yet, so no figure here includes extraction.
+
+The netlist netlists/driver.spice is written by designs/driver/schematic.py
+from designs/driver/sizing.toml alone, and ``make build`` writes it again
+into build/driver, where the sign-off holds the committed copy to it. The
+figures of sections 3 to 5 come from one run of ``signoff run
+signoff/driver.toml`` on that netlist, at the five corners of the
+specification and with ten fixed-seed mismatch samples where a row asks for
+them. The corner table is written by ``make doc`` from that run.
+
+1. Design
+=========
+
+1.1 Circuit
+-----------
+
+Two emitter-coupled pairs stand in cascade. The input reaches the stage-1
+bases through coupling capacitors. Stage 1 is an hbt_array pair of four
+npn13G2 a side, each with its own rppd ballast, so that the parallel ballast
+of a side is its degeneration. Its rppd loads hang from a level-shift
+resistor that carries the whole stage-1 current from VCC and lowers both
+stage-1 collectors together. The stage-1 collectors drive the stage-2 bases
+directly. Stage 2 is a second hbt_array pair with rppd loads from VCC, and
+its collectors drive the 50 ohm loads through coupling capacitors.
+
+Both tails and the input bias come from one bias_mirror of sg13_hv_nmos
+units of 80/1 um, fed by IREF into a reference of one unit. Its outputs hold
+50 units for stage 1, 144 for stage 2 and 2 for the input bias. The bias copy
+pulls its current through a resistor from VCC, so that the input common mode
+sits a drop below VCC proportional to IREF, decoupled to VSS and fed to each
+base through a bias resistor (review of the changed plan, C1). A capacitor
+array decouples VCC. Every part carries a p guard ring tied to VSS, so the
+driver has no NW port.
+
+1.2 Parts
+---------
+
+The parts and the drawn parameters that schematic.py chose for them are
+listed in the next table. Each resistance and capacitance of sizing.toml
+becomes the first geometry, in the order of kemlay.values, whose drawn cell
+meets its current rating at 125 C. A ballast is one rppd whose value is the
+stage's degeneration times its devices a side.
+
+.. include:: figures/driver_parts.rst
+
+The output stage's array falls short of its current rating. Its 1.8 mA a
+device exceeds the 1.749 mA that the ten collector contacts of an Nx=2
+npn13G2 carry at 125 C, by 3 %. The netlist is written all the same, and the
+miss stands in signoff/pending under current:driver_stage2 for the sizing
+to close.
+
+2. Ports
+========
+
+The ports of the subcircuit driver are given in the next table.
+
+======  ==========================================================
+Port    Use
+======  ==========================================================
+INP     positive input, coupled to the stage-1 base of side A
+INN     negative input
+OUTP    positive output, coupled from the stage-2 collector of side A
+OUTN    negative output
+IREF    reference current into the tail mirror, 100 uA
+VCC     supply
+VSS     ground, substrate and every guard ring
+======  ==========================================================
+
+3. Normal operation
+===================
+
+Every bench drives INP and INN from a 100 ohm differential source, loads
+OUTP and OUTN with 50 ohm each to VSS, and feeds IREF from an ideal source,
+as the specification's corner parameters give them. The figures at each
+corner without mismatch are given in the next table.
+
+.. include:: figures/driver_corners.rst
+
+With ten mismatch samples at tt, the transducer gain spans 24.53 dB to
+24.69 dB and the supply current 19.57 mA to 20.06 mA. Against the
+specification's binding rows, the schematic meets gain, idd, noise_out and
+nf at every corner. eps and evm have no bench yet. The stretch row for the
+-3 dB bandwidth is missed at every corner, and the stretch noise figure of
+4 dB is met.
+
+4. Device voltages and power-up
+===============================
+
+The project's own rows hold the device voltages to the ratings of the SG13G2
+Process Specification, listed in the next table.
+
+=============  ================================  ========  ============
+Device         Voltage                           Rating    Section
+=============  ================================  ========  ============
+npn13G2        Vce while carrying 1 uA or more   1.4 V     3.1, BVCEO
+npn13G2        collector above base              3.8 V     3.1, BVCBO
+npn13G2        emitter above base                1.0 V     3.1, BVEBO
+sg13_hv_nmos   any two terminals                 3.3 V     2.4, VGS
+cap_cmim       across the plates                 15 V      2.12, BVMIM
+=============  ================================  ========  ============
+
+The kit gives no figure for a base driven through resistors, so BVCEO holds
+every HBT that carries current. The specification gives rppd no voltage
+rating, so the power_up bench prints the largest rppd voltage without a row.
+The kit's model card for sg13_hv_nmos warns at 1.6 V from drain or source to
+bulk, which the driver passes with IREF off and at the bias copy's drain at
+rest. That disagreement with the specification is listed in signoff/pending
+under kit:sg13_hv_nmos_vdb_max.
+
+The dc bench holds the rest point at five corners with ten samples at each.
+Over those 50 runs the largest Vce is 0.969 V and the largest forward
+base-collector voltage 0.098 V, both at cold_high_r sample 10. The least
+headroom above saturation is 0.562 V for the stage-1 tail and 0.498 V for the
+stage-2 tail, both at slow_hot sample 10.
+
+The power_up bench sweeps IREF from 1 uA to 100 uA in steps of 1 uA at the
+corner's supply and again at 2.625 V, and runs IREF = 0 as a point of its
+own. Every figure stays inside its rating at every corner. With the input
+bias proportional to IREF, the largest Vce while carrying current is that of
+the full IREF, as the corner table shows. With IREF off the largest voltage
+on an sg13_hv_nmos and on a cap_cmim is the whole 2.625 V, and no junction
+of an npn13G2 is reverse biased by more than 0.2 uV.
+
+5. Stability
+============
+
+The stability bench runs ngspice's .sp analysis with a 50 ohm port on each
+of INP, INN, OUTP and OUTN from 0.1 GHz to 100 GHz, and converts the
+four-port matrix to its differential and common-mode parts, referred to
+100 ohm and 25 ohm. mu_min is the least Edwards-Sinsky factor of both.
+
+The differential mode is unconditionally stable at every corner. The common
+mode is not. Its factor falls below 1 between 1.0 GHz and 4.5 GHz, because
+the drain capacitance of the stage-1 tail loads both emitters in common mode
+and gives the stage-1 bases a negative input resistance. The case deck
+benches/cases/stability_tail_capacitance.sp (``make cases``) shows it. On
+ideal tail sources the common mode holds 1.31 at tt, and with the 1.9 pF
+that the stage-1 tail output shows at 100 MHz it falls to -2.94. The row
+mu_min is listed in signoff/pending with its figures, for the sizing to
+close.
+
+6. Benches and their comparisons
+================================
+
+The benches are plain ngspice decks under benches/driver. kemlay.measure
+computes the figures from what each deck writes in its run folder. The
+comparisons of the next table are tests in tests/test_driver.py.
+
+=========  ================================  ==============================================
+Bench      Prints                            Compared with
+=========  ================================  ==============================================
+dc         idd_ma, vce_max_v, vbc_max_v and  IREF times the mirror's units, within 3 %
+           the tail headroom
+power_up   largest voltage of each device    an npn13G2 and an sg13_hv_nmos held 0.01 V
+           kind, with IREF = 0 apart         past and inside their ratings, and an HBT
+                                             carrying no current left out of BVCEO
+ac         gain_db at f0, bw_ghz             a degenerated pair worked by hand from its
+                                             own gm, within 0.3 dB
+noise      vout_nv, nf_db at f0              an L pad, whose noise figure is its
+                                             available loss and whose output noise is
+                                             4kT Re(Z), at 27 C and 125 C
+stability  mu_diff_min, mu_cm_min, mu_min    the same L pad, whose factor follows from
+                                             its ABCD matrix
+=========  ================================  ==============================================
+
+The noise bench counts the load's noise in vout_nv and leaves it out of
+nf_db, since the next stage's noise is no part of this one's. It runs .noise
+twice, with a noisy and a noiseless resistor of each load swapped by alter.

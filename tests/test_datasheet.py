@@ -1,0 +1,74 @@
+# ==============================================================================
+# test_datasheet.py : driver figure tables and unreadable runs
+# ==============================================================================
+
+import pytest
+
+from kemlay import datasheet
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def fake_spec(root, skip=None, drop=None):
+    """Runs of every bench at every corner, each figure its corner's index."""
+    benches = {}
+    for bench, name, _, _ in datasheet.FIGURES:
+        benches.setdefault(bench, []).append(name)
+    for bench, names in benches.items():
+        for index, corner in enumerate(datasheet.CORNERS):
+            if (bench, corner) == skip:
+                continue
+            run = root / bench / corner
+            run.mkdir(parents=True)
+            lines = [f"{n} = {index + 1}.5" for n in names if n != drop]
+            (run / "post.log").write_text("noise of ngspice\n" + "\n".join(lines) + "\n")
+    return root
+
+
+# ------------------------------------------------------------------------------
+# Corner table
+# ------------------------------------------------------------------------------
+
+def test_each_corner_in_its_own_column(tmp_path):
+    text = datasheet.corner_table(fake_spec(tmp_path))
+    gain = next(l for l in text.splitlines() if l.startswith("Transducer gain"))
+    assert gain.split()[-6:] == ["1.5", "2.5", "3.5", "4.5", "5.5", "dB"]
+
+
+def test_a_missing_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_table(fake_spec(tmp_path, skip=("noise", "hot_low_r")))
+
+
+def test_a_missing_figure_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_table(fake_spec(tmp_path, drop="mu_cm_min"))
+
+
+def test_a_run_without_logs_fails(tmp_path):
+    (tmp_path / "run").mkdir()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.figures(tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
+# Parts table
+# ------------------------------------------------------------------------------
+
+def test_parts_in_the_order_written(tmp_path):
+    summary = tmp_path / "current.txt"
+    summary.write_text("Written by: test\n\n"
+                       "driver_tail: bias_mirror ratios=1:50 w=40\n"
+                       "  driver_tail: 9 conductors within their rating\n"
+                       "driver_load1: resistor_array w=6 l=4.025\n")
+    rows = datasheet.parts_table(summary).splitlines()
+    assert [r.split()[0] for r in rows if r.startswith("driver_")] == \
+        ["driver_tail", "driver_load1"]
+
+
+def test_a_summary_without_parts_fails(tmp_path):
+    summary = tmp_path / "current.txt"
+    summary.write_text("Written by: test\n\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parts_table(summary)

@@ -24,11 +24,21 @@ and `make build` refuses a cell whose tracks and vias fall short of it. The
 library manual, doc/kemlay.rst, gives their parameters and figures, and
 doc/design_review.rst follows the findings of the plan's reviews.
 
-## 2. Commands
+## 2. Driver
+
+The two-stage HBT driver is built from these primitives alone. Its netlist,
+netlists/driver.spice, is written by designs/driver/schematic.py from the
+sizes in designs/driver/sizing.toml, and its benches are the ngspice decks of
+benches/driver. The layout is not built yet, so the driver is signed off at
+schematic level. Its datasheet is doc/driver.rst.
+
+## 3. Commands
 
 `make` installs what is missing into a virtual environment, draws every
 signed-off layout and netlist into build/, runs the tests and both sign-offs,
-and prints their verdict lines. `make test` runs the tests. One cell is drawn
+and prints their verdict lines. `make build` draws the layouts and writes the
+netlists only, and `make doc` writes the figure tables of both documents from
+the last sign-off runs. `make test` runs the tests. One cell is drawn
 with
 
     kemlay cell hbt_array devices=4 nx=2 pattern=ABBA name=stage1 -o build/cells
@@ -39,7 +49,7 @@ benches/cases, `make timing` times one transient of the extracted output pair
 on the extracted tail mirror, and `make random SEED=1` draws parameter sets
 inside the manual's ranges and judges them by DRC and LVS.
 
-## 3. Sign-off
+## 4. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `signoff run signoff/primitives.toml`
