@@ -34,7 +34,7 @@ build: | $(VENV)/installed
 # Committed schematic netlists, held equal to the built ones by [[rebuilt]]
 netlists: build
 	cp $(BUILD)/*.spice netlists/
-	cp $(DRIVER)/driver.spice netlists/
+	cp $(DRIVER)/driver.spice netlists/driver/
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -7,13 +7,14 @@ The driver is a two-stage inductorless differential class-A amplifier for a
 describes its first cut (Kemlay architecture, section 3.2) at schematic
 level. The layout is not built yet, so no figure here includes extraction.
 
-The netlist netlists/driver.spice is written by designs/driver/schematic.py
-from designs/driver/sizing.toml alone, and ``make build`` writes it again
-into build/driver, where the sign-off holds the committed copy to it. The
-figures of sections 3 to 5 come from one run of ``signoff run
-signoff/driver.toml`` on that netlist, at the five corners of the
-specification and with ten fixed-seed mismatch samples where a row asks for
-them. The corner table is written by ``make doc`` from that run.
+The netlist netlists/driver/driver.spice is written by
+designs/driver/schematic.py from designs/driver/sizing.toml alone. ``make
+build`` writes it again into build/driver, and the sign-off holds the
+committed copy to it. The figures of sections 3 to 5 come from one run of
+``signoff run signoff/driver.toml`` on that netlist at commit 2e1a4af, at the
+five corners of the specification and with ten fixed-seed mismatch samples
+where a row asks for them. The corner table is written by ``make doc`` from
+that run.
 
 1. Design
 =========

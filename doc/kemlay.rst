@@ -456,6 +456,20 @@ just wide enough.
 
 .. include:: figures/current_rating.rst
 
+6.3 Geometry for a value
+------------------------
+
+A block that gives its resistors and capacitors as values takes their
+geometry from kemlay.values. A resistance becomes rppd segments whose sheet
+resistance times squares plus two heads, at the typical corner and 27 C,
+gives the value on the 5 nm grid. The candidates run from the fewest
+segments, so that the body and not the heads sets the value, to the
+narrowest width, with segments of 1 um to 40 um. An emitter ballast is one
+rppd of 0.5 um to 10 um. A capacitance becomes the fewest square cap_cmim
+units that MIM.g allows, of one side that gives the value with their
+perimeter. The driver takes the first candidate whose drawn cell meets its
+current rating (the driver datasheet, section 1.2).
+
 7. Faults
 =========
 

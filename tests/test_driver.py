@@ -186,7 +186,7 @@ def test_supply_current_of_the_driver_is_iref_times_its_ratios(tmp_path):
     with open(ROOT / "designs" / "driver" / "sizing.toml", "rb") as handle:
         tail = tomllib.load(handle)["tail"]
     units = tail["stage1_units"] + tail["stage2_units"] + tail["bias_units"]
-    folder, log = run_bench(tmp_path, "dc", (ROOT / "netlists" / "driver.spice").read_text())
+    folder, log = run_bench(tmp_path, "dc", (ROOT / "netlists" / "driver" / "driver.spice").read_text())
     expected_ma = 100e-6 * units * 1e3
     assert printed(log, "idd_ma") == pytest.approx(expected_ma, rel=0.03)
     figures = measure.dc_figures(folder)

@@ -574,3 +574,42 @@ def test_missing_or_garbled_temperature_fails(monkeypatch, text):
         monkeypatch.setenv("SIGNOFF_TEMP", text)
     with pytest.raises(measure.MeasureError):
         measure.environment_number("SIGNOFF_TEMP")
+
+
+# ------------------------------------------------------------------------------
+# Figures just past and inside the rows of signoff/driver.toml
+# ------------------------------------------------------------------------------
+
+def row_limit(name, bound):
+    with open(ROOT / "signoff" / "driver.toml", "rb") as handle:
+        rows = {r["name"]: r for r in tomllib.load(handle)["spec"]}
+    return rows[name][bound]
+
+
+@pytest.mark.parametrize("step, past", [(0.002, True), (-0.002, False)])
+def test_rest_figures_just_past_and_inside_their_rows(step, past):
+    vce = row_limit("vce_max", "max") + step
+    vbc = row_limit("vbc_max", "max") + step
+    devices, vectors = run_of([hbt("q1", vce, 0.8, 0.0, 1e-3),
+                               hbt("q2", 1.0, 1.0 + vbc, 0.2, 1e-3)])
+    figures = measure.rest_figures(devices, vectors)
+    assert (figures["vce_max_v"] > row_limit("vce_max", "max")) is past
+    assert (figures["vbc_max_v"] > row_limit("vbc_max", "max")) is past
+
+
+@pytest.mark.parametrize("step, past", [(-0.002, True), (0.002, False)])
+def test_headroom_just_past_and_inside_its_row(step, past):
+    devices, vectors = tail("xtail.xmout1_1")
+    limit = row_limit("tail1_headroom", "min")
+    saturation = {"n.xdut.xtail.xmout1_1": 0.6 - limit - step}
+    figure = measure.headroom(vectors, devices, saturation, 1)
+    assert (figure < limit) is past
+
+
+@pytest.mark.parametrize("step, past", [(-0.002, True), (0.002, False)])
+def test_mu_just_past_and_inside_its_row(step, past):
+    limit = row_limit("mu_min", "min")
+    # A matched attenuator's factor is 1 / a^2
+    a = complex(1 / math.sqrt(limit + step))
+    s = [[0, 0, a, 0], [0, 0, 0, a], [a, 0, 0, 0], [0, a, 0, 0]]
+    assert (min(measure.least_mu([s])) < limit) is past

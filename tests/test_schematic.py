@@ -39,7 +39,7 @@ def written(tmp_path_factory):
 def test_netlist_equals_the_committed_one_but_its_header(written):
     folder, _ = written
     body = lambda text: [l for l in text.splitlines() if not l.startswith("*")]
-    committed = (ROOT / "netlists" / "driver.spice").read_text()
+    committed = (ROOT / "netlists" / "driver" / "driver.spice").read_text()
     assert body((folder / "driver.spice").read_text()) == body(committed)
 
 

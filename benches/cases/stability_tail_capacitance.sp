@@ -9,7 +9,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include ../../netlists/driver.spice
+.include ../../netlists/driver/driver.spice
 .temp 27
 
 * ------------------------------------------------------------------------------

@@ -27,9 +27,9 @@ doc/design_review.rst follows the findings of the plan's reviews.
 ## 2. Driver
 
 The two-stage HBT driver is built from these primitives alone. Its netlist,
-netlists/driver.spice, is written by designs/driver/schematic.py from the
-sizes in designs/driver/sizing.toml, and its benches are the ngspice decks of
-benches/driver. The layout is not built yet, so the driver is signed off at
+netlists/driver/driver.spice, is written by designs/driver/schematic.py from
+the sizes in designs/driver/sizing.toml, and its benches are the ngspice
+decks of benches/driver. The layout is not built yet, so the driver is signed off at
 schematic level. Its datasheet is doc/driver.rst.
 
 ## 3. Commands
