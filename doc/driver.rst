@@ -11,7 +11,7 @@ The netlist netlists/driver/driver.spice is written by
 designs/driver/schematic.py from designs/driver/sizing.toml alone. ``make
 build`` writes it again into build/driver, and the sign-off holds the
 committed copy to it. The figures of sections 3 to 5 come from one run of
-``signoff run signoff/driver.toml`` on that netlist at commit 2e1a4af, at the
+``signoff run signoff/driver.toml`` on that netlist at commit 8665670, at the
 five corners of the specification and with ten fixed-seed mismatch samples
 where a row asks for them. The corner table is written by ``make doc`` from
 that run.

@@ -4,13 +4,12 @@
 
 import math
 
-from kemlay import tech
+from kemlay import bench, tech
 
 # ------------------------------------------------------------------------------
 # Ranges of the search
 # ------------------------------------------------------------------------------
 
-TNOM            = 27.0
 WIDTHS          = (1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 SEGMENT_L       = (1.0, 40.0)      # um of one resistor segment
 BALLAST_L       = (0.5, 10.0)      # um of one emitter ballast
@@ -24,39 +23,30 @@ class GeometryError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# Closed forms at the typical corner and 27 C
+# Closed forms of the characterisation benches, at 27 C
 # ------------------------------------------------------------------------------
-
-def rppd_model(corner="typ"):
-    """Sheet resistance in ohm a square and head resistance in ohm m."""
-    sheet = tech.corner_parameter("cornerRES.lib", f"res_{corner}", "rsh_rppd")
-    head  = tech.model_value("resistors_mod.lib", ".subckt rppd", "rzspec")
-    return sheet, head
-
 
 def rppd_ohms(w, l, series=1, parallel=1, corner="typ"):
     """Body plus two heads of each segment, chains in parallel."""
-    sheet, head = rppd_model(corner)
-    segment = sheet * l / w + 2 * head / (w * 1e-6)
-    return series / parallel * segment
+    params = dict(w=w, l=l, series=series, parallel=parallel)
+    return bench.nominal_resistance(params, corner, bench.TNOM)
 
 
 def rppd_length(ohms, w, corner="typ"):
     """Body length in um that gives one segment of w its value, on the grid."""
     if not ohms > 0 or not w > 0 or math.isinf(ohms):
         raise GeometryError(f"rppd of {ohms} ohm and w = {w} um has no length")
-    sheet, head = rppd_model(corner)
-    body = ohms - 2 * head / (w * 1e-6)
-    if body <= 0:
+    # The value is linear in the length: heads at l = 0, a square's worth per w
+    heads = rppd_ohms(w, 0.0, corner=corner)
+    per_um = rppd_ohms(w, 1.0, corner=corner) - heads
+    if ohms <= heads:
         raise GeometryError(f"{ohms:g} ohm is less than the heads of a {w:g} um rppd")
-    return tech.snap(body * w / sheet)
+    return tech.snap((ohms - heads) / per_um)
 
 
 def cmim_farads(w, l, units=1, corner="typ"):
     """Area and perimeter capacitance of units of w by l um."""
-    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
-    edge = tech.model_value("capacitors_mod.lib", ".model cmim_core", "CJSW")
-    return units * (area * w * l + edge * 2 * (w + l))
+    return bench.nominal_capacitance(dict(w=w, l=l, rows=units), corner, bench.TNOM)
 
 
 # ------------------------------------------------------------------------------
@@ -106,10 +96,11 @@ def capacitor_geometry(farads, corner="typ"):
         raise GeometryError(f"capacitance {farads!r} is not a positive number")
     largest = cmim_farads(MIM_SIDE[1], MIM_SIDE[1], 1, corner)
     units = math.ceil(farads / largest)
-    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
-    edge = tech.model_value("capacitors_mod.lib", ".model cmim_core", "CJSW")
-    # area w^2 + 4 edge w = C / units, in F/um2 and F/um
-    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * farads / units)) \
+    # A unit of side s holds area s^2 + perimeter s, read off two sides
+    one, two = cmim_farads(1.0, 1.0, 1, corner), cmim_farads(2.0, 2.0, 1, corner)
+    area = (two - 2 * one) / 2
+    perimeter = one - area
+    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * farads / units)) \
         / (2 * area)
     side = tech.snap(side)
     if side < MIM_SIDE[0]:
