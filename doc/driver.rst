@@ -123,7 +123,8 @@ stage-2 tail, both at slow_hot sample 10.
 
 The power_up bench sweeps IREF from 1 uA to 100 uA in steps of 1 uA at the
 corner's supply and again at 2.625 V, and runs IREF = 0 as a point of its
-own. Every figure stays inside its rating at every corner. With the input
+own, where an HBT that still carries 1 uA or more is held to BVCEO as well.
+Every figure stays inside its rating at every corner. With the input
 bias proportional to IREF, the largest Vce while carrying current is that of
 the full IREF, as the corner table shows. With IREF off the largest voltage
 on an sg13_hv_nmos and on a cap_cmim is the whole 2.625 V, and no junction

@@ -436,22 +436,30 @@ def dc_figures(run):
     return figures
 
 
+def merged_stresses(devices, runs):
+    """Largest stress of each kind over several runs."""
+    merged = {}
+    for path in runs:
+        for kind, found in stresses(devices, read_raw(path)).items():
+            if kind not in merged or found[0] > merged[kind][0]:
+                merged[kind] = found
+    return merged
+
+
 def power_up_figures(run):
+    """Stresses over the IREF sweep, and apart with IREF = 0. An HBT that
+    carries current with IREF off counts in the sweep's Vce as well."""
     devices = run_devices(run)
-    figures = {}
-    for prefix, names in (("", ("power_corner.raw", "power_high.raw")),
-                          ("off_", ("off_corner.raw", "off_high.raw"))):
-        merged = {}
-        for name in names:
-            for kind, found in stresses(devices, read_raw(run / name)).items():
-                if kind not in merged or found[0] > merged[kind][0]:
-                    merged[kind] = found
-        for kind, (value, _, _) in merged.items():
-            if prefix and kind == "npn_vce_on_v":
-                continue
-            figures[f"{prefix}{kind}"] = value
-        if not prefix and "npn_vce_on_v" not in merged:
-            raise MeasureError("no HBT carries current over the IREF sweep")
+    sweep = merged_stresses(devices, [run / "power_corner.raw", run / "power_high.raw"])
+    off = merged_stresses(devices, [run / "off_corner.raw", run / "off_high.raw"])
+    if "npn_vce_on_v" not in sweep:
+        raise MeasureError("no HBT carries current over the IREF sweep")
+    figures = {kind: value for kind, (value, _, _) in sweep.items()}
+    for kind, (value, _, _) in off.items():
+        if kind == "npn_vce_on_v":
+            figures[kind] = max(figures[kind], value)
+        else:
+            figures[f"off_{kind}"] = value
     return figures
 
 

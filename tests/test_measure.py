@@ -613,3 +613,32 @@ def test_mu_just_past_and_inside_its_row(step, past):
     a = complex(1 / math.sqrt(limit + step))
     s = [[0, 0, a, 0], [0, 0, 0, a], [a, 0, 0, 0], [0, a, 0, 0]]
     assert (min(measure.least_mu([s])) < limit) is past
+
+
+# ------------------------------------------------------------------------------
+# Power-up figures over the sweep and the off point
+# ------------------------------------------------------------------------------
+
+def power_up_runs(monkeypatch, sweep_vce, off_vce, off_current):
+    q_sweep, sweep = hbt("q1", sweep_vce, 0.8, 0.0, 1e-3)
+    _, off = hbt("q1", off_vce, 0.8, 0.0, off_current)
+    runs = {"power_corner.raw": sweep, "power_high.raw": sweep,
+            "off_corner.raw": off, "off_high.raw": off}
+    monkeypatch.setattr(measure, "run_devices", lambda run: [q_sweep])
+    monkeypatch.setattr(measure, "read_raw", lambda path: runs[path.name])
+
+
+@pytest.mark.parametrize("sweep_vce, off_vce", [(1.0, 1.2), (1.2, 1.0)])
+def test_hbt_carrying_current_with_iref_off_counts_in_the_sweep(monkeypatch, tmp_path,
+                                                                 sweep_vce, off_vce):
+    power_up_runs(monkeypatch, sweep_vce, off_vce, 1e-3)
+    figures = measure.power_up_figures(tmp_path)
+    assert figures["npn_vce_on_v"] == pytest.approx(1.2)
+    assert "off_npn_vce_on_v" not in figures
+
+
+def test_hbt_off_without_current_leaves_the_sweep_vce(monkeypatch, tmp_path):
+    power_up_runs(monkeypatch, 1.0, 2.0, 0.0)
+    figures = measure.power_up_figures(tmp_path)
+    assert figures["npn_vce_on_v"] == pytest.approx(1.0)
+    assert figures["off_npn_vcb_v"] == pytest.approx(1.2)
