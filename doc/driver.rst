@@ -108,8 +108,9 @@ cap_cmim       across the plates                 15 V      2.12, BVMIM
 =============  ================================  ========  ============
 
 The kit gives no figure for a base driven through resistors, so BVCEO holds
-every HBT that carries current. The specification gives rppd no voltage
-rating, so the power_up bench prints the largest rppd voltage without a row.
+every HBT that carries current. The specification gives rppd and the
+npn13G2 collector to substrate junction no voltage rating, so the power_up
+bench prints their largest voltages without a row.
 The kit's model card for sg13_hv_nmos warns at 1.6 V from drain or source to
 bulk, which the driver passes with IREF off and at the bias copy's drain at
 rest. That disagreement with the specification is listed in signoff/pending

@@ -239,6 +239,7 @@ def stresses(devices, vectors):
                     keep("npn_vce_on_v", v["c"] - v["e"], device, point)
                 keep("npn_vcb_v", v["c"] - v["b"], device, point)
                 keep("npn_veb_v", v["e"] - v["b"], device, point)
+                keep("npn_vcs_v", v["c"] - v["bn"], device, point)
             elif device.model in ("sg13_hv_nmos", "sg13_lv_nmos"):
                 names = list(v)
                 largest = max(abs(v[a] - v[b]) for i, a in enumerate(names)

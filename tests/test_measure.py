@@ -642,3 +642,11 @@ def test_hbt_off_without_current_leaves_the_sweep_vce(monkeypatch, tmp_path):
     figures = measure.power_up_figures(tmp_path)
     assert figures["npn_vce_on_v"] == pytest.approx(1.0)
     assert figures["off_npn_vcb_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_collector_to_substrate_largest_in_both_orders(reverse):
+    devices, vectors = both_orders([hbt("q1", 2.0, 0.9, 0.8, 1e-3),
+                                    hbt("q2", 1.0, 0.2, 0.3, 1e-3)], reverse)
+    assert measure.stresses(devices, vectors)["npn_vcs_v"] == \
+        (pytest.approx(2.0), "xdut.q1", 0)
