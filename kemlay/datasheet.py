@@ -6,8 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+from kemlay.bench import VALUE
+
 CORNERS = ["tt", "slow_hot", "fast_cold", "hot_low_r", "cold_high_r"]
-VALUE   = re.compile(r"^([a-z_0-9]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 PART    = re.compile(r"^(?P<cell>driver_\w+): (?P<primitive>\w+) (?P<params>.+)$")
 
 # Bench, figure, label and unit of each line of the corner table, in order

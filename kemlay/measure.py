@@ -2,7 +2,6 @@
 # measure.py : driver figures from the runs of its benches
 # ==============================================================================
 
-import cmath
 import math
 import os
 import re

@@ -2,6 +2,7 @@
 # conftest.py : shared fixtures of the Kemlay tests
 # ==============================================================================
 
+import os
 from pathlib import Path
 
 import pytest
@@ -28,3 +29,12 @@ def built(sign_off_sets):
         primitive = params.pop("primitive")
         cells[name] = PRIMITIVES[primitive](name=name, **params)
     return cells
+
+
+def spice_init(folder):
+    """The kit's compiled models for ngspice, as signoff gives them."""
+    osdi = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "r3_cmc")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder

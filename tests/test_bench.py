@@ -10,7 +10,7 @@ import pytest
 from kemlay import bench
 from kemlay.primitives.bias_mirror import bias_mirror
 from kemlay.primitives.hbt_array import DEFAULT_CURRENT
-from tests.conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT, spice_init
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -33,15 +33,6 @@ def typical_header(folder):
     path = folder / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def spice_init(folder):
-    """The kit's compiled models for ngspice, as signoff gives them."""
-    osdi = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "r3_cmc")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
 
 
 @pytest.fixture

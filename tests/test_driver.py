@@ -4,18 +4,16 @@
 
 import math
 import os
-import re
 import subprocess
 import tomllib
 
 import pytest
 
-from kemlay import measure
-from tests.conftest import CASES, ROOT
+from kemlay import bench, measure
+from tests.conftest import CASES, ROOT, spice_init
 
 BENCHES  = ROOT / "benches" / "driver"
 MODELS   = f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI     = f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/ngspice/osdi"
 
 # ------------------------------------------------------------------------------
 # A run folder as signoff builds it
@@ -40,9 +38,7 @@ def run_bench(folder, bench, cells, temp=27, extra=(), monkeypatch=None):
     deck = (BENCHES / f"{bench}.sp").read_text().splitlines()
     run = ["* test run"] + header(temp, extra) + [".include cells.spice"] + deck[1:]
     (folder / "run.sp").write_text("\n".join(run) + "\n")
-    init = ["set num_threads=1", "set ng_nomodcheck"] \
-        + [f"osdi {OSDI}/{name}.osdi" for name in ("psp103", "r3_cmc")]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    spice_init(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1",
                        SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
@@ -59,12 +55,6 @@ def run_bench(folder, bench, cells, temp=27, extra=(), monkeypatch=None):
 
 def case(name):
     return (CASES / name).read_text()
-
-
-def printed(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    assert match, f"no {name} printed"
-    return float(match.group(1))
 
 
 def config_rows():
@@ -109,12 +99,11 @@ def test_gain_of_a_pair_by_hand(tmp_path):
     point.mkdir()
     (point / "cells.spice").write_text(cells)
     (point / "run.sp").write_text(OPERATING_POINT.format(header="\n".join(header(27, ()))))
-    (point / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    spice_init(point)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=point, capture_output=True,
                             text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(point)))
-    gm = printed(result.stdout, r"@q\.xdut\.xqp\.qnpn13g2\[gm\]")
-    collector = printed(result.stdout, r"@q\.xdut\.xqp\.qnpn13g2\[ic\]")
-    base = printed(result.stdout, r"@q\.xdut\.xqp\.qnpn13g2\[ib\]")
+    gm, collector, base = bench.printed(result.stdout, [
+        f"@q.xdut.xqp.qnpn13g2[{name}]" for name in ("gm", "ic", "ib")])
 
     # The device's own gm, with self-heating and high injection in it, under
     # 20 ohm of degeneration and its ohmic emitter resistance, into 200 ohm
@@ -188,7 +177,7 @@ def test_supply_current_of_the_driver_is_iref_times_its_ratios(tmp_path):
     units = tail["stage1_units"] + tail["stage2_units"] + tail["bias_units"]
     folder, log = run_bench(tmp_path, "dc", (ROOT / "netlists" / "driver" / "driver.spice").read_text())
     expected_ma = 100e-6 * units * 1e3
-    assert printed(log, "idd_ma") == pytest.approx(expected_ma, rel=0.03)
+    assert bench.printed(log, ["idd_ma"])[0] == pytest.approx(expected_ma, rel=0.03)
     figures = measure.dc_figures(folder)
     assert 0 < figures["vce_max_v"] < 1.4
     assert figures["tail1_headroom_v"] > 0 and figures["tail2_headroom_v"] > 0
