@@ -50,6 +50,12 @@ def floor(record):
     return qam.evm_pct(qam.demodulate(record.samples, record), record.symbols)
 
 
+def spoilt(values):
+    values = np.array(values)
+    values[len(values) // 2] = np.nan
+    return values
+
+
 def orthogonal(reference, seed=7):
     """A fixed pattern of the reference's norm, orthogonal to it."""
     draw = np.random.default_rng(seed)
@@ -137,3 +143,134 @@ def test_taps_at_their_limits():
 def test_taps_refuse(rolloff, span, samples_per_symbol):
     with pytest.raises(qam.QamError):
         qam.rrc_taps(rolloff, span, samples_per_symbol)
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def test_fixed_seed_repeats_and_another_seed_differs():
+    first = qam.record(SYMBOL_RATE, ROLLOFF, symbols=256)
+    again = qam.record(SYMBOL_RATE, ROLLOFF, symbols=256)
+    other = qam.record(SYMBOL_RATE, ROLLOFF, symbols=256, seed=qam.SEED + 1)
+    assert np.array_equal(first.symbols, again.symbols)
+    assert np.array_equal(first.samples, again.samples)
+    assert not np.array_equal(first.symbols, other.symbols)
+
+
+def test_all_64_points_of_unit_mean_power_appear(specified):
+    points = np.unique(specified.symbols)
+    assert len(points) == 64
+    assert np.mean(np.abs(points) ** 2) == pytest.approx(1, abs=1e-12)
+    rails = np.round(points.real * math.sqrt(42)).astype(int)
+    assert sorted(set(rails)) == [-7, -5, -3, -1, 1, 3, 5, 7]
+    # 0.994 over the 4096 drawn
+    assert np.mean(np.abs(specified.symbols) ** 2) == pytest.approx(1, abs=0.02)
+
+
+def test_body_power_is_one_over_the_samples_a_symbol(specified):
+    assert len(specified.body()) == (qam.SYMBOLS - 1) * SAMPLES + 1
+    # 0.1243 against 0.125
+    assert specified.mean_power() == pytest.approx(1 / SAMPLES, rel=0.01)
+    assert specified.mean_power(scale=3) == pytest.approx(9 * specified.mean_power())
+
+
+def test_papr_by_hand(specified):
+    first = qam.SPAN * SAMPLES // 2
+    body = specified.samples[first:first + (qam.SYMBOLS - 1) * SAMPLES + 1]
+    ratio = np.max(np.abs(specified.samples) ** 2) / np.mean(np.abs(body) ** 2)
+    assert specified.papr_db() == pytest.approx(10 * math.log10(ratio), rel=1e-12)
+    # 6.60 dB
+    assert 6.5 < specified.papr_db() < 6.7
+
+
+@pytest.mark.parametrize("symbol_rate, symbols", [
+    (SYMBOL_RATE,  0),
+    (SYMBOL_RATE, -1),
+    (0.0,         16),
+    (-SYMBOL_RATE, 16),
+    (math.nan,    16),
+])
+def test_record_refuses(symbol_rate, symbols):
+    with pytest.raises(qam.QamError):
+        qam.record(symbol_rate, ROLLOFF, symbols=symbols)
+
+
+# ------------------------------------------------------------------------------
+# Receiver
+# ------------------------------------------------------------------------------
+
+def test_floor_of_the_specified_record(specified):
+    # 0.0337 % for span 32
+    assert floor(specified) < 0.05
+
+
+@pytest.mark.xfail(strict=True, reason="issue 9 section 3: the CI cross-check record "
+                   "of 16 symbols and span 6 has a floor of 3.35 % of its own, above "
+                   "the 3 % EVM that should dominate it")
+def test_floor_of_the_cross_check_record_lies_well_below_its_evm():
+    # a third of 3 %, adding 6 % to an rms sum of 3 %
+    assert floor(qam.record(SYMBOL_RATE, ROLLOFF, symbols=16, span=6)) < 1.0
+
+
+@pytest.mark.parametrize("gain", [0.37 * np.exp(2.1j), 5.0 * np.exp(-2.9j), -1j, 1e-3])
+def test_complex_gain_leaves_the_evm(specified, gain):
+    received = qam.demodulate(gain * specified.samples, specified)
+    assert qam.evm_pct(received, specified.symbols) == pytest.approx(floor(specified),
+                                                                     rel=1e-9)
+
+
+def test_hand_error_vector():
+    reference = np.ones(4, dtype=complex)
+    received = reference + 0.1 * np.array([1, -1, 1, -1])
+    assert qam.evm_pct(received, reference) == pytest.approx(10.0, rel=1e-12)
+    assert qam.evm_pct(0.5j * received, reference) == pytest.approx(10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.8 * np.exp(-1.3j)])
+def test_error_orthogonal_to_the_reference_survives_the_correction(specified, gain):
+    reference = specified.symbols
+    received = gain * (reference + 0.025 * orthogonal(reference))
+    assert qam.evm_pct(received, reference) == pytest.approx(2.5, rel=1e-9)
+
+
+def test_reference_against_itself_is_zero(specified):
+    assert qam.evm_pct(specified.symbols, specified.symbols) == 0
+
+
+@pytest.mark.parametrize("cut", ["short", "long", "empty", "nan"])
+def test_demodulate_refuses(specified, cut):
+    samples = {"short": specified.samples[:-1],
+               "long":  np.append(specified.samples, 0),
+               "empty": np.array([]),
+               "nan":   spoilt(specified.samples)}[cut]
+    with pytest.raises(qam.QamError):
+        qam.demodulate(samples, specified)
+
+
+@pytest.mark.parametrize("cut", ["short", "empty", "nan received", "nan reference",
+                                 "zero received"])
+def test_evm_refuses(specified, cut):
+    reference = specified.symbols
+    received, reference = {
+        "short":         (reference[:-1], reference),
+        "empty":         (np.array([]), np.array([])),
+        "nan received":  (spoilt(reference), reference),
+        "nan reference": (reference, spoilt(reference)),
+        "zero received": (np.zeros_like(reference), reference)}[cut]
+    with pytest.raises(qam.QamError):
+        qam.evm_pct(received, reference)
+
+
+def test_zero_received_samples_are_refused(specified):
+    silent = qam.demodulate(np.zeros_like(specified.samples), specified)
+    with pytest.raises(qam.QamError):
+        qam.evm_pct(silent, specified.symbols)
+
+
+@pytest.mark.filterwarnings("ignore::RuntimeWarning")
+@pytest.mark.xfail(strict=True, reason="evm_pct: an all-zero reference divides by zero "
+                   "and returns NaN instead of raising QamError")
+def test_zero_reference_is_refused():
+    with pytest.raises(qam.QamError):
+        qam.evm_pct(np.ones(4), np.zeros(4))
