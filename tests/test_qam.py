@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from kemlay import qam
 
@@ -274,3 +275,153 @@ def test_zero_received_samples_are_refused(specified):
 def test_zero_reference_is_refused():
     with pytest.raises(qam.QamError):
         qam.evm_pct(np.ones(4), np.zeros(4))
+
+
+# ------------------------------------------------------------------------------
+# Amplifier curves
+# ------------------------------------------------------------------------------
+
+LEVELS = np.array([0.1, 0.4, 0.9, 1.5])
+GAINS  = np.array([3.0, 2.9 * np.exp(0.05j), 2.5 * np.exp(0.2j), 1.8 * np.exp(0.6j)])
+
+
+def test_gain_at_the_levels():
+    curves = qam.Curves(LEVELS, GAINS)
+    np.testing.assert_allclose(curves.gain(LEVELS), GAINS, rtol=1e-12)
+
+
+def test_lowest_gain_held_below_the_lowest_level():
+    curves = qam.Curves(LEVELS, GAINS)
+    np.testing.assert_allclose(curves.gain([0.0, 0.01, 0.1]), GAINS[0], rtol=1e-12)
+
+
+def test_highest_level_is_the_limit():
+    curves = qam.Curves(LEVELS, GAINS)
+    assert curves.gain(LEVELS[-1]) == pytest.approx(GAINS[-1], rel=1e-12)
+    with pytest.raises(qam.QamError):
+        curves.gain(LEVELS[-1] * (1 + 1e-6))
+    with pytest.raises(qam.QamError):
+        curves.apply(np.array([0.2, LEVELS[-1] * (1 + 1e-6) * 1j]))
+
+
+@pytest.mark.xfail(strict=True, reason="Curves.gain: a NaN drive passes the limit "
+                   "check and comes back as a NaN gain instead of QamError")
+def test_nan_drive_is_refused():
+    with pytest.raises(qam.QamError):
+        qam.Curves(LEVELS, GAINS).gain([0.5, math.nan])
+
+
+@pytest.mark.parametrize("amplitudes, gains", [
+    ([1.0, 0.5],           [2.0, 2.0]),
+    ([0.5, 0.5],           [2.0, 2.0]),
+    ([0.1, 0.5, 0.3],      [2.0, 2.0, 2.0]),
+    ([0.0, 0.5],           [2.0, 2.0]),
+    ([-0.1, 0.5],          [2.0, 2.0]),
+    ([0.5],                [2.0]),
+    ([],                   []),
+    ([0.1, 0.5, 0.9],      [2.0, 2.0]),
+    ([0.1, 0.5],           [2.0, 2.0, 2.0]),
+    ([0.1, math.nan],      [2.0, 2.0]),
+    ([0.1, 0.5],           [2.0, complex(math.nan, 0)]),
+])
+def test_curves_refuse(amplitudes, gains):
+    with pytest.raises(qam.QamError):
+        qam.Curves(amplitudes, gains)
+
+
+def test_rising_amplitudes_accepted():
+    assert len(qam.Curves([0.5, 1.0], [2.0, 2.0]).amplitudes) == 2
+
+
+@pytest.mark.parametrize("step", [0.283, -0.283])
+def test_phase_across_pi_has_no_jump(step):
+    start = math.copysign(3.0, step)
+    curves = qam.Curves([0.5, 1.0], np.exp(1j * np.array([start, start + step])))
+    drive = np.linspace(0.5, 1.0, 11)
+    turned = np.angle(curves.gain(drive) * np.exp(-1j * start))
+    np.testing.assert_allclose(turned, np.linspace(0, step, 11), atol=1e-12)
+
+
+def test_constant_gain_scales_the_input():
+    gain = 1.5 * np.exp(0.4j)
+    samples = np.array([0.02, 0.3 - 0.1j, -1.2j, 1.4 * np.exp(2.5j)])
+    np.testing.assert_allclose(constant(gain).apply(samples), gain * samples, rtol=1e-12)
+
+
+def test_phase_lead_of_a_high_pass_is_a_positive_angle():
+    # omega R C = 1, a lead of 45 degrees
+    points, cycles = 32, 48
+    time = np.arange(points * cycles) / points
+    network = signal.lti([1 / (2 * np.pi), 0], [1 / (2 * np.pi), 1])
+    levels = np.array([0.5, 1.0])
+    gains = []
+    for amplitude in levels:
+        drive = carrier_wave(amplitude, 0.0, points, cycles)
+        _, output, _ = signal.lsim(network, drive, time)
+        settled = slice(-8 * points, None)
+        ratio = (qam.envelope(output[settled], points)
+                 / qam.envelope(drive[settled], points))
+        gains.append(np.mean(ratio))
+    sample = 0.75 * np.exp(0.3j)
+    lead = np.angle(qam.Curves(levels, gains).apply(sample) / sample)
+    # 0.7822 against pi / 4 from lsim's first-order hold
+    assert lead == pytest.approx(math.pi / 4, abs=5e-3)
+
+
+# ------------------------------------------------------------------------------
+# Drive for a power
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gain", [3 * np.exp(0.5j), 0.9])
+def test_constant_gain_drive_by_hand(specified, gain):
+    body = specified.body()
+    scale = qam.drive_for_power(specified, constant(gain), 0.05)
+    by_hand = math.sqrt(0.05 / (abs(gain) ** 2 * np.mean(np.abs(body) ** 2)))
+    assert scale == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_compression_asks_for_more_drive(specified):
+    curves = compressing()
+    power = 1.5
+    scale = qam.drive_for_power(specified, curves, power)
+    linear = math.sqrt(power / (abs(curves.gains[0]) ** 2 * specified.mean_power()))
+    # 1.24 times the linear drive
+    assert scale > 1.2 * linear
+    delivered = np.mean(np.abs(curves.apply(scale * specified.body())) ** 2)
+    assert delivered == pytest.approx(power, rel=1e-9)
+
+
+def test_power_past_the_highest_level_is_refused(specified):
+    curves = compressing()
+    top = curves.amplitudes[-1] / np.max(np.abs(specified.samples))
+    reach = np.mean(np.abs(curves.apply(top * specified.body())) ** 2)
+    assert qam.drive_for_power(specified, curves, reach * (1 - 1e-6)) < top
+    with pytest.raises(qam.QamError):
+        qam.drive_for_power(specified, curves, reach * (1 + 1e-6))
+
+
+@pytest.mark.parametrize("samples", [[0.5, 2.0], [2.0, 0.5]])
+def test_drive_bracket_ends_at_the_greatest_sample(samples):
+    # top 4.0 / 2.0, output 2.0 ** 2 * (0.25 + 4.0) / 2 = 8.5
+    record = hand_record(samples)
+    curves = constant(1.0, top=4.0)
+    assert qam.drive_for_power(record, curves, 8.5 * (1 - 1e-9)) == pytest.approx(2.0,
+                                                                                rel=1e-9)
+    with pytest.raises(qam.QamError):
+        qam.drive_for_power(record, curves, 8.5 * (1 + 1e-6))
+
+
+@pytest.mark.parametrize("power", [0.0, -0.05, math.nan])
+def test_drive_refuses_power(specified, power):
+    with pytest.raises(qam.QamError):
+        qam.drive_for_power(specified, constant(1.0), power)
+
+
+@pytest.mark.xfail(strict=True, reason="drive_for_power: a power below the output at "
+                   "the search's foot, 1e-6 of the top drive, escapes as brentq's bare "
+                   "ValueError instead of giving its scale")
+def test_drive_below_the_search_foot(specified):
+    top = constant(1.0).amplitudes[-1] / np.max(np.abs(specified.samples))
+    power = (1e-7 * top) ** 2 * specified.mean_power()
+    scale = qam.drive_for_power(specified, constant(1.0), power)
+    assert scale == pytest.approx(1e-7 * top, rel=1e-9)
