@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from fractions import Fraction
 
 import numpy as np
 import pytest
@@ -186,11 +187,11 @@ def test_papr_by_hand(specified):
 
 
 @pytest.mark.parametrize("symbol_rate, symbols", [
-    (SYMBOL_RATE,  0),
-    (SYMBOL_RATE, -1),
-    (0.0,         16),
+    (SYMBOL_RATE,   0),
+    (SYMBOL_RATE,  -1),
+    (0.0,          16),
     (-SYMBOL_RATE, 16),
-    (math.nan,    16),
+    (math.nan,     16),
 ])
 def test_record_refuses(symbol_rate, symbols):
     with pytest.raises(qam.QamError):
@@ -353,12 +354,12 @@ def test_phase_lead_of_a_high_pass_is_a_positive_angle():
     points, cycles = 32, 48
     time = np.arange(points * cycles) / points
     network = signal.lti([1 / (2 * np.pi), 0], [1 / (2 * np.pi), 1])
+    settled = slice(-8 * points, None)
     levels = np.array([0.5, 1.0])
     gains = []
     for amplitude in levels:
         drive = carrier_wave(amplitude, 0.0, points, cycles)
         _, output, _ = signal.lsim(network, drive, time)
-        settled = slice(-8 * points, None)
         ratio = (qam.envelope(output[settled], points)
                  / qam.envelope(drive[settled], points))
         gains.append(np.mean(ratio))
@@ -425,3 +426,110 @@ def test_drive_below_the_search_foot(specified):
     power = (1e-7 * top) ** 2 * specified.mean_power()
     scale = qam.drive_for_power(specified, constant(1.0), power)
     assert scale == pytest.approx(1e-7 * top, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Carrier
+# ------------------------------------------------------------------------------
+
+def test_rate_ratio_of_the_specification(specified):
+    assert qam.rate_ratio(CARRIER, specified) == Fraction(75, 7)
+
+
+def test_rate_ratio_at_its_limits(specified):
+    sample_rate = SYMBOL_RATE * SAMPLES
+    assert qam.rate_ratio(sample_rate * 1001 / 1000, specified) == Fraction(1001, 1000)
+    with pytest.raises(qam.QamError):
+        qam.rate_ratio(sample_rate * 1002 / 1001, specified)
+    assert qam.rate_ratio(CARRIER * (1 + 0.5e-9), specified) == Fraction(75, 7)
+    with pytest.raises(qam.QamError):
+        qam.rate_ratio(CARRIER * (1 + 1.5e-9), specified)
+
+
+@pytest.mark.parametrize("carrier", [CARRIER * math.pi / 3, -CARRIER])
+def test_rate_ratio_refuses(specified, carrier):
+    with pytest.raises(qam.QamError):
+        qam.rate_ratio(carrier, specified)
+
+
+@pytest.mark.xfail(strict=True, reason="rate_ratio: a zero carrier comes back as the "
+                   "ratio 0, a NaN or infinite one as Fraction's bare ValueError or "
+                   "OverflowError, none as QamError")
+@pytest.mark.parametrize("carrier", [0.0, math.nan, math.inf])
+def test_rate_ratio_refuses_a_garbled_carrier(specified, carrier):
+    with pytest.raises(qam.QamError):
+        qam.rate_ratio(carrier, specified)
+
+
+def test_round_trip_keeps_the_floor(specified):
+    cycles = qam.to_cycles(specified.samples, CARRIER, specified)
+    assert len(cycles) == math.ceil(len(specified.samples) * Fraction(75, 7))
+    back = qam.from_cycles(cycles, CARRIER, specified)
+    assert len(back) == len(specified.samples)
+    # 0.0337 %, 0.100 % with scipy's own window
+    assert qam.evm_pct(qam.demodulate(back, specified), specified.symbols) < 0.05
+
+
+def test_too_few_cycles_back_are_refused(specified):
+    cycles = qam.to_cycles(specified.samples, CARRIER, specified)
+    least = math.floor((len(specified.samples) - 1) * Fraction(75, 7)) + 1
+    assert len(qam.from_cycles(cycles[:least], CARRIER, specified)) == len(specified.samples)
+    with pytest.raises(qam.QamError):
+        qam.from_cycles(cycles[:least - 1], CARRIER, specified)
+
+
+def test_carrier_no_simple_multiple_is_refused_both_ways(specified):
+    with pytest.raises(qam.QamError):
+        qam.to_cycles(specified.samples, CARRIER * math.pi / 3, specified)
+    with pytest.raises(qam.QamError):
+        qam.from_cycles(specified.samples, CARRIER * math.pi / 3, specified)
+
+
+# ------------------------------------------------------------------------------
+# Envelope
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [2.5, -2.5, 0.0])
+def test_envelope_of_a_cosine(phase):
+    waveform = carrier_wave(0.7, phase, 32, 48)
+    envelope = qam.envelope(waveform, 32)
+    assert len(envelope) == 48
+    np.testing.assert_allclose(envelope, 0.7 * np.exp(1j * phase), rtol=0, atol=1e-12)
+
+
+def test_envelope_leaves_out_harmonics_and_offset():
+    time = np.arange(32 * 8) / 32
+    waveform = (carrier_wave(0.7, 2.5, 32, 8) + 0.2
+                + 0.3 * np.cos(4 * np.pi * time + 1.0) + 0.1 * np.cos(6 * np.pi * time))
+    np.testing.assert_allclose(qam.envelope(waveform, 32), 0.7 * np.exp(2.5j),
+                               rtol=0, atol=1e-12)
+
+
+def test_envelope_drops_a_partial_last_cycle():
+    waveform = carrier_wave(0.7, 2.5, 32, 3)
+    assert len(qam.envelope(waveform[:-1], 32)) == 2
+    assert len(qam.envelope(waveform[:32], 32)) == 1
+
+
+def test_envelope_at_three_points_a_cycle():
+    np.testing.assert_allclose(qam.envelope(carrier_wave(0.7, 2.5, 3, 4), 3),
+                               0.7 * np.exp(2.5j), rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("cut", ["short", "empty", "nan"])
+def test_envelope_refuses(cut):
+    waveform = carrier_wave(0.7, 2.5, 32, 2)
+    waveform = {"short": waveform[:31],
+                "empty": np.array([]),
+                "nan":   spoilt(waveform)}[cut]
+    with pytest.raises(qam.QamError):
+        qam.envelope(waveform, 32)
+
+
+@pytest.mark.xfail(strict=True, reason="envelope: 2 points a cycle put the carrier on "
+                   "the Nyquist bin and return 2 A cos p, 1 point returns twice the "
+                   "samples, and 0 raises a bare ZeroDivisionError, none QamError")
+@pytest.mark.parametrize("points", [2, 1, 0])
+def test_envelope_refuses_fewer_than_three_points_a_cycle(points):
+    with pytest.raises(qam.QamError):
+        qam.envelope(carrier_wave(0.7, 2.5, max(points, 1), 8), points)
