@@ -126,7 +126,10 @@ def evm_pct(received, reference):
     reference = finite(reference, "reference symbols")
     if received.shape != reference.shape:
         raise QamError(f"{received.shape} received against {reference.shape}")
-    gain = np.vdot(reference, received) / np.vdot(reference, reference)
+    power = np.vdot(reference, reference).real
+    if power == 0:
+        raise QamError("the reference symbols are all zero")
+    gain = np.vdot(reference, received) / power
     if abs(gain) == 0:
         raise QamError("the received symbols have no part of the reference")
     error = received / gain - reference
@@ -157,6 +160,8 @@ class Curves:
     def gain(self, amplitude):
         """Complex gain at each amplitude, the lowest level's below it."""
         amplitude = np.asarray(amplitude, dtype=float)
+        if not np.all(np.isfinite(amplitude)):
+            raise QamError("drive amplitudes not finite")
         if np.any(amplitude > self.amplitudes[-1] * (1 + 1e-12)):
             raise QamError(f"drive {np.max(amplitude):.4g} beyond the highest "
                            f"level {self.amplitudes[-1]:.4g}")
@@ -182,7 +187,8 @@ def drive_for_power(record, curves, power):
     if excess(top) < 0:
         raise QamError("the highest level does not reach the mean output power "
                        "with the record's peak inside the curves")
-    return optimize.brentq(excess, top * 1e-6, top, xtol=1e-12 * top, rtol=1e-12)
+    # At zero drive the excess is exactly -1, so the bracket holds any power
+    return optimize.brentq(excess, 0.0, top, xtol=1e-300, rtol=1e-12)
 
 
 # ------------------------------------------------------------------------------
@@ -191,6 +197,8 @@ def drive_for_power(record, curves, power):
 
 def rate_ratio(carrier, record):
     """Carrier cycles over record samples, as a fraction."""
+    if not 0 < carrier < math.inf:
+        raise QamError(f"carrier {carrier}")
     ratio = Fraction(carrier / (record.symbol_rate * record.samples_per_symbol))
     ratio = ratio.limit_denominator(1000)
     if abs(float(ratio) * record.symbol_rate * record.samples_per_symbol
@@ -220,6 +228,8 @@ def from_cycles(samples, carrier, record):
 def envelope(waveform, points_per_cycle):
     """Complex envelope of a carrier sampled from a cycle's start, one value a
     cycle, by a DFT over each whole cycle."""
+    if points_per_cycle < 3:
+        raise QamError(f"{points_per_cycle} points a cycle, 3 or more needed")
     waveform = finite(waveform, "waveform")
     cycles = len(waveform) // points_per_cycle
     if cycles < 1:

@@ -271,8 +271,6 @@ def test_zero_received_samples_are_refused(specified):
 
 
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
-@pytest.mark.xfail(strict=True, reason="evm_pct: an all-zero reference divides by zero "
-                   "and returns NaN instead of raising QamError")
 def test_zero_reference_is_refused():
     with pytest.raises(qam.QamError):
         qam.evm_pct(np.ones(4), np.zeros(4))
@@ -305,8 +303,6 @@ def test_highest_level_is_the_limit():
         curves.apply(np.array([0.2, LEVELS[-1] * (1 + 1e-6) * 1j]))
 
 
-@pytest.mark.xfail(strict=True, reason="Curves.gain: a NaN drive passes the limit "
-                   "check and comes back as a NaN gain instead of QamError")
 def test_nan_drive_is_refused():
     with pytest.raises(qam.QamError):
         qam.Curves(LEVELS, GAINS).gain([0.5, math.nan])
@@ -418,9 +414,6 @@ def test_drive_refuses_power(specified, power):
         qam.drive_for_power(specified, constant(1.0), power)
 
 
-@pytest.mark.xfail(strict=True, reason="drive_for_power: a power below the output at "
-                   "the search's foot, 1e-6 of the top drive, escapes as brentq's bare "
-                   "ValueError instead of giving its scale")
 def test_drive_below_the_search_foot(specified):
     top = constant(1.0).amplitudes[-1] / np.max(np.abs(specified.samples))
     power = (1e-7 * top) ** 2 * specified.mean_power()
@@ -452,9 +445,6 @@ def test_rate_ratio_refuses(specified, carrier):
         qam.rate_ratio(carrier, specified)
 
 
-@pytest.mark.xfail(strict=True, reason="rate_ratio: a zero carrier comes back as the "
-                   "ratio 0, a NaN or infinite one as Fraction's bare ValueError or "
-                   "OverflowError, none as QamError")
 @pytest.mark.parametrize("carrier", [0.0, math.nan, math.inf])
 def test_rate_ratio_refuses_a_garbled_carrier(specified, carrier):
     with pytest.raises(qam.QamError):
@@ -526,9 +516,6 @@ def test_envelope_refuses(cut):
         qam.envelope(waveform, 32)
 
 
-@pytest.mark.xfail(strict=True, reason="envelope: 2 points a cycle put the carrier on "
-                   "the Nyquist bin and return 2 A cos p, 1 point returns twice the "
-                   "samples, and 0 raises a bare ZeroDivisionError, none QamError")
 @pytest.mark.parametrize("points", [2, 1, 0])
 def test_envelope_refuses_fewer_than_three_points_a_cycle(points):
     with pytest.raises(qam.QamError):
