@@ -171,10 +171,17 @@ def test_stability_of_an_attenuator_in_closed_form(tmp_path):
 # Supply current against the mirror ratios
 # ------------------------------------------------------------------------------
 
+# Current per um of an 80 um finger over a 40 um one at tt, from
+# benches/cases/hv_finger_width.sp
+OUTPUT_FINGER = 1 - 0.0453
+
+
 def test_supply_current_of_the_driver_is_iref_times_its_ratios(tmp_path):
     with open(ROOT / "designs" / "driver" / "sizing.toml", "rb") as handle:
         tail = tomllib.load(handle)["tail"]
     units = tail["stage1_units"] + tail["stage2_units"] + tail["bias_units"]
+    if tail["output_finger_w"] != tail["finger_w"]:
+        units *= OUTPUT_FINGER
     folder, log = run_bench(tmp_path, "dc", (ROOT / "netlists" / "driver" / "driver.spice").read_text())
     expected_ma = 100e-6 * units * 1e3
     assert bench.printed(log, ["idd_ma"])[0] == pytest.approx(expected_ma, rel=0.03)

@@ -7,21 +7,26 @@
 .temp 27
 
 * ------------------------------------------------------------------------------
-* Reference unit of two 40 um fingers, output of two 160 um fingers
+* Reference unit of two 40 um fingers, outputs of two 160 um and 80 um fingers
 * ------------------------------------------------------------------------------
-* The output has four times the reference's width, so at equal current
-* density it carries four times the reference current.
+* The outputs have four and two times the reference's width, so at equal
+* current density they carry four and two times the reference current. The
+* driver's tail outputs use the 80 um finger.
 Vcc       vcc    0      2.5
 Iref      vcc    ref    100u
 Xref      ref ref 0 0   sg13_hv_nmos w=80u l=1u ng=2
 Ehold     hold   0      ref 0 1
 Vsense    hold   out    0
 Xout      out ref 0 0   sg13_hv_nmos w=320u l=1u ng=2
+Vhalf     hold   half   0
+Xhalf     half ref 0 0  sg13_hv_nmos w=160u l=1u ng=2
 
 .control
 op
 let error = 100 * (i(vsense) / (4 * 100e-6) - 1)
-print error
+let half_error = 100 * (i(vhalf) / (2 * 100e-6) - 1)
+print error half_error
 echo "wide_finger_error_pct = $&error"
+echo "output_finger_error_pct = $&half_error"
 .endc
 .end

@@ -22,8 +22,8 @@ class SizingError(ValueError):
 # ------------------------------------------------------------------------------
 
 SECTIONS = {
-    "tail":     ("device", "finger_w", "l", "fingers", "reference",
-                 "stage1_units", "stage2_units", "bias_units"),
+    "tail":     ("device", "finger_w", "output_finger_w", "l", "fingers",
+                 "reference", "stage1_units", "stage2_units", "bias_units"),
     "stage1":   ("devices", "nx", "degeneration", "load", "level_shift"),
     "stage2":   ("devices", "nx", "degeneration", "load"),
     "bias":     ("drop", "base", "base_current"),
@@ -72,7 +72,8 @@ def parts(sizing):
     return [
         ("Xtail", "driver_tail", "bias_mirror",
          dict(ratios=ratios, device=tail["device"], w=tail["finger_w"],
-              l=tail["l"], fingers=tail["fingers"], current=tail["reference"]),
+              output_w=tail["output_finger_w"], l=tail["l"],
+              fingers=tail["fingers"], current=tail["reference"]),
          dict(REF="IREF", OUT1="tail1", OUT2="tail2", OUT3="bias", VSS="VSS")),
         ("Xstage1", "driver_stage1", "hbt_array",
          dict(devices=one["devices"], nx=one["nx"], pattern="ABBA",
