@@ -54,10 +54,15 @@ signoff: build
 # ------------------------------------------------------------------------------
 
 # Figures come from the last sign-off run, pictures from the last build
-doc: | $(VENV)/installed
+doc: | $(VENV)/installed $(VENV)/doc-installed
 	$(PYTHON) -m kemlay.report build/signoff/primitives/spec $(BUILD)/current.txt doc/figures
 	$(PYTHON) -m kemlay.datasheet build/signoff/driver/spec $(DRIVER)/current.txt doc/figures
 	$(PYTHON) doc/pictures.py $(BUILD) doc/pictures
+	$(PYTHON) doc/driver_plots.py build/signoff/driver/spec/qam/tt doc/pictures
+
+$(VENV)/doc-installed: pyproject.toml | $(VENV)/installed
+	$(VENV)/bin/pip install --quiet --editable '.[test,doc]'
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Review cases

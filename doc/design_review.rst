@@ -164,7 +164,8 @@ the review's own.
      - The tail mirror is a bias_mirror of sg13_hv_nmos units of 80/1 um.
      - Built: bias_mirror with device sg13_hv_nmos, signed off as
        bias_mirror_tail with its ratio row mirror_ratio_error_tail at five
-       corners and ten samples, and the driver's tail of 1:50:144:2 units.
+       corners and ten samples, and the driver's tail of 1:52:150:2 reference
+       units, whose outputs have 80 um fingers.
        The rows tail1_headroom and tail2_headroom of signoff/driver.toml hold
        both tails at five corners and ten samples on the schematic, and the
        power-up rows hold every sg13_hv_nmos.

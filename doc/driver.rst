@@ -31,9 +31,14 @@ stage-1 collectors together. The stage-1 collectors drive the stage-2 bases
 directly. Stage 2 is a second hbt_array pair with rppd loads from VCC, and
 its collectors drive the 50 ohm loads through coupling capacitors.
 
-Both tails and the input bias come from one bias_mirror of sg13_hv_nmos
-units of 80/1 um, fed by IREF into a reference of one unit. Its outputs hold
-50 units for stage 1, 144 for stage 2 and 2 for the input bias. The bias copy
+Both tails and the input bias come from one bias_mirror of sg13_hv_nmos,
+fed by IREF into a reference unit of two 40 um fingers, 80/1 um. Its output
+units have two 80 um fingers each, twice the reference's width, which halves
+the MOS count of the transient benches (Kemlay architecture, section 5).
+Counted in reference units, the outputs hold 52 for stage 1, 150 for stage 2
+and 2 for the input bias. An 80 um finger carries 4.5 % less current per um
+than a 40 um one at tt (benches/cases/hv_finger_width.sp), so the counts
+keep the first cut's 5.0 mA and 14.4 mA. The bias copy
 pulls its current through a resistor from VCC, so that the input common mode
 sits a drop below VCC proportional to IREF, decoupled to VSS and fed to each
 base through a bias resistor (review of the changed plan, C1). A capacitor

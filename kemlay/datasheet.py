@@ -26,6 +26,16 @@ FIGURES = [
     ("dc",        "tail2_headroom_v", "Stage-2 tail above saturation",     "V"),
     ("power_up",  "npn_vce_on_v",     "Largest Vce carrying current, power-up", "V"),
     ("power_up",  "hv_nmos_v",        "Largest sg13_hv_nmos voltage, power-up", "V"),
+    ("tone",      "eps_pct",          "Compression index at -5 dBm",       "%"),
+    ("tone",      "compression_db",   "Gain change at -5 dBm",             "dB"),
+    ("tone",      "phase_deg",        "Phase change at -5 dBm",            "deg"),
+    ("tone",      "gain_db",          "Small-signal gain, transient",      "dB"),
+    ("tone",      "vbc_peak_v",       "Largest forward Vbc at the record's peak", "V"),
+    ("tone",      "vce_peak_v",       "Largest Vce at the record's peak",  "V"),
+    ("tone_0dbm", "eps_pct",          "Compression index at 0 dBm",        "%"),
+    ("qam",       "evm_pct",          "EVM at -8 dBm average",             "%"),
+    ("qam",       "am_am_db",         "AM/AM at the record's peak",        "dB"),
+    ("qam",       "am_pm_deg",        "AM/PM at the record's peak",        "deg"),
 ]
 
 
@@ -38,9 +48,10 @@ class DatasheetError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def figures(run):
-    """Every 'name = number' line that the deck and its post script printed."""
+    """Every 'name = number' line that the deck and its post script, or the
+    bench's command, printed."""
     found = {}
-    logs = [run / "run.log", run / "post.log"]
+    logs = [run / "run.log", run / "post.log", run / "command.log"]
     if not any(log.is_file() for log in logs):
         raise DatasheetError(f"{run} holds no log")
     for log in logs:

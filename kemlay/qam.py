@@ -237,3 +237,41 @@ def envelope(waveform, points_per_cycle):
     phase = np.exp(-2j * np.pi * np.arange(points_per_cycle) / points_per_cycle)
     shaped = waveform[:cycles * points_per_cycle].reshape(cycles, points_per_cycle)
     return 2 * shaped @ phase / points_per_cycle
+
+
+# ------------------------------------------------------------------------------
+# Alignment
+# ------------------------------------------------------------------------------
+# An amplifier delays the envelope by its group delay, tens of picoseconds,
+# which a memoryless AM/AM and AM/PM model does not. A receiver takes it out
+# with its symbol timing, as here, before the one gain correction.
+
+def delay(received, sent, record):
+    """Delay of received behind sent in samples, from the phase slope of
+    their cross-spectrum inside the signal's band."""
+    received = finite(received, "received samples")
+    sent = finite(sent, "sent samples")
+    if received.shape != sent.shape:
+        raise QamError(f"{received.shape} received against {sent.shape} sent")
+    frequencies = np.fft.fftfreq(len(sent))
+    band = np.abs(frequencies) <= 0.5 / record.samples_per_symbol
+    omega = 2 * np.pi * frequencies[band]
+    reference = np.conj(np.fft.fft(sent))
+    total = 0.0
+    # The slope is exact for a small residual, so three passes converge
+    for _ in range(3):
+        cross = (np.fft.fft(received) * np.exp(2j * np.pi * frequencies * total)
+                 * reference)[band]
+        weight = np.abs(cross)
+        if not np.sum(weight) > 0:
+            raise QamError("received and sent share no power in the band")
+        phase = np.angle(cross / cross[np.argmax(weight)])
+        total -= np.sum(weight * omega * phase) / np.sum(weight * omega ** 2)
+    return total
+
+
+def advance(samples, count):
+    """Samples moved earlier by a fractional count, through the spectrum."""
+    samples = finite(samples, "samples")
+    frequencies = np.fft.fftfreq(len(samples))
+    return np.fft.ifft(np.fft.fft(samples) * np.exp(2j * np.pi * frequencies * count))

@@ -72,3 +72,10 @@ def test_a_summary_without_parts_fails(tmp_path):
     summary.write_text("Written by: test\n\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.parts_table(summary)
+
+
+def test_a_command_bench_is_read_from_its_log(tmp_path):
+    run = tmp_path / "tone" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("eps_pct = 1.58\nsteps = 2\n")
+    assert datasheet.figures(run) == {"eps_pct": 1.58, "steps": 2.0}

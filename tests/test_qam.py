@@ -520,3 +520,36 @@ def test_envelope_refuses(cut):
 def test_envelope_refuses_fewer_than_three_points_a_cycle(points):
     with pytest.raises(qam.QamError):
         qam.envelope(carrier_wave(0.7, 2.5, max(points, 1), 8), points)
+
+
+# ------------------------------------------------------------------------------
+# Alignment
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def short():
+    return qam.record(SYMBOL_RATE, ROLLOFF, symbols=16, span=6)
+
+
+@pytest.mark.parametrize("count", [0.3, -0.3, 0.011, -0.05])
+def test_delay_of_a_delayed_copy(short, count):
+    late = qam.advance(short.samples, -count) * np.exp(0.7j)
+    assert qam.delay(late, short.samples, short) == pytest.approx(count, rel=1e-4)
+
+
+def test_advance_undoes_a_delay(short):
+    late = qam.advance(short.samples, -0.3)
+    back = qam.advance(late, qam.delay(late, short.samples, short))
+    ideal = qam.demodulate(short.samples, short)
+    assert qam.evm_pct(qam.demodulate(back, short), ideal) < 0.05
+    # Without it, a 0.3 sample delay costs several percent
+    assert qam.evm_pct(qam.demodulate(late, short), ideal) > 1.0
+
+
+@pytest.mark.parametrize("cut", ["length", "nan", "zero"])
+def test_delay_refuses(short, cut):
+    received = {"length": short.samples[:-1],
+                "nan":    spoilt(short.samples),
+                "zero":   np.zeros_like(short.samples)}[cut]
+    with pytest.raises(qam.QamError):
+        qam.delay(received, short.samples, short)

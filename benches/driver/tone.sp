@@ -1,0 +1,29 @@
+* ==============================================================================
+* tone.sp : single tone at f0 on the driver, written by kemlay.tone
+* ==============================================================================
+* A template whose fields kemlay.tone fills, one deck a drive. The source
+* is a sine across the 100 ohm differential source, split evenly between its
+* halves. The small-signal deck runs op and .ac alone, and its collector
+* currents tell which HBTs carry current. Each drive runs a transient alone.
+.include ${header}
+.include ${netlist}
+* Newton's default reltol of 1e-3 leaves 1.4 % of a cubic's index, and
+* 1e-4 leaves 0.04 % (tests/test_tone.py).
+.options reltol=1e-4 ${options}
+
+Vsupply   vdd    0      {vdd}
+Iref      vdd    iref   {iref}
+Vsource_p sp     0      dc 0 ac 0.5     sin(0 ${half} ${f0})
+Vsource_n sn     0      dc 0 ac 0.5 180 sin(0 -${half} ${f0})
+Rsource_p sp     inp    {rsource / 2}
+Rsource_n sn     inn    {rsource / 2}
+Rload_p   outp   0      {rload / 2}
+Rload_n   outn   0      {rload / 2}
+
+Xdut      inp inn outp outn iref vdd 0  driver
+
+.control
+set filetype = ascii
+${analyses}
+.endc
+.end
