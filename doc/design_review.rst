@@ -31,8 +31,14 @@ The findings are listed in the next table.
      - The output emitter count is the smallest whose peak current stays at
        or below 0.7 of the knee current. The patch halves Nx and keeps the
        ballast.
-     - Not built yet: the schematic run of the halved copy in
-       planned:driver_sizing, and planned:fault:emitter_area_halved.
+     - Run once at schematic level on the first cut: the halved copy, Nx of
+       every stage-2 device from 2 to 1 with the ballast kept, gives eps of
+       1.546 % at tt and 1.940 % at slow_hot, against the first cut's
+       1.602 % and 1.892 % (tone bench, the copy's netlist through ``signoff
+       sim``). Halving the array lowers eps at tt and raises it by 0.05
+       points at slow_hot, so the first cut would not catch the fault. Not
+       built yet: planned:fault:emitter_area_halved, which comes with the
+       sizing.
    * - DR2
      - Direct coupling leaves the stage-2 base-collector junction forward
        biased at the record's peaks, and one mismatch sample saturates it.
@@ -45,8 +51,12 @@ The findings are listed in the next table.
        side in the order ABBABAAB, and the level shift of the driver
        schematic. The rows vce_max and vbc_max of signoff/driver.toml hold
        the rest point at five corners and ten samples on the schematic (the
-       driver datasheet, section 4). Not built yet: the record's peak, in the
-       tone bench of planned:driver_benches, and planned:driver_sizing.
+       driver datasheet, section 4). The rows vbc_peak, with ten samples at
+       tt and at slow_hot, and vbc_peak_corners hold the junction at the
+       record's peak power from the tone bench. The first cut misses both,
+       0.401 V at slow_hot sample 6 and 0.301 V to 0.325 V at the corners
+       (the driver datasheet, section 4). Not built yet:
+       planned:driver_sizing.
    * - DR3
      - Compression and gain are worst at 125 C with low-resistance passives
        and a slow HBT, a corner outside the first set.
@@ -73,9 +83,12 @@ The findings are listed in the next table.
      - high
      - Short fixed transients, the 0 dBm figure at corners only, a 16-symbol
        EVM comparison in CI, and a resistor-degenerated mirror if needed.
-     - Built: the step times that .ci/run prints on every run, with the
-       driver's dc, power_up, ac, noise and stability benches. Not built yet:
-       the transient benches, in planned:driver_benches.
+     - Built: the step times that .ci/run prints on every run, with all the
+       driver's benches, tone, tone_0dbm and qam among them, and the
+       16-symbol EVM comparison in the tests. The tail's outputs use 80 um
+       fingers, which halves their MOS count. The transient benches still
+       take more than their lines, listed in signoff/pending under
+       budget:driver_transients.
    * - DR6
      - GDS is not committed, so on a clean clone and in a fault copy nothing
        is drawn and no fault can be caught.
@@ -90,8 +103,11 @@ The findings are listed in the next table.
      - medium
      - The small-signal gain comes from the same transient and DFT at 30 dB
        below the rated drive, with the .ac value printed beside it.
-     - Not built yet: the floor tests of the tone bench, in
-       planned:driver_benches.
+     - Built: tests/test_tone.py holds the index below 0.05 % on a linear
+       RC network (test_index_floor_on_a_linear_network) and on the driver
+       between drives 30 dB and 40 dB below the rated one
+       (test_driver_index_floor_at_low_drive). The tone bench prints the
+       .ac gain beside the transient one, 24.70 dB both at tt.
 
 2. Cases of the second review
 =============================
@@ -208,9 +224,11 @@ the review's own.
      - medium
      - vbc_peak_v comes from one tone transient a sample, the qam bench runs
        at the corners only, and the budget has a line for each bench.
-     - Built: the step times that .ci/run prints, with the driver's bench
-       time. Not built yet: the tone and qam benches, in
-       planned:driver_benches.
+     - Built: vbc_peak_v comes from the tone bench, whose search for the
+       record's peak power starts from the cubic through its two measured
+       gains and took one transient in each of the 25 runs of the last
+       sign-off. The qam bench runs at the five corners alone. The step
+       times that .ci/run prints show both.
    * - C3
      - An hv unit at 250 uA leaves 0.224 V above saturation at slow_hot, so
        rppd source resistors are no fallback for a mirror with fewer fingers.

@@ -10,11 +10,11 @@ level. The layout is not built yet, so no figure here includes extraction.
 The netlist netlists/driver/driver.spice is written by
 designs/driver/schematic.py from designs/driver/sizing.toml alone. ``make
 build`` writes it again into build/driver, and the sign-off holds the
-committed copy to it. The figures of sections 3 to 5 come from one run of
-``signoff run signoff/driver.toml`` on that netlist at commit 8665670, at the
+committed copy to it. The figures of sections 3 to 6 come from one run of
+``signoff run signoff/driver.toml`` on that netlist at commit b504452, at the
 five corners of the specification and with ten fixed-seed mismatch samples
-where a row asks for them. The corner table is written by ``make doc`` from
-that run.
+where a row asks for them. The corner table and the plots are written by
+``make doc`` from that run.
 
 1. Design
 =========
@@ -56,9 +56,9 @@ stage's degeneration times its devices a side.
 
 .. include:: figures/driver_parts.rst
 
-The output stage's array falls short of its current rating. Its 1.8 mA a
-device exceeds the 1.749 mA that the ten collector contacts of an Nx=2
-npn13G2 carry at 125 C, by 3 %. The netlist is written all the same, and the
+The output stage's array falls short of its current rating. Its 1.875 mA a
+device, the 150 reference units over eight devices, exceeds the 1.749 mA
+that the ten collector contacts of an Nx=2 npn13G2 carry at 125 C, by 7 %. The netlist is written all the same, and the
 miss stands in signoff/pending under current:driver_stage2 for the sizing
 to close.
 
@@ -89,12 +89,12 @@ corner without mismatch are given in the next table.
 
 .. include:: figures/driver_corners.rst
 
-With ten mismatch samples at tt, the transducer gain spans 24.53 dB to
-24.69 dB and the supply current 19.57 mA to 20.06 mA. Against the
-specification's binding rows, the schematic meets gain, idd, noise_out and
-nf at every corner. eps and evm have no bench yet. The stretch row for the
--3 dB bandwidth is missed at every corner, and the stretch noise figure of
-4 dB is met.
+With ten mismatch samples at tt, the transducer gain spans 24.50 dB to
+24.76 dB and the supply current 19.51 mA to 19.98 mA. Against the
+specification's binding rows, the schematic meets gain, idd, noise_out, nf
+and evm at every corner, and eps at every corner but hot_low_r (section 6).
+The stretch rows for the -3 dB bandwidth and for the index at 0 dBm are
+missed at every corner, and the stretch noise figure of 4 dB is met.
 
 4. Device voltages and power-up
 ===============================
@@ -122,10 +122,18 @@ rest. That disagreement with the specification is listed in signoff/pending
 under kit:sg13_hv_nmos_vdb_max.
 
 The dc bench holds the rest point at five corners with ten samples at each.
-Over those 50 runs the largest Vce is 0.969 V and the largest forward
-base-collector voltage 0.098 V, both at cold_high_r sample 10. The least
-headroom above saturation is 0.562 V for the stage-1 tail and 0.498 V for the
-stage-2 tail, both at slow_hot sample 10.
+Over those 50 runs the largest Vce is 0.982 V at cold_high_r sample 6 and the
+largest forward base-collector voltage 0.100 V at slow_hot sample 6. The
+least headroom above saturation is 0.591 V for the stage-1 tail and 0.494 V
+for the stage-2 tail, at slow_hot samples 1 and 2.
+
+At the drive that delivers the QAM record's peak envelope power, -1.40 dBm,
+the tone bench holds every HBT carrying current to BVCEO, with 1.126 V at
+fast_cold. The stage-2 base-collector junction is forward biased there by
+more than the 0.3 V of the row vbc_peak at every corner, and by 0.324 V to
+0.401 V on the ten samples at tt and at slow_hot, the most at slow_hot
+sample 6. Direct coupling sets that junction (design review, DR2), and the
+miss is listed in signoff/pending for the sizing.
 
 The power_up bench sweeps IREF from 1 uA to 100 uA in steps of 1 uA at the
 corner's supply and again at 2.625 V, and runs IREF = 0 as a point of its
@@ -154,12 +162,59 @@ that the stage-1 tail output shows at 100 MHz it falls to -2.94. The row
 mu_min is listed in signoff/pending with its figures, for the sizing to
 close.
 
-6. Benches and their comparisons
+6. Compression and EVM
+======================
+
+The compression index is eps = abs(H - Hhat) / abs(H) of the second
+reference, "A computationally efficient approach for the design of RF power
+amplifiers", section "Power amplifier design", with H the small-signal gain
+and Hhat the first-harmonic gain at the drive that delivers -5 dBm. The
+first cut meets the row eps on its ten samples at tt, 1.544 % to 1.658 %, and
+at four corners. At hot_low_r it gives 2.238 %, against the 2.27 % that the
+plan's study found there (Kemlay architecture, section 3.2). The compression
+is AM/AM, with the phase within 0.13 degree at every corner. At 0 dBm the
+index is 5.18 % to 9.30 %, over the 5 % of the stretch row.
+
+The qam bench measures the gain at 12 drive levels and passes the record
+through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.358 %
+to 0.645 %, the most at hot_low_r, inside the row's 1.0 %. The record's peak
+lies 6.60 dB above its mean, and there the gain has fallen by 0.27 dB to
+0.48 dB. The curves and the constellation at tt are shown below.
+
+.. image:: pictures/driver_am_am.png
+
+.. image:: pictures/driver_am_pm.png
+
+.. image:: pictures/driver_constellation.png
+
+The EVM of the curves is compared with a transistor-level transient of the
+modulated carrier on the schematic at tt, on a record of 16 symbols with a
+filter span of 6 symbols, at a drive whose peak reaches 0.078 V of source
+(tests/test_tone.py, test_evm_of_the_transient_agrees_with_the_curves). Both
+paths are demodulated by the same code, the model being fed with the
+transient's own source envelope, and the transient's group delay is taken
+out by the receiver's timing before the one gain correction. The transient
+gave 3.157 % and the curves 3.139 %, and the two sets of symbols lie 0.117 %
+apart, a twenty-seventh of the EVM. The test holds them within 10 % of each
+other and within a quarter of the EVM symbol by symbol. That bound catches a
+factor of two, a curve swapped in sign, and a lost AM/PM, while leaving room
+for the memory of the bias network, which the curves do not have.
+
+7. Benches and their comparisons
 ================================
 
-The benches are plain ngspice decks under benches/driver. kemlay.measure
-computes the figures from what each deck writes in its run folder. The
-comparisons of the next table are tests in tests/test_driver.py.
+The benches dc, power_up, ac, noise and stability are plain ngspice decks
+under benches/driver, and kemlay.measure computes their figures from what
+each deck writes in its run folder. The benches tone, tone_0dbm and qam are
+commands of kemlay.tone, which fill the templates benches/driver/tone.sp and
+benches/driver/qam.sp, run each deck in the run folder, and fail when a
+simulation or a search fails. A tone transient is 48 carrier cycles of 32
+points, with the phasors taken by a DFT over the last 16 cycles. The drive
+for a rated power is found by a secant on the delivered power in dB, started
+from the small-signal gain, to within 0.05 dB in at most 5 steps, and H comes
+from the same transient 30 dB below the found drive (design review, DR7).
+The comparisons of the next table are tests in tests/test_driver.py and
+tests/test_tone.py.
 
 =========  ================================  ==============================================
 Bench      Prints                            Compared with
@@ -176,6 +231,16 @@ noise      vout_nv, nf_db at f0              an L pad, whose noise figure is its
                                              4kT Re(Z), at 27 C and 125 C
 stability  mu_diff_min, mu_cm_min, mu_min    the same L pad, whose factor follows from
                                              its ABCD matrix
+tone       eps_pct, compression_db,          a behavioural cubic, whose index is
+           phase_deg, gain_db beside         3 a3 A^2 / (4 a1), within 0.4 %, in both
+           gain_ac_db, drive_dbm,            senses; a phase lead that grows with drive,
+           vbc_peak_v, vce_peak_v            within 2 % and positive; a linear RC network
+                                             and the driver at low drive, both under
+                                             0.05 %; two HBTs in both orders for the peaks
+tone_0dbm  eps_pct at 0 dBm                  as tone
+qam        evm_pct, am_am_db, am_pm_deg,     a linear RC network under 0.05 %, the phase
+           papr_db, drive_dbm                lead's sign, and the transient of the
+                                             16-symbol record at tt
 =========  ================================  ==============================================
 
 The noise bench counts the load's noise in vout_nv and leaves it out of

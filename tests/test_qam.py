@@ -207,9 +207,10 @@ def test_floor_of_the_specified_record(specified):
     assert floor(specified) < 0.05
 
 
-@pytest.mark.xfail(strict=True, reason="issue 9 section 3: the CI cross-check record "
-                   "of 16 symbols and span 6 has a floor of 3.35 % of its own, above "
-                   "the 3 % EVM that should dominate it")
+@pytest.mark.xfail(strict=True, reason="the 16-symbol record with a span of 6 has an "
+                   "ISI floor of 3.35 % against its ideal points, above the 3 % of "
+                   "compression that the cross-check runs at, so the cross-check takes "
+                   "the record's own demodulated symbols as its reference")
 def test_floor_of_the_cross_check_record_lies_well_below_its_evm():
     # a third of 3 %, adding 6 % to an rms sum of 3 %
     assert floor(qam.record(SYMBOL_RATE, ROLLOFF, symbols=16, span=6)) < 1.0

@@ -67,7 +67,8 @@ def test_tails_follow_the_mirror_units(written):
     folder, _ = written
     text = (folder / "driver.spice").read_text()
     counts = {k: len(re.findall(rf"^XMOUT{k}_\d+ ", text, re.M)) for k in (1, 2, 3)}
-    assert counts == {1: 50, 2: 144, 3: 2}
+    # Output units are twice the reference's width, 26, 75 and 1 of them
+    assert counts == {1: 26, 2: 75, 3: 1}
 
 
 # ------------------------------------------------------------------------------
@@ -75,7 +76,7 @@ def test_tails_follow_the_mirror_units(written):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.xfail(strict=True, reason="listed miss current:driver_stage2 of signoff/"
-                   "pending: 1.8 mA a device on the 10 collector contacts of an Nx=2 "
+                   "pending: 1.875 mA a device on the 10 collector contacts of an Nx=2 "
                    "npn13G2, rated 1.749 mA at 125 C")
 def test_every_part_meets_its_current_rating(written):
     _, shortfalls = written
@@ -93,8 +94,8 @@ def test_only_the_output_stage_falls_short(written):
 
 def test_currents_follow_the_units():
     amps = schematic.currents(schematic.load(SIZING))
-    assert amps["stage1"] == pytest.approx(5.0e-3)
-    assert amps["stage2"] == pytest.approx(14.4e-3)
+    assert amps["stage1"] == pytest.approx(5.2e-3)
+    assert amps["stage2"] == pytest.approx(15.0e-3)
     assert amps["bias"] == pytest.approx(0.2e-3)
 
 

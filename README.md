@@ -29,8 +29,10 @@ doc/design_review.rst follows the findings of the plan's reviews.
 The two-stage HBT driver is built from these primitives alone. Its netlist,
 netlists/driver/driver.spice, is written by designs/driver/schematic.py from
 the sizes in designs/driver/sizing.toml, and its benches are the ngspice
-decks of benches/driver. The layout is not built yet, so the driver is signed off at
-schematic level. Its datasheet is doc/driver.rst.
+decks of benches/driver. The compression and EVM benches are commands of
+kemlay.tone, which write their decks from the templates there and take the
+64-QAM record of kemlay.qam. The layout is not built yet, so the driver is
+signed off at schematic level. Its datasheet is doc/driver.rst.
 
 ## 3. Commands
 
