@@ -501,6 +501,12 @@ BENCHES = {
 }
 
 
+def print_figures(figures):
+    """Figures as signoff reads them, one 'name = number' a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -511,8 +517,7 @@ def main(argv=None):
     except (MeasureError, OSError, ValueError) as error:
         print(f"kemlay.measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -400,8 +400,7 @@ def main(argv=None):
             ValueError) as error:
         print(f"kemlay.tone: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 
