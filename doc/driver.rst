@@ -58,9 +58,9 @@ stage's degeneration times its devices a side.
 
 The output stage's array falls short of its current rating. Its 1.875 mA a
 device, the 150 reference units over eight devices, exceeds the 1.749 mA
-that the ten collector contacts of an Nx=2 npn13G2 carry at 125 C, by 7 %. The netlist is written all the same, and the
-miss stands in signoff/pending under current:driver_stage2 for the sizing
-to close.
+that the ten collector contacts of an Nx=2 npn13G2 carry at 125 C, by 7 %.
+The netlist is written all the same, and the miss stands in signoff/pending
+under current:driver_stage2 for the sizing to close.
 
 2. Ports
 ========
@@ -197,8 +197,10 @@ out by the receiver's timing before the one gain correction. The transient
 gave 3.157 % and the curves 3.139 %, and the two sets of symbols lie 0.117 %
 apart, a twenty-seventh of the EVM. The test holds them within 10 % of each
 other and within a quarter of the EVM symbol by symbol. That bound catches a
-factor of two, a curve swapped in sign, and a lost AM/PM, while leaving room
-for the memory of the bias network, which the curves do not have.
+factor of two in either figure, while leaving room for the memory of the
+bias network, which the curves do not have. The sign of AM/PM is held by the
+phase-lead network of section 7, since the driver's own AM/PM is too small
+to show in the EVM.
 
 7. Benches and their comparisons
 ================================
