@@ -253,12 +253,18 @@ def stresses(devices, vectors):
     return found
 
 
-def rest_figures(devices, vectors):
-    """Largest Vce and largest forward Vbc of the HBTs carrying current."""
+def carrying_hbts(devices, vectors):
+    """The npn13G2 that carry current at the run's first point."""
     carrying = [d for d in devices if d.model == "npn13g2"
                 and abs(collector_current(vectors, d, 0)) >= CARRYING]
     if not carrying:
         raise MeasureError("no npn13G2 carries current at the operating point")
+    return carrying
+
+
+def rest_figures(devices, vectors):
+    """Largest Vce and largest forward Vbc of the HBTs carrying current."""
+    carrying = carrying_hbts(devices, vectors)
     at = lambda device, terminal: voltage(vectors, device.terminals[terminal], 0)
     return {"vce_max_v": max(at(d, "c") - at(d, "e") for d in carrying),
             "vbc_max_v": max(at(d, "b") - at(d, "c") for d in carrying)}

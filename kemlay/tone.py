@@ -159,7 +159,7 @@ def small_signal(bench):
     spot = measure.read_raw(bench.folder / "small_signal_ac.raw")
     op = measure.read_raw(bench.folder / "small_signal_op.raw")
     gain = measure.vector(spot, "v(outp)")[0] - measure.vector(spot, "v(outn)")[0]
-    return Rest(gain, carrying(bench.devices(), op))
+    return Rest(gain, measure.carrying_hbts(bench.devices(), op))
 
 
 def hbt_nodes(devices):
@@ -171,14 +171,6 @@ def hbt_nodes(devices):
                 if node not in ("0", "gnd") and node not in nodes:
                     nodes.append(node)
     return nodes
-
-
-def carrying(devices, op):
-    found = [d for d in devices if d.model == "npn13g2"
-             and abs(measure.collector_current(op, d, 0)) >= measure.CARRYING]
-    if not found:
-        raise ToneError("no npn13G2 carries current at the operating point")
-    return found
 
 
 def tone(bench, amplitude, name, rest=None):
@@ -257,8 +249,7 @@ def peak_gain(small, rated, target_dbm, rload):
 
 def tone_command(bench, pout_dbm, peak_dbm=None):
     rest = small_signal(bench)
-    gain_ac = rest.gain
-    rated, steps = search(bench, pout_dbm, gain_ac, "rated", rest)
+    rated, steps = search(bench, pout_dbm, rest.gain, "rated", rest)
     small = tone(bench, rated.amplitude * 10 ** (-BACKOFF / 20), "small", rest)
     ratio = rated.gain / small.gain
     figures = {
@@ -266,7 +257,7 @@ def tone_command(bench, pout_dbm, peak_dbm=None):
         "compression_db": 20 * math.log10(abs(ratio)),
         "phase_deg":      math.degrees(np.angle(ratio)),
         "gain_db":        20 * math.log10(2 * abs(small.gain)),
-        "gain_ac_db":     20 * math.log10(2 * abs(gain_ac)),
+        "gain_ac_db":     20 * math.log10(2 * abs(rest.gain)),
         "drive_dbm":      available_dbm(rated.amplitude, bench.rsource),
         "pout_dbm":       rated.pout_dbm,
         "steps":          steps,

@@ -230,7 +230,7 @@ def test_no_carrying_hbt_fails(tmp_path, monkeypatch):
     text = case("tone_cubic.spice").replace("Rbase     VCC", "Rbase     VSS") \
         .replace("Rcollect  VCC", "Rcollect  VSS")
     bench = bench_on(tmp_path, text, monkeypatch, [f".param a1={A1} a3=0"])
-    with pytest.raises(tone.ToneError, match="carries"):
+    with pytest.raises(measure.MeasureError, match="carries"):
         tone.tone(bench, 0.05, "probe")
 
 
