@@ -12,7 +12,7 @@ SIGNOFFS  := signoff/primitives.toml signoff/driver.toml
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: all build test signoff netlists doc cases timing random
+.PHONY: all build test signoff netlists doc cases timing random fingerprint
 
 all: build test signoff
 
@@ -35,6 +35,11 @@ build: | $(VENV)/installed
 netlists: build
 	cp $(BUILD)/*.spice netlists/
 	cp $(DRIVER)/driver.spice netlists/driver/
+
+# Per-layer fingerprints of every built layout, to hold a change that should
+# leave the geometry alone against the one before it
+fingerprint: build
+	$(PYTHON) designs/primitives/fingerprint.py $(BUILD) > build/fingerprint.txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
