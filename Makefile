@@ -102,10 +102,13 @@ timing: build
 # ------------------------------------------------------------------------------
 
 # Sets drawn inside the manual's ranges, judged by DRC and LVS; a score of the
-# ranges' promise, never a gate
+# ranges' promise, never a gate. The kit's DRC deck sums MIM over a run, so
+# capacitor sets that would pass MIM.gR together go to runs of their own.
 SEED  ?= 1
 COUNT ?= 8
 random: | $(VENV)/installed
 	rm -rf build/random
 	$(PYTHON) designs/primitives/random_sets.py --seed $(SEED) --count $(COUNT) -o build/random
-	signoff run build/random/random.toml --only drc,lvs
+	@status=0; for config in build/random/random*.toml; do \
+	    signoff run $$config --only drc,lvs || status=1; \
+	done; exit $$status

@@ -367,11 +367,15 @@ capacitors   1 or 2                           one capacitor or a matched pair
 ring         p, pn or None                    guard ring
 ===========  ===============================  ================================
 
-The kit's recommended rule MIM.gR bounds the total MIM area of a chip at
-174,800 um2, and its DRC deck sums the MIM of every cell in one run. The
-library's sets together keep under it, which a test holds. A design whose
-capacitors exceed that area in one run checks its largest arrays in runs of
-their own.
+The total MIM of a cell, w l times rows, columns and capacitors, may be at
+most 174,800 um2, what the kit's recommended rule MIM.gR allows a whole chip,
+and the array refuses more with a message that names the rule. It reads that
+figure from the rule values of the kit's DRC deck. The deck sums the MIM of
+every cell in one run, and the sign-off checks all its sets in one run.
+capacitor_array_bound, a pair of 30 units of 75 um by 72 um, takes nearly all
+the room that the other sets leave under the rule, and a test holds the sum of
+the sets under it. A design whose capacitors exceed that area in one run
+checks its largest arrays in runs of their own.
 
 4.3 Value and matching
 ----------------------

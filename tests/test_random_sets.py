@@ -33,3 +33,46 @@ def test_sets_lie_inside_the_ranges():
         if params["primitive"] == "capacitor_array":
             assert params["w"] * params["l"] <= 5625 + 1e-6
         assert params.get("current", 0) >= 0
+
+
+# ------------------------------------------------------------------------------
+# MIM area under rule MIM.gR
+# ------------------------------------------------------------------------------
+
+class Largest:
+    """A draw that always gives the top of its range."""
+    def uniform(self, low, high):
+        return high
+
+    def randint(self, low, high):
+        return high
+
+    def choice(self, items):
+        return items[0]
+
+
+def test_capacitor_sets_stay_under_mim_gr():
+    most = random_sets.mim_area_most()
+    areas = [random_sets.set_area(params) for _, params in random_sets.sets(11, 40)
+             if params["primitive"] == "capacitor_array"]
+    assert len(areas) == 40 and max(areas) <= most
+
+
+def test_columns_stop_where_the_next_would_pass_mim_gr():
+    # 150 um by 37.5 um, 4 rows, a pair: 3 columns hold 135,000 um2, 4 would
+    # hold 180,000 um2
+    params = random_sets.capacitor_array(Largest())
+    assert (params["w"], params["l"], params["rows"]) == (150.0, 37.5, 4)
+    assert params["columns"] == 3
+    assert random_sets.set_area(params) == 135000.0
+    assert random_sets.set_area(dict(params, columns=4)) > random_sets.mim_area_most()
+
+
+def test_runs_keep_their_sum_under_mim_gr():
+    most = random_sets.mim_area_most()
+    fits = [("a", 100000.0), ("b", 0.0), ("c", most - 100000.0)]
+    assert random_sets.runs(fits) == [["a", "b", "c"]]
+    over = [("a", 100000.0), ("b", 0.0), ("c", most - 100000.0 + 0.5), ("d", 10.0)]
+    assert random_sets.runs(over) == [["a", "b", "d"], ["c"]]
+    assert random_sets.runs(list(reversed(over))) == [["d", "c", "b"], ["a"]]
+    assert random_sets.runs([]) == [[]]

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from kemlay import cli
+from kemlay.primitives.capacitor_array import mim_area, mim_area_most
 
 # ------------------------------------------------------------------------------
 # Ranges of the library manual
@@ -85,9 +86,12 @@ def resistor_array(draw):
 def capacitor_array(draw):
     w = logarithmic(draw, 5.0, 150.0)
     l = logarithmic(draw, 5.0, min(150.0, 5625.0 / w))
-    return {"primitive": "capacitor_array", "w": w, "l": l,
-            "rows": draw.randint(1, 4), "columns": draw.randint(1, 4),
-            "capacitors": draw.randint(1, 2), "ring": draw.choice(RINGS)}
+    rows, capacitors = draw.randint(1, 4), draw.randint(1, 2)
+    # Columns as the MIM area of rule MIM.gR allows (the manual's section 4.2)
+    fit = math.floor(mim_area_most() / mim_area(w, l, rows, 1, capacitors) + 1e-9)
+    return {"primitive": "capacitor_array", "w": w, "l": l, "rows": rows,
+            "columns": draw.randint(1, min(4, fit)), "capacitors": capacitors,
+            "ring": draw.choice(RINGS)}
 
 
 PRIMITIVES = {"hbt_array": hbt_array, "bias_mirror": bias_mirror,
@@ -122,6 +126,28 @@ def toml(seed, count):
     return "\n".join(lines) + "\n"
 
 
+def set_area(params):
+    """MIM of a drawn set in um2, none but in a capacitor array."""
+    if params["primitive"] != "capacitor_array":
+        return 0.0
+    return mim_area(params["w"], params["l"], params["rows"], params["columns"],
+                    params["capacitors"])
+
+
+def runs(areas):
+    """Names in sign-off runs, in order, each run's MIM under rule MIM.gR,
+    which the kit's DRC deck sums over every cell of one run."""
+    most, groups = mim_area_most(), []
+    for name, area in areas:
+        group = next((g for g in groups if g[0] + area <= most + 1e-6), None)
+        if group is None:
+            group = [0.0, []]
+            groups.append(group)
+        group[0] += area
+        group[1].append(name)
+    return [names for _, names in groups] or [[]]
+
+
 def config(folder, names):
     quoted = ",\n              ".join(f'"{n}"' for n in names)
     return (f"# Written by: python3 designs/primitives/random_sets.py\n"
@@ -145,15 +171,18 @@ def main(argv=None):
     drawn = []
     command = f"random_sets.py --seed {args.seed} --count {args.count}"
     for name, params in cli.load_sets(folder / "cells.toml").items():
+        area = set_area(params)
         params = dict(params)
         primitive = params.pop("primitive")
         params["name"] = name
         try:
             cli.draw(primitive, params, folder, command)
-            drawn.append(name)
+            drawn.append((name, area))
         except ValueError as error:
             print(f"refused {name}: {str(error).splitlines()[0]}")
-    (folder / "random.toml").write_text(config(folder, drawn))
+    for number, names in enumerate(runs(drawn), start=1):
+        run = "random" if number == 1 else f"random_{number}"
+        (folder / f"{run}.toml").write_text(config(folder, names))
     print(f"drawn {len(drawn)} sets into {folder}")
     return 0
 

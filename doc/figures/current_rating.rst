@@ -36,4 +36,5 @@ capacitor_array_large           3  B              0 mA                   0 %
 capacitor_array_pair            5  B1             0 mA                   0 %
 capacitor_array_pn              4  B              0 mA                   0 %
 capacitor_array_bare            3  B              0 mA                   0 %
+capacitor_array_bound           5  B1             0 mA                   0 %
 =====================  ==========  =============  ==================  ======

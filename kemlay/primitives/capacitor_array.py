@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from kemlay import devices as kit
-from kemlay import guard_ring
+from kemlay import guard_ring, tech
 from kemlay.cell import Cell
 from kemlay.pattern import centroid_order
 
@@ -19,6 +19,22 @@ BUS            = 2.00     # Metal5 and TopMetal1 buses
 BUS_GAP        = 2.00     # array edge to bus, and bus to bus
 
 
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+# MIM.gR, the kit's recommended total MIM area of a chip, is read from the
+# rule values that its DRC deck reads (sg13g2_tech_default.json), so a cell
+# that can never be clean in that rule is refused before it is drawn.
+
+def mim_area(w, l, rows, columns, capacitors):
+    """Total MIM of a cell in um2, every unit w by l."""
+    return w * l * rows * columns * capacitors
+
+
+def mim_area_most():
+    return tech.deck_rule("Mim_gR")
+
+
 def check(w, l, rows, columns, capacitors, ring):
     kit.check_cmim(w, l)
     kit.check_count("rows", rows, (1, 16))
@@ -26,6 +42,12 @@ def check(w, l, rows, columns, capacitors, ring):
     kit.check_count("capacitors", capacitors, (1, 2))
     if ring not in guard_ring.KINDS:
         raise ValueError(f"ring must be p, pn or None, not {ring!r}")
+    area, most = mim_area(w, l, rows, columns, capacitors), mim_area_most()
+    if area > most + 1e-6:
+        units = rows * columns * capacitors
+        raise ValueError(f"{units} units of {w} x {l} um hold {area:,.0f} um2 of MIM, "
+                         f"over the {most:,.0f} um2 that the kit's rule MIM.gR "
+                         "recommends for a whole chip")
 
 
 def port_names(capacitors):
