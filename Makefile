@@ -53,8 +53,10 @@ signoff: build
 # Manual
 # ------------------------------------------------------------------------------
 
-# Figures come from the last sign-off run, pictures from the last build
+# Figures come from the last sign-off run, pictures from the last build, and
+# the tone benches' settings from kemlay.tone itself
 doc: | $(VENV)/installed $(VENV)/doc-installed
+	$(PYTHON) -m kemlay.datasheet tone doc/figures
 	$(PYTHON) -m kemlay.report build/signoff/primitives/spec $(BUILD)/current.txt doc/figures
 	$(PYTHON) -m kemlay.datasheet build/signoff/driver/spec $(DRIVER)/current.txt doc/figures
 	$(PYTHON) doc/pictures.py $(BUILD) doc/pictures

@@ -210,16 +210,20 @@ under benches/driver, and kemlay.measure computes their figures from what
 each deck writes in its run folder. The benches tone, tone_0dbm and qam are
 commands of kemlay.tone, which fill the templates benches/driver/tone.sp and
 benches/driver/qam.sp, run each deck in the run folder, and fail when a
-simulation or a search fails. A tone transient is 48 carrier cycles of 32
-points, with the phasors taken by a DFT over the last 16 cycles. On the
-raw files of the sign-off run at hot_low_r, the index moves by less than
-0.001 points when that window starts at cycle 16, 24 or 32, so the start-up
-has settled. The drive
-for a rated power is found by a secant on the delivered power in dB, started
-from the small-signal gain, to within 0.05 dB in at most 5 steps, and H comes
-from the same transient 30 dB below the found drive (design review, DR7).
-The comparisons of the next table are tests in tests/test_driver.py and
-tests/test_tone.py.
+simulation or a search fails. A tone transient runs whole carrier cycles at a
+fixed number of points a cycle, and the phasors are taken by a DFT over its
+last cycles. The drive for a rated power is found by a secant on the
+delivered power in dB, started from the small-signal gain, and H comes from
+the same transient at a drive below the found one (design review, DR7). The
+settings of kemlay.tone are given in the next table, which ``make doc``
+writes from the module.
+
+.. include:: figures/tone_settings.rst
+
+On the raw files of the sign-off run at hot_low_r, the index moves by less
+than 0.001 points when the DFT's window starts at cycle 16, 24 or 32, so the
+start-up has settled. The comparisons of the next table are tests in
+tests/test_driver.py and tests/test_tone.py.
 
 =========  ================================  ==============================================
 Bench      Prints                            Compared with

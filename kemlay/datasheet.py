@@ -2,6 +2,7 @@
 # datasheet.py : driver figure tables from a sign-off run
 # ==============================================================================
 
+import importlib
 import re
 import sys
 from pathlib import Path
@@ -36,6 +37,16 @@ FIGURES = [
     ("qam",       "evm_pct",          "EVM at -8 dBm average",             "%"),
     ("qam",       "am_am_db",         "AM/AM at the record's peak",        "dB"),
     ("qam",       "am_pm_deg",        "AM/PM at the record's peak",        "deg"),
+]
+
+# Label, constant of kemlay.tone and unit of each line of the settings table
+TONE_SETTINGS = [
+    ("Carrier cycles of a tone transient",         "CYCLES",     ""),
+    ("Points a carrier cycle",                     "POINTS",     ""),
+    ("Last cycles taken by the DFT",               "WINDOW",     ""),
+    ("Drive search, delivered power within",       "TOLERANCE",  "dB"),
+    ("Drive search, transients at most",           "STEPS",      ""),
+    ("Small-signal drive below the found drive",   "BACKOFF",    "dB"),
 ]
 
 
@@ -119,19 +130,54 @@ def parts_table(summary):
     return "\n".join(lines) + "\n"
 
 
+# ------------------------------------------------------------------------------
+# Settings of the compression and EVM benches
+# ------------------------------------------------------------------------------
+
+def tone_table(module=None):
+    """The constants of kemlay.tone that the datasheet's section 7 names,
+    read by name so that the table follows the module."""
+    module = module or importlib.import_module("kemlay.tone")
+    rows = []
+    for label, name, unit in TONE_SETTINGS:
+        value = getattr(module, name, None)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not value > 0:
+            raise DatasheetError(f"kemlay.tone gives no positive number {name}: "
+                                 f"{value!r}")
+        rows.append((label, f"{value:g}", unit or "-"))
+    width = max(len(label) for label, _, _ in rows) + 2
+    rule = "=" * width + "  ========  ====="
+    lines = [".. Written by: python3 -m kemlay.datasheet tone doc/figures, from the "
+             "constants of kemlay.tone",
+             "", rule, "Setting".ljust(width) + "  Value     Unit", rule]
+    lines += [label.ljust(width) + "  " + value.ljust(8) + "  " + unit
+              for label, value, unit in rows]
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Entry
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
+    if not (len(argv) == 3 or len(argv) == 2 and argv[0] == "tone"):
         print("usage: python3 -m kemlay.datasheet SPEC_FOLDER PARTS_SUMMARY "
-              "OUTPUT_FOLDER", file=sys.stderr)
+              "OUTPUT_FOLDER\n       python3 -m kemlay.datasheet tone OUTPUT_FOLDER",
+              file=sys.stderr)
         return 2
     try:
-        tables = {"driver_corners": corner_table(argv[0]),
-                  "driver_parts": parts_table(argv[1])}
+        if len(argv) == 2:
+            tables = {"tone_settings": tone_table()}
+        else:
+            tables = {"driver_corners": corner_table(argv[0]),
+                      "driver_parts": parts_table(argv[1])}
     except (DatasheetError, OSError) as error:
         print(f"kemlay.datasheet: {error}", file=sys.stderr)
         return 1
-    out = Path(argv[2])
+    out = Path(argv[-1])
     out.mkdir(parents=True, exist_ok=True)
     for name, text in tables.items():
         (out / f"{name}.rst").write_text(text)

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,22 +24,44 @@ KIT_DEVICES = {
 # ------------------------------------------------------------------------------
 # Ratings
 # ------------------------------------------------------------------------------
-# SG13G2 Process Specification: npn13G2 breakdown voltages in section 3.1
-# (minimum values), the sg13_hv_nmos gate voltage in section 2.4 and the
-# MIM breakdown in section 2.12. The kit gives no figure for a base driven
-# through resistors, so BVCEO holds every HBT that carries current.
+# The ratings are the max of the power-up rows of the driver's sign-off
+# configuration, which cite the SG13G2 Process Specification for each. The
+# kit gives no figure for a base driven through resistors, so BVCEO holds
+# every HBT that carries current.
 
-RATINGS = {
-    "npn_vce_on_v": 1.4,     # BVCEO
-    "npn_vcb_v":    3.8,     # BVCBO, collector above base
-    "npn_veb_v":    1.0,     # BVEBO, emitter above base
-    "hv_nmos_v":    3.3,     # VGS maximum, taken for every terminal pair
-    "cmim_v":       15.0,    # BVMIM
-}
+CONFIG  = Path(__file__).resolve().parent.parent / "signoff" / "driver.toml"
+RATED   = ("npn_vce_on_v", "npn_vcb_v", "npn_veb_v", "hv_nmos_v", "cmim_v")
+BENCH   = "power_up"
 
 
 class MeasureError(RuntimeError):
     pass
+
+
+def ratings(config=CONFIG):
+    """Figure name to the max of its power-up row in the configuration."""
+    try:
+        with open(config, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except FileNotFoundError:
+        raise MeasureError(f"no configuration {config} to read the ratings from") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{config} is garbled: {error}") from None
+    found = {}
+    for kind in RATED:
+        figure = f"{BENCH}.{kind}"
+        matching = [row for row in rows if row.get("figure") == figure]
+        if len(matching) != 1:
+            raise MeasureError(f"{config} has {len(matching)} rows of {figure}, not one")
+        limit = matching[0].get("max")
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)):
+            raise MeasureError(f"{config}: row {matching[0].get('name')} of {figure} "
+                               f"gives no number max")
+        found[kind] = float(limit)
+    return found
+
+
+RATINGS = ratings()
 
 
 # ------------------------------------------------------------------------------

@@ -2,9 +2,12 @@
 # test_datasheet.py : driver figure tables and unreadable runs
 # ==============================================================================
 
+from types import SimpleNamespace
+
 import pytest
 
 from kemlay import datasheet
+from tests.conftest import ROOT
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -79,3 +82,39 @@ def test_a_command_bench_is_read_from_its_log(tmp_path):
     run.mkdir(parents=True)
     (run / "command.log").write_text("eps_pct = 1.58\nsteps = 2\n")
     assert datasheet.figures(run) == {"eps_pct": 1.58, "steps": 2.0}
+
+
+# ------------------------------------------------------------------------------
+# Settings of the tone benches
+# ------------------------------------------------------------------------------
+
+def stand_in(**changes):
+    """A module with the constants of kemlay.tone, some of them changed."""
+    values = {name: index + 2 for index, (_, name, _) in
+              enumerate(datasheet.TONE_SETTINGS)}
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def setting(text, label):
+    line = next(l for l in text.splitlines() if l.startswith(label))
+    return line[len(label):].split()
+
+
+def test_committed_settings_are_those_of_kemlay_tone():
+    committed = (ROOT / "doc" / "figures" / "tone_settings.rst").read_text()
+    assert committed == datasheet.tone_table()
+
+
+def test_settings_follow_the_module():
+    text = datasheet.tone_table(stand_in(CYCLES=64, WINDOW=24, TOLERANCE=0.02))
+    assert setting(text, "Carrier cycles of a tone transient") == ["64", "-"]
+    assert setting(text, "Last cycles taken by the DFT") == ["24", "-"]
+    assert setting(text, "Drive search, delivered power within") == ["0.02", "dB"]
+
+
+@pytest.mark.parametrize("changes", [{"WINDOW": None}, {"STEPS": "5"},
+                                     {"BACKOFF": 0.0}, {"POINTS": True}])
+def test_a_missing_or_garbled_setting_fails(changes):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.tone_table(stand_in(**changes))

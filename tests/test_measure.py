@@ -315,6 +315,46 @@ def test_power_up_rows_hold_the_ratings():
             assert rows[f"power_up.off_{kind}"] == rating
 
 
+def rating_rows(skip=None, extra=""):
+    """Power-up rows of a configuration, each max its figure's index."""
+    rows = []
+    for index, kind in enumerate(measure.RATED):
+        if kind == skip:
+            continue
+        rows.append(f'[[spec]]\nname = "row_{kind}"\nfigure = "power_up.{kind}"\n'
+                    f"max = {index + 1}.5\n")
+    return "\n".join(rows) + extra
+
+
+def test_ratings_are_read_from_the_rows(tmp_path):
+    config = tmp_path / "driver.toml"
+    config.write_text(rating_rows(extra='[[spec]]\nname = "off"\n'
+                                        'figure = "power_up.off_cmim_v"\nmax = 99\n'))
+    assert measure.ratings(config) == {kind: index + 1.5
+                                       for index, kind in enumerate(measure.RATED)}
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "[[spec]\nname = 1\n",
+    rating_rows(skip="npn_veb_v"),
+    rating_rows(extra='[[spec]]\nname = "again"\nfigure = "power_up.cmim_v"\nmax = 15\n'),
+    rating_rows().replace("max = 4.5", "min = 4.5"),
+    rating_rows().replace("max = 1.5", 'max = "1.4 V"'),
+])
+def test_a_missing_or_garbled_rating_row_fails(tmp_path, text):
+    config = tmp_path / "driver.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.ratings(config)
+
+
+def test_ratings_of_the_project_are_its_rows():
+    assert measure.ratings() == measure.RATINGS
+    assert set(measure.RATINGS) == set(measure.RATED)
+
+
 # ------------------------------------------------------------------------------
 # Figures at rest
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import importlib.util
 import re
+import tomllib
 
 import pytest
 
@@ -13,6 +14,7 @@ from tests.conftest import ROOT
 
 SIZING = ROOT / "designs" / "driver" / "sizing.toml"
 SCRIPT = ROOT / "designs" / "driver" / "schematic.py"
+LIMITS = ROOT / "signoff" / "driver.limits.toml"
 
 
 def load_script():
@@ -111,3 +113,67 @@ def test_garbled_sizing_is_refused(tmp_path, edit):
     path.write_text(edit(SIZING.read_text()))
     with pytest.raises((schematic.SizingError, ValueError)):
         schematic.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Reference current shared with the specification
+# ------------------------------------------------------------------------------
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        pytest.fail(f"no file {path}")
+    except tomllib.TOMLDecodeError as error:
+        pytest.fail(f"{path} is garbled: {error}")
+
+
+def sizing_reference(path):
+    tail = read_toml(path).get("tail", {})
+    if not isinstance(tail.get("reference"), float):
+        pytest.fail(f"{path} gives no number tail.reference")
+    return tail["reference"]
+
+
+def locked_irefs(path):
+    corners = read_toml(path).get("corner", [])
+    irefs = {c.get("name"): c.get("params", {}).get("iref") for c in corners}
+    if not irefs or not all(isinstance(i, float) for i in irefs.values()):
+        pytest.fail(f"{path} gives no number iref at every corner: {irefs}")
+    return irefs
+
+
+def test_reference_current_is_the_locked_iref():
+    reference = sizing_reference(SIZING)
+    for corner, iref in locked_irefs(LIMITS).items():
+        assert reference == iref, (corner, reference, iref)
+
+
+@pytest.mark.parametrize("text", [None, "[tail\nreference = 100e-6\n",
+                                  "[tail]\nreference = \"100u\"\n", "[stage1]\n"])
+def test_a_missing_or_garbled_sizing_fails(tmp_path, text):
+    path = tmp_path / "sizing.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pytest.fail.Exception):
+        sizing_reference(path)
+
+
+@pytest.mark.parametrize("text", [None, "[[corner]\nname = \"tt\"\n",
+                                  "[[corner]]\nname = \"tt\"\nparams = { f0 = 2.4e9 }\n",
+                                  "kind = \"analog\"\n"])
+def test_a_missing_or_garbled_specification_fails(tmp_path, text):
+    path = tmp_path / "driver.limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pytest.fail.Exception):
+        locked_irefs(path)
+
+
+def test_a_reference_off_the_locked_iref_is_caught(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING.read_text().replace("reference       = 100e-6",
+                                               "reference       = 101e-6"))
+    assert sizing_reference(path) != locked_irefs(LIMITS)["tt"]
+

@@ -1,0 +1,12 @@
+.. Written by: python3 -m kemlay.datasheet tone doc/figures, from the constants of kemlay.tone
+
+==========================================  ========  =====
+Setting                                     Value     Unit
+==========================================  ========  =====
+Carrier cycles of a tone transient          48        -
+Points a carrier cycle                      32        -
+Last cycles taken by the DFT                16        -
+Drive search, delivered power within        0.05      dB
+Drive search, transients at most            5         -
+Small-signal drive below the found drive    30        dB
+==========================================  ========  =====

@@ -40,7 +40,8 @@ signed off at schematic level. Its datasheet is doc/driver.rst.
 signed-off layout and netlist into build/, runs the tests and both sign-offs,
 and prints their verdict lines. `make build` draws the layouts and writes the
 netlists only, and `make doc` writes the figure tables of both documents from
-the last sign-off runs. `make test` runs the tests. One cell is drawn
+the last sign-off runs and the tone benches' settings from kemlay.tone. `make
+test` runs the tests. One cell is drawn
 with
 
     kemlay cell hbt_array devices=4 nx=2 pattern=ABBA name=stage1 -o build/cells
