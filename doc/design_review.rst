@@ -149,13 +149,16 @@ The cases are listed in the next table.
      - high
      - The three figures become binding rows of the project's own driver
        configuration, on the extracted netlist at all five corners, with ten
-       samples for the voltages.
+       samples for the voltages. vbc_peak_v takes its samples at tt and at
+       slow_hot, one tone transient a sample (row C2).
      - Built: vce_max, vbc_max, the power-up rows and mu_min are binding
        rows of signoff/driver.toml at five corners, ten samples for the rest
-       voltages, held to the schematic until the layout exists. mu_min misses
-       on the schematic (signoff/pending). Not built yet: vbc_peak_v, in the
-       tone bench of planned:driver_benches, and the extracted driver, in
-       planned:driver_layout.
+       voltages. vbc_peak_v comes from the tone bench, in the rows vbc_peak,
+       with ten samples at tt and at slow_hot, and vbc_peak_corners at five
+       corners (rows DR2 and C2), beside vce_peak for Vce at the record's
+       peak. All are held to the schematic until the layout exists. mu_min
+       and both vbc_peak rows miss on the schematic (signoff/pending). Not
+       built yet: the extracted driver, in planned:driver_layout.
 
 3. Findings of the review of the changed plan
 =============================================

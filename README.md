@@ -34,7 +34,21 @@ kemlay.tone, which write their decks from the templates there and take the
 64-QAM record of kemlay.qam. The layout is not built yet, so the driver is
 signed off at schematic level. Its datasheet is doc/driver.rst.
 
-## 3. Commands
+## 3. Flow
+
+The driver's sizes stand in designs/driver/sizing.toml, and
+designs/driver/schematic.py turns them into primitive parameters and writes
+the driver's schematic netlist, while designs/primitives/cells.toml lists the
+primitives' sign-off sets. `make build` draws every set's layout and netlist
+into build/, and `make netlists` copies the netlists into netlists/, where the
+sign-off holds them equal to the built ones. The benches are the ngspice decks
+of benches/ and the commands of kemlay.bench, kemlay.measure and kemlay.tone,
+which print the figures. The sign-off runs them on the extracted primitives
+and on the driver's schematic at the locked corners and judges each figure
+against its row, and `make doc` writes the figure tables of the manual and the
+datasheet from those runs.
+
+## 4. Commands
 
 `make` installs what is missing into a virtual environment, draws every
 signed-off layout and netlist into build/, runs the tests and both sign-offs,
@@ -52,7 +66,7 @@ benches/cases, `make timing` times one transient of the extracted output pair
 on the extracted tail mirror, and `make random SEED=1` draws parameter sets
 inside the manual's ranges and judges them by DRC and LVS.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and not part of this repository. `signoff run signoff/primitives.toml`
@@ -63,3 +77,16 @@ prints.
 
 The kit is found through PDK_ROOT, which must name the folder that holds
 ihp-sg13g2.
+
+## 6. Documents
+
+The project's files cite the documents below by title and section.
+
+| Title | Kind | Cited for |
+|-------|------|-----------|
+| SG13G2 Process Specification | the kit's process specification | device ratings and current densities |
+| Two-stage 30 GHz power amplifier for LMDS to IEEE 802.16c | M.Sc. thesis, the first reference | the stage-by-stage procedure of its chapter "Design procedure for a two-stage power amplifier", and the 64-QAM channel |
+| A computationally efficient approach for the design of RF power amplifiers (Paganelli, Santarelli, Zucchelli, Costantini, Vannini, Filicori) | conference paper, the second reference | the complex gain-compression index, section "Power amplifier design" |
+| Electromigration - a brief survey and some recent results (J. R. Black, IEEE Transactions on Electron Devices, 1969) | journal paper | the derating of current figures to 125 C |
+| Kemlay architecture | the project's plan | the specification, the library, the driver and the budgets |
+| Design review of the Kemlay plan | the plan's reviews, in three rounds | the findings that doc/design_review.rst follows |
