@@ -12,7 +12,7 @@ SIGNOFFS  := signoff/primitives.toml signoff/driver.toml
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: all build test signoff netlists doc cases timing random
+.PHONY: all build test signoff sim netlists doc cases timing random
 
 all: build test signoff
 
@@ -48,6 +48,14 @@ signoff: build
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; \
 	    tail -n 1 build/$$(basename $$config .toml).signoff.txt; \
 	done
+
+# One bench while designing, with this Makefile's PATH, on which python3 is the
+# venv's, since the benches' commands run python3 and need its packages
+CONFIG ?= signoff/driver.toml
+CORNER ?= tt
+sim: | $(VENV)/installed
+	@test -n "$(BENCH)" || { echo "make sim: name a bench, as BENCH=tone"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
 
 # ------------------------------------------------------------------------------
 # Manual

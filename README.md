@@ -61,6 +61,16 @@ with
     kemlay cell hbt_array devices=4 nx=2 pattern=ABBA name=stage1 -o build/cells
 
 which writes stage1.gds and stage1.spice, after the current-density check.
+One bench of the driver runs at one corner with
+
+    make sim BENCH=tone CORNER=tt
+
+which runs `signoff sim signoff/driver.toml tone --corner tt` with the virtual
+environment first on PATH, since the benches' commands run python3 and need
+its packages. CONFIG=signoff/primitives.toml names a primitive bench instead,
+and SAMPLES=0 leaves the mismatch samples out. The command fails when the
+bench misses a row.
+
 Three studies run outside CI. `make cases` runs the review cases of
 benches/cases, `make timing` times one transient of the extracted output pair
 on the extracted tail mirror, and `make random SEED=1` draws parameter sets
