@@ -12,7 +12,7 @@ SIGNOFFS  := signoff/primitives.toml signoff/driver.toml
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: all build test signoff netlists doc cases timing random fingerprint
+.PHONY: all build test signoff sim netlists doc cases timing random fingerprint
 
 all: build test signoff
 
@@ -54,12 +54,22 @@ signoff: build
 	    tail -n 1 build/$$(basename $$config .toml).signoff.txt; \
 	done
 
+# One bench while designing, with this Makefile's PATH, on which python3 is the
+# venv's, since the benches' commands run python3 and need its packages
+CONFIG ?= signoff/driver.toml
+CORNER ?= tt
+sim: | $(VENV)/installed
+	@test -n "$(BENCH)" || { echo "make sim: name a bench, as BENCH=tone"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
+
 # ------------------------------------------------------------------------------
 # Manual
 # ------------------------------------------------------------------------------
 
-# Figures come from the last sign-off run, pictures from the last build
+# Figures come from the last sign-off run, pictures from the last build, and
+# the tone benches' settings from kemlay.tone itself
 doc: | $(VENV)/installed $(VENV)/doc-installed
+	$(PYTHON) -m kemlay.datasheet tone doc/figures
 	$(PYTHON) -m kemlay.report build/signoff/primitives/spec $(BUILD)/current.txt doc/figures
 	$(PYTHON) -m kemlay.datasheet build/signoff/driver/spec $(DRIVER)/current.txt doc/figures
 	$(PYTHON) doc/pictures.py $(BUILD) doc/pictures
@@ -107,10 +117,13 @@ timing: build
 # ------------------------------------------------------------------------------
 
 # Sets drawn inside the manual's ranges, judged by DRC and LVS; a score of the
-# ranges' promise, never a gate
+# ranges' promise, never a gate. The kit's DRC deck sums MIM over a run, so
+# capacitor sets that would pass MIM.gR together go to runs of their own.
 SEED  ?= 1
 COUNT ?= 8
 random: | $(VENV)/installed
 	rm -rf build/random
 	$(PYTHON) designs/primitives/random_sets.py --seed $(SEED) --count $(COUNT) -o build/random
-	signoff run build/random/random.toml --only drc,lvs
+	@status=0; for config in build/random/random*.toml; do \
+	    signoff run $$config --only drc,lvs || status=1; \
+	done; exit $$status
