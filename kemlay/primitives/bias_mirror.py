@@ -337,13 +337,27 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
     plan = arrange(ratios, w, l, fingers, output_w, dummies, current)
     cell = Cell(name, plan.nets + ["VSS"] + guard_ring.ports(ring))
     width = unit_width(l, fingers)
-    half_metal1, half_metal2 = strip_halves(l)
     left_edge = plan.columns[0] - UNIT_GAP + TIE_MARGIN
     right_edge = plan.columns[-1] + width + UNIT_GAP - TIE_MARGIN
-    active_rows = [row for row in plan.rows if row.active]
+    spine, sides = _side_tracks(cell, plan, right_edge)
+    placed = _units(cell, plan, device, width)
+    vss = _rows(cell, plan, placed, width, left_edge, right_edge, spine, sides)
+    _vss_bus(cell, plan, vss)
+    if device == "sg13_hv_nmos":
+        cell.draw("ThickGateOx", db.DBox(
+            left_edge - TGO_MARGIN, plan.rows[0].bus.bottom - TGO_MARGIN,
+            right_edge + TGO_MARGIN, plan.rows[-1].top + TGO_TOP))
+    _guard_ring(cell, plan, ring, vss)
+    return cell.finish()
 
-    # Gate spine and side tracks, one for each net, right of the array
-    # --------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Steps of the cell
+# ------------------------------------------------------------------------------
+
+def _side_tracks(cell, plan, right_edge):
+    """Gate spine and side tracks, one for each net, right of the array."""
+    active_rows = [row for row in plan.rows if row.active]
     bottom = min(row.tracks["GATE"][0] for row in active_rows)
     top = max(max(t[1] for t in row.tracks.values()) for row in active_rows)
     x = right_edge + EDGE_GAP
@@ -360,9 +374,11 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
         x = round(x + side_width + TRACK_SPACE, 6)
     # The one place where the gates meet the reference's current path
     cell.draw("Metal4", db.DBox(spine.left, top - TRACK, sides["REF"].right, top))
+    return spine, sides
 
-    # Units
-    # --------------------------------------------------------------------------
+
+def _units(cell, plan, device, width):
+    """One PCell a unit; returns (unit, placed PCell) by row and column."""
     count = {}
     placed = {}
     for unit in plan.units:
@@ -372,19 +388,22 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
         else:
             nodes = (unit.label, "REF", "VSS", "VSS")
         finger = kit.nmos(cell, f"M{unit.label}_{count[unit.label]}", unit.x, unit.y,
-                          unit.w, l, *nodes, fingers=fingers, device=device)
+                          unit.w, plan.l, *nodes, fingers=plan.fingers, device=device)
         if abs(finger.terminals["A"].width() - width) > 1e-6:
             raise tech.KitError(f"{kit.mos_pcell(device)} PCell Activ is not "
                                 f"{width} um wide")
         placed[(unit.row, unit.column)] = (unit, finger)
+    return placed
 
-    # Rows
-    # --------------------------------------------------------------------------
+
+def _rows(cell, plan, placed, width, left_edge, right_edge, spine, sides):
+    """Row buses, ties, strips, gates and tracks; returns the VSS bus."""
+    half_metal1, half_metal2 = strip_halves(plan.l)
     vss_width = tech.snap_up(max(
         2.0, rating.stacked_width(VSS_LAYERS, sum(plan.net_current.values())),
         min(route.slit_free(), _row_pitch(plan) / VSS_SQUARES)))
     if vss_width > route.slit_free():
-        raise ValueError(f"{name}: a VSS bus of {vss_width} um would need slits")
+        raise ValueError(f"{cell.name}: a VSS bus of {vss_width} um would need slits")
     vss_right = left_edge - EDGE_GAP
     vss_left = round(vss_right - vss_width, 6)
     for row in plan.rows:
@@ -400,15 +419,15 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
         if row.active:
             _gate_bus(cell, row, row_units)
             _tracks(cell, plan, row, sides, spine)
-
     for n in plan.nets:
         cell.port(n, "Metal4", sides[n], "right")
         cell.rate(n, "Metal4", sides[n], plan.net_current[n], "y")
+    return db.DBox(vss_left, plan.rows[0].bus.bottom, vss_right,
+                   plan.rows[-1].top + PAD[1])
 
-    # VSS bus, with the rows' buses run into it
-    # --------------------------------------------------------------------------
-    vss = db.DBox(vss_left, plan.rows[0].bus.bottom, vss_right,
-                  plan.rows[-1].top + PAD[1])
+
+def _vss_bus(cell, plan, vss):
+    """VSS bus, with the rows' buses run into it."""
     total = sum(plan.net_current.values())
     for metal in VSS_LAYERS:
         cell.draw(metal, vss)
@@ -421,7 +440,7 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
         room = min((b.bus.bottom - a.bus.bottom
                     for a, b in zip(plan.rows, plan.rows[1:])), default=math.inf)
         if band > room - CUT_GAP:
-            raise ValueError(f"{name}: {total * 1e3:g} mA needs {cut} bands of "
+            raise ValueError(f"{cell.name}: {total * 1e3:g} mA needs {cut} bands of "
                              f"{band:g} um in a VSS bus of {vss.width():g} um, "
                              f"more than the {room:g} um from row to row")
         for row in plan.rows:
@@ -431,26 +450,22 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
         cell.rate("VSS", cut, vss, total)
     cell.rate("VSS", VSS_LAYERS, vss, total, "y")
 
-    if device == "sg13_hv_nmos":
-        cell.draw("ThickGateOx", db.DBox(
-            left_edge - TGO_MARGIN, plan.rows[0].bus.bottom - TGO_MARGIN,
-            right_edge + TGO_MARGIN, plan.rows[-1].top + TGO_TOP))
 
-    # Guard ring, tied to the VSS bus
-    # --------------------------------------------------------------------------
+def _guard_ring(cell, plan, ring, vss):
+    """Guard ring, tied to the VSS bus, and the VSS and NW ports."""
     frame = guard_ring.draw(cell, ring, cell.bbox())
     if ring is None:
         cell.draw("Metal1", db.DBox(vss.left, frame.vss.bottom, vss.right, vss.bottom))
     else:
         cell.draw("Metal1", db.DBox(frame.inner.left, vss.bottom, vss.left, vss.top))
     # Labelled on the middle active row's band, where the stack is joined
+    active_rows = [row for row in plan.rows if row.active]
     middle = active_rows[len(active_rows) // 2].bus
     cell.port("VSS", "Metal1", vss, "left",
               pin=db.DBox(vss.left, middle.bottom, vss.right, middle.top))
     if frame.nwell is not None:
         cell.port("NW", "Metal1", frame.nwell, "bottom")
         cell.rate("NW", "Metal1", frame.nwell, 0.0, "x")
-    return cell.finish()
 
 
 def _row_pitch(plan):
