@@ -124,11 +124,10 @@ def check_mos(device, w, l, fingers):
     check_count("fingers", fingers, (1, most))
 
 
-def nmos(cell, name, x, y, w, l, drain, gate, source, body, fingers=1,
-         device="sg13_lv_nmos"):
+def place_nmos(cell, x, y, w, l, fingers=1, device="sg13_lv_nmos"):
     """One PCell of fingers of width w that share their diffusion, with its
-    Activ's lower left corner at (x, y). Strips alternate source and drain
-    from the left."""
+    Activ's lower left corner at (x, y), and no device in the netlist yet.
+    Strips alternate source and drain from the left."""
     check_mos(device, w, l, fingers)
     params = {"w": microns(w * fingers), "l": microns(l), "ng": str(fingers)}
     instance = cell.place_pcell(mos_pcell(device), params, db.DTrans(x, y))
@@ -138,12 +137,25 @@ def nmos(cell, name, x, y, w, l, drain, gate, source, body, fingers=1,
     if len(strips) != fingers + 1 or len(gates) != fingers or len(active) != 1:
         raise tech.KitError(f"{mos_pcell(device)} PCell shapes are not as "
                             "Kemlay expects")
-    cell.add_device(Device(name, device, (drain, gate, source, body),
-                           {"w": microns(w * fingers), "l": microns(l),
-                            "ng": fingers}))
     terminals = {"S": strips[0], "D": strips[1], "G": gates[0], "A": active[0],
                  "strips": strips, "gates": gates}
     return Placed(instance, terminals, active[0])
+
+
+def nmos_device(name, w, l, drain, gate, source, body, fingers=1,
+                device="sg13_lv_nmos"):
+    """The netlist's device of fingers of width w."""
+    return Device(name, device, (drain, gate, source, body),
+                  {"w": microns(w * fingers), "l": microns(l), "ng": fingers})
+
+
+def nmos(cell, name, x, y, w, l, drain, gate, source, body, fingers=1,
+         device="sg13_lv_nmos"):
+    """One PCell placed as place_nmos places it, and its device."""
+    placed = place_nmos(cell, x, y, w, l, fingers, device)
+    cell.add_device(nmos_device(name, w, l, drain, gate, source, body, fingers,
+                                device))
+    return placed
 
 
 # ------------------------------------------------------------------------------

@@ -1,99 +1,73 @@
 * Written by: kemlay build designs/primitives/cells.toml -o build/primitives
 * Generated from Kemlay's parameters; edit those, not this file.
 .subckt bias_mirror_1_10_40 REF OUT1 OUT2 VSS
-XMDUMMY_1 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_2 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_3 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_4 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_5 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_6 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_7 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_8 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_9 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_10 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_11 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_12 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_13 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_14 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_15 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_16 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_17 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_18 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_19 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_20 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_1 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_1 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_2 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_1 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_3 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_4 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_5 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_2 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_3 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_6 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_2 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_7 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_8 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_9 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_4 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_5 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_10 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_3 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_11 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_12 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_13 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_14 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_21 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_22 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_6 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_7 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT1_4 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_15 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_16 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_17 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_18 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_5 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_8 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_9 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_19 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_20 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMREF_1 REF REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_21 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_22 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_10 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_11 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT1_6 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_23 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_24 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_25 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_26 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_7 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_23 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_24 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_12 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_13 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_27 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_28 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_29 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_30 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_8 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_31 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_14 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_15 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_32 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_33 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_34 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_9 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_35 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_16 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMDUMMY_17 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMOUT2_36 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_37 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_38 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT1_10 OUT1 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_39 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XMOUT2_40 OUT2 REF VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_25 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_26 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_27 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_28 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_29 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_30 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_31 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_32 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_33 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_34 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_35 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_36 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_37 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_38 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_39 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_40 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_41 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_42 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_43 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMDUMMY_44 VSS VSS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XMDUMMY_18 VSS VSS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 .ends bias_mirror_1_10_40

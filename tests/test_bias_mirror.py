@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bias_mirror.py : units, centroids, dummies and ratings of the mirror
+# test_bias_mirror.py : units, runs, centroids, dummies and ratings
 # ==============================================================================
 
 import re
@@ -8,7 +8,9 @@ import pytest
 
 from kemlay import current, devices, netlist, tech
 from kemlay.primitives import bias_mirror
-from kemlay.primitives.bias_mirror import arrange, check, unit_width
+from kemlay.pattern import exact_in_grid
+from kemlay.primitives.bias_mirror import (arrange, check, chunks, l_most, reach,
+                                           run_spans, unit_width, units_per_run)
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -72,16 +74,16 @@ def test_missing_or_garbled_kit_limit_fails(monkeypatch, key, value):
 
 
 def test_hv_device_keeps_its_own_least_length():
-    check([1, 4], "sg13_hv_nmos", 2.0, 0.45, 2, 2.0, 1, "p", 100e-6)
+    check([1, 4], "sg13_hv_nmos", 2.0, 0.45, 2, 2.0, "p", 100e-6)
     with pytest.raises(ValueError):
-        check([1, 4], "sg13_hv_nmos", 2.0, 0.445, 2, 2.0, 1, "p", 100e-6)
-    check([1, 4], "sg13_lv_nmos", 2.0, 0.13, 2, 2.0, 1, "p", 100e-6)
+        check([1, 4], "sg13_hv_nmos", 2.0, 0.445, 2, 2.0, "p", 100e-6)
+    check([1, 4], "sg13_lv_nmos", 2.0, 0.13, 2, 2.0, "p", 100e-6)
 
 
 @pytest.mark.parametrize("fingers", [2, 4, 6])
 def test_units_are_pcells_of_several_fingers(fingers):
     cell = bias_mirror(fingers=fingers, **SMALL)
-    lines = device_lines(cell)
+    lines = [words for words in device_lines(cell) if "DUMMY" not in words[0]]
     assert lines
     for words in lines:
         params = sizes(words)
@@ -102,21 +104,114 @@ def test_output_units_carry_wider_fingers():
     assert sum(1 for words in device_lines(cell) if words[1] == "OUT1") == 2
 
 
-def test_unit_wider_than_the_reach_of_its_ties_is_refused():
-    reach = tech.rule("LU_b")
-    assert unit_width(9.395, 4) / 2 + 0.3 <= reach + 1e-9
-    check([1, 4], "sg13_lv_nmos", 2.0, 9.395, 4, 2.0, 1, "p", 100e-6)
+def test_run_wider_than_the_reach_of_its_ties_is_refused():
+    # Four fingers and two dummies: 6 x (0.38 um + l) + 0.30 um within 39.4 um
+    assert unit_width(6.135, 6) <= reach() + 1e-9 < unit_width(6.14, 6)
+    check([1, 4], "sg13_lv_nmos", 2.0, 6.135, 4, 2.0, "p", 100e-6)
     with pytest.raises(ValueError, match="LU.b"):
-        check([1, 4], "sg13_lv_nmos", 2.0, 9.4, 4, 2.0, 1, "p", 100e-6)
+        check([1, 4], "sg13_lv_nmos", 2.0, 6.14, 4, 2.0, "p", 100e-6)
+
+
+def test_longest_fingers_hold_one_unit_of_two():
+    assert l_most() == pytest.approx(9.395)
+    assert units_per_run(l_most(), 2) == 1
+    check([1, 4], "sg13_lv_nmos", 2.0, 9.395, 2, 2.0, "p", 100e-6)
+    # The set once drawn at l = 15.465 um, before runs carried dummy fingers
+    for l in (9.4, 15.465):
+        with pytest.raises(ValueError, match="9.395"):
+            check([4, 10, 11, 10], "sg13_lv_nmos", 1.285, l, 2, 1.285, "pn", 100e-6)
 
 
 # ------------------------------------------------------------------------------
-# Centroids and dummies
+# Runs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, most", [(1, 13), (13, 13), (14, 13), (16, 13),
+                                         (35, 13), (3, 2), (27, 4), (40, 7)])
+def test_chunks_are_even_symmetric_and_short_enough(count, most):
+    sizes = chunks(count, most)
+    assert sum(sizes) == count
+    assert max(sizes) <= most and min(sizes) >= 1
+    assert max(sizes) - min(sizes) <= 1
+    assert sizes == sizes[::-1]
+
+
+@pytest.mark.parametrize("grid", [
+    [["A", "B", "B", "R", "B", "A"], ["A", "B", "C", "B", "B", "A"]],
+    [["A", "B", "C", "B", "B", "A"], ["A", "B", "B", "R", "B", "A"]],
+    [["A", "A", None, "A"], ["A", "B", "A", "A"]],
+])
+def test_runs_break_at_widths_in_both_mirrored_rows(grid):
+    widths = {"A": 8.0, "B": 8.0, "C": 8.0, "R": 4.0}
+    spans = run_spans(grid, widths, most=5)
+    columns = len(grid[0])
+    for r, row_spans in enumerate(spans):
+        mirrored = sorted((columns - end, columns - start)
+                          for start, end in spans[len(grid) - 1 - r])
+        assert row_spans == mirrored
+        for start, end in row_spans:
+            assert len({widths[label] for label in grid[r][start:end]
+                        if label is not None}) <= 1
+            assert end - start <= 5
+    assert any(len(row_spans) > 1 for row_spans in spans) == ("R" in sum(grid, []))
+
+
+def test_every_run_ends_in_a_dummy_finger_on_vss():
+    cell = bias_mirror(ratios="1:10:40", w=2.0, l=0.5)
+    plan = arrange("1:10:40", w=2.0, l=0.5)
+    runs = sum(len(row.runs) for row in plan.rows)
+    fingers = [words for words in device_lines(cell)
+               if "DUMMY" in words[0] and sizes(words)["ng"] == "1"]
+    assert len(fingers) == 2 * runs == plan.dummy_fingers()
+    for words in fingers:
+        assert words[1:5] == ["VSS"] * 4
+    assert all(unit_width(0.5, run.fingers(plan.fingers)) <= reach() + 1e-9
+               for row in plan.rows for run in row.runs)
+
+
+def test_empty_places_are_dummy_units_on_vss():
+    plan = arrange("1:4", w=2.0, l=0.5)
+    empty = sum(label is None for row in plan.grid for label in row)
+    assert empty > 0
+    cell = bias_mirror(ratios="1:4", w=2.0, l=0.5)
+    units = [words for words in device_lines(cell)
+             if "DUMMY" in words[0] and sizes(words)["ng"] == "2"]
+    assert len(units) == empty
+    assert units[0][1:5] == ["VSS"] * 4
+
+
+def test_tail_holds_a_dummy_finger_at_each_run_end_in_place_of_a_ring():
+    cell = bias_mirror(ratios="1:52:150:2", device="sg13_hv_nmos", w=40.0,
+                       output_w=80.0, l=1.0, fingers=2)
+    plan = arrange("1:52:150:2", w=40.0, output_w=80.0, l=1.0, fingers=2)
+    lines = device_lines(cell)
+    active = [words for words in lines if "DUMMY" not in words[0]]
+    assert len(active) == 1 + 26 + 75 + 1
+    assert len(lines) == len(active) + plan.dummy_fingers() + 1
+
+
+def test_units_are_named_along_the_rows_from_the_lower_left():
+    plan = arrange("1:52:150:2", w=40.0, output_w=80.0, l=1.0, fingers=2)
+    cell = bias_mirror(ratios="1:52:150:2", device="sg13_hv_nmos", w=40.0,
+                       output_w=80.0, l=1.0, fingers=2)
+    names = [words[0] for words in device_lines(cell)]
+    for net in ("OUT1", "OUT2"):
+        units = [u for u in plan.units if u.label == net]
+        assert units[0] is min(units, key=lambda u: (u.row, u.x))
+        assert names.index(f"XM{net}_1") < names.index(f"XM{net}_2")
+
+
+# ------------------------------------------------------------------------------
+# Centroids
 # ------------------------------------------------------------------------------
 
 def test_every_net_is_centred_in_both_axes(sign_off_sets):
+    """Where at most one unit count is odd, as centroid_grid promises."""
     for name, params in mirror_sets(sign_off_sets).items():
         plan = plan_of(params)
+        counts = {n: sum(u.label == n for u in plan.units) for n in plan.nets}
+        if not exact_in_grid(counts, len(plan.grid), len(plan.grid[0])):
+            continue
         middle = plan.centre()
         for net in plan.nets:
             x, y = plan.centroid(net)
@@ -124,34 +219,19 @@ def test_every_net_is_centred_in_both_axes(sign_off_sets):
             assert y == pytest.approx(middle[1], abs=0.005), (name, net)
 
 
+def test_sets_with_several_odd_counts_are_left_out_of_exact_centroids(sign_off_sets):
+    plans = {name: plan_of(params) for name, params in mirror_sets(sign_off_sets).items()}
+    inexact = [name for name, plan in plans.items() if not exact_in_grid(
+        {n: sum(u.label == n for u in plan.units) for n in plan.nets},
+        len(plan.grid), len(plan.grid[0]))]
+    assert sorted(inexact) == ["bias_mirror_riser_1", "bias_mirror_riser_2"]
+
+
 def test_the_array_has_rows_and_columns(sign_off_sets):
     for name, params in mirror_sets(sign_off_sets).items():
         plan = plan_of(params)
         rows, columns = len(plan.grid), len(plan.grid[0])
         assert min(rows, columns) >= 2, name
-
-
-@pytest.mark.parametrize("dummies", [0, 1, 3])
-def test_dummy_units_stand_around_the_array(dummies):
-    plan = arrange("4:6", w=2.0, l=0.5, dummies=dummies)
-    rows, columns = len(plan.grid), len(plan.grid[0])
-    all_rows, all_columns = rows + 2 * dummies, columns + 2 * dummies
-    assert len(plan.units) == all_rows * all_columns
-    for unit in plan.units:
-        outside = not (dummies <= unit.row < dummies + rows
-                       and dummies <= unit.column < dummies + columns)
-        if outside:
-            assert unit.label == "DUMMY"
-    assert sum(u.label == "DUMMY" for u in plan.units) \
-        == all_rows * all_columns - 10
-
-
-def test_dummies_tie_every_terminal_to_vss():
-    cell = bias_mirror(ratios="1:4", w=2.0, l=0.5, dummies=2)
-    dummies = [words for words in device_lines(cell) if "DUMMY" in words[0]]
-    assert len(dummies) == 7 * 7 - 5
-    for words in dummies:
-        assert words[1:5] == ["VSS"] * 4
 
 
 # ------------------------------------------------------------------------------
@@ -166,7 +246,7 @@ def test_source_grid_is_rated_at_the_sum():
     assert max(c.current for c in vss) == pytest.approx(total)
     buses = [c for c in vss if c.layers == ("Metal1", "Metal2") and c.flow == "x"]
     assert sum(c.current for c in buses) == pytest.approx(total)
-    assert len(buses) == sum(1 for row in plan.rows if row.active)
+    assert len(buses) == len(plan.rows)
     stack = [c for c in vss if len(c.layers) > 2]
     assert stack and all(c.current == pytest.approx(total) for c in stack)
     current.require(cell)
@@ -225,3 +305,16 @@ def test_gate_contacts_of_an_off_grid_centre_stay_square():
     size = round(tech.rule("Cnt_a") / tech.DBU)
     assert all(p.bbox().width() == p.bbox().height() == size for p in contacts.each())
     assert re.search(r"l=0\.385u", netlist.subcircuit(cell))
+
+
+def test_driver_tail_holds_the_units_its_benches_probe():
+    """benches/driver/dc.sp and kemlay.measure read MOUT1_1 and MOUT2_1."""
+    from tests.conftest import ROOT
+    text = (ROOT / "netlists" / "driver" / "driver.spice").read_text()
+    tail = text[text.index(".subckt driver_tail"):text.index(".ends driver_tail")]
+    names = [line.split()[0] for line in tail.splitlines() if line.startswith("X")]
+    for net in ("OUT1", "OUT2"):
+        ours = [n for n in names if n.startswith(f"XM{net}_")]
+        assert ours[0] == f"XM{net}_1"
+    dc = (ROOT / "benches" / "driver" / "dc.sp").read_text()
+    assert "xtail.xmout1_1." in dc and "xtail.xmout2_1." in dc

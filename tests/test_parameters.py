@@ -56,7 +56,7 @@ def test_hbt_array_refuses(no_drawing, params):
     {"l": 0.0},
     {"l": 0.125},
     {"l": 1.0025},
-    {"l": 20.005},
+    {"l": 9.4},
     {"device": "sg13_hv_nmos", "l": 0.445},
     {"device": "sg13_lv_pmos"},
     {"fingers": 0},
@@ -66,9 +66,7 @@ def test_hbt_array_refuses(no_drawing, params):
     {"output_w": 3.995},
     {"output_w": 6.0},
     {"output_w": 16.003},
-    {"fingers": 4, "l": 9.4},
-    {"dummies": -1},
-    {"dummies": 5},
+    {"fingers": 4, "l": 6.14},
     {"ring": "n"},
     {"current": -1e-6},
     {"current": "100u"},
@@ -125,6 +123,7 @@ def test_limits_themselves_are_accepted():
     hbt_array(devices=1, nx=1, ballast_w=0.5, ballast_l=0.5)
     hbt_array(devices=1, nx=10, ballast_w=0.5, ballast_l=0.5)
     bias_mirror(ratios="1:1", w=0.5, l=0.13)
-    bias_mirror(ratios="1:1", w=50.0, l=19.15)
+    bias_mirror(ratios="1:1", w=50.0, l=9.395)
+    bias_mirror(ratios="1:1", w=50.0, l=6.135, fingers=4)
     resistor_array(w=0.5, l=0.5, dummies=0)
     capacitor_array(w=5.0, l=5.0)

@@ -59,15 +59,18 @@ def bias_mirror(draw):
     outputs = draw.randint(1, 3)
     ratios = [draw.randint(1, 8)] + [draw.randint(1, 40) for _ in range(outputs)]
     fingers = 2 * draw.randint(1, 10)
-    l = logarithmic(draw, least_l, 20.0)
-    # A unit's Activ stays within the reach of LU.b, 39.4 um
-    while fingers * (0.16 + 2 * 0.14 + l) + 0.30 > 39.4:
+    l = logarithmic(draw, least_l, 9.39)
+    # A unit and its run's two dummy fingers stay within 39.4 um, twice the
+    # reach of LU.b
+    while (fingers + 2) * (0.16 + 2 * 0.11 + l) + 0.30 > 39.4:
         fingers -= 2
-    if fingers < 2:
-        fingers, l = 2, 19.0
+    w = logarithmic(draw, 0.5, 200.0)
+    # Output units of a whole multiple of w, where every output ratio divides
+    multiples = [m for m in (1, 2, 3, 4)
+                 if all(r % m == 0 for r in ratios[1:]) and w * m <= 200.0]
     return {"primitive": "bias_mirror", "ratios": ":".join(map(str, ratios)),
-            "device": device, "w": logarithmic(draw, 0.5, 200.0), "l": l,
-            "fingers": fingers, "dummies": draw.randint(0, 4),
+            "device": device, "w": w, "l": l, "fingers": fingers,
+            "output_w": on_grid(w * draw.choice(multiples)),
             "ring": draw.choice(RINGS),
             "current": float(f"{draw.uniform(10e-6, 100e-6):.3g}")}
 

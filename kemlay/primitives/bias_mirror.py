@@ -15,21 +15,32 @@ from kemlay.pattern import centroid_grid, grid_shape
 # ------------------------------------------------------------------------------
 # Geometry
 # ------------------------------------------------------------------------------
-# A unit is one PCell of an even number of fingers, sources at both ends. Each
-# row of units stands on its row bus, and a p+ tie between every two units
-# keeps all n+ Activ within reach of LU.b. Gates join on a poly bar above each
-# unit, and Metal1 gate buses tie them to GATE tracks and a gate spine that
-# meet REF at one point only, so that no drop of the reference current lies
-# between two gates. Gates tapped from a track that carried it sat 1 mV below
-# the others in an extracted 1:4 mirror.
+# A unit is an even number of fingers, sources at both ends. The units of a
+# row stand in runs, each run one PCell whose units share their diffusion,
+# with one dummy finger at either end, so that every unit's edge fingers see
+# a gate beside them. A p+ tie stands before, between and after the runs, and
+# a run is never wider than twice the reach of rule LU.b from its ties. Gates
+# join on a poly bar above each stretch of units, and dummy gates on poly
+# heads below the run that tie to the row bus. Metal1 gate buses tie the bars
+# to GATE tracks and a gate spine that meet REF at one point only, so that no
+# drop of the reference current lies between two gates. Gates tapped from a
+# track that carried it sat 1 mV below the others in an extracted 1:4 mirror.
+#
+# Units are named M<net>_<n> and dummies MDUMMY_<n>, counted along the rows
+# from the lower left, so MOUT1_1 is the lowest leftmost unit of OUT1. The
+# driver's dc bench and kemlay.measure find the tail's first units by these
+# names.
 
-UNIT_GAP       = 0.90     # Activ to Activ between units, a tie in the middle
-TIE_MARGIN     = 0.30     # unit Activ to tie Activ
-BUS_TO_ACTIV   = 0.40     # row bus to the Activ of its units
-BAR            = (0.10, 0.53)   # poly bar above the Activ
-GATE_CONTACT   = (0.30, 0.46)   # its contacts
+RUN_GAP        = 0.90     # Activ to Activ between runs, a tie in the middle
+TIE_MARGIN     = 0.30     # run Activ to tie Activ
+BUS_TO_ACTIV   = 0.40     # row bus to the Activ of its runs
+BAR            = (0.10, 0.53)   # poly bar above the Activ, and head below it
+GATE_CONTACT   = (0.30, 0.46)   # their contacts
+HEAD_ENCLOSURE = 0.07     # poly around a head's contact, rule Cnt.d
+HEAD_METAL     = 0.25     # Activ to the Metal1 over a head, above the contact
 PAD            = (0.25, 0.55)   # Metal1 gate pad and gate bus
 PAD_INSET      = 0.25     # gate pad to the edge contacts, above M1.e
+RISER          = 0.60     # a shorter run's pad up to the gate bus, under M1.f_w
 LINK_HALF      = 0.15     # Metal2 link from the gate bus to REF
 CUT_GAP        = 0.17     # keeps two cut arrays of one layer apart
 CUT_STEP       = 1.00     # Via1 pitch along a strip
@@ -48,11 +59,9 @@ VSS_SQUARES    = 4        # most squares of the VSS stack from row to row
 VIA_BAND       = 1.30     # least height of the VSS stack's cuts at a row, TV1
 
 W_LEAST        = 0.50     # a drain strip needs room for its Via1
-L_MOST         = 20.0
 FINGER_RANGE   = (2, 20)
-DUMMY_RANGE    = (0, 4)
+DUMMY_FINGERS  = 2        # one at each end of a run
 MAX_UNITS      = 400
-MAX_PLACES     = 1600
 
 
 def parse_ratios(ratios):
@@ -91,31 +100,50 @@ def strip_pitch(l):
 
 
 def unit_width(l, fingers):
-    """Activ width of one unit."""
+    """Activ width of one PCell of a number of fingers."""
     return round(fingers * strip_pitch(l) + tech.rule("Cnt_a")
                  + 2 * tech.rule("Cnt_c"), 6)
 
 
-def check(ratios, device, w, l, fingers, output_w, dummies, ring, current):
+def reach():
+    """Widest run: twice the reach of LU.b from the ties at its ends."""
+    return 2 * (tech.rule("LU_b") - TIE_MARGIN)
+
+
+def l_most():
+    """Longest fingers at which a unit of two and its dummies fit reach()."""
+    fingers = FINGER_RANGE[0] + DUMMY_FINGERS
+    room = (reach() - tech.rule("Cnt_a") - 2 * tech.rule("Cnt_c")) / fingers
+    return tech.snap_down(room - tech.rule("Cnt_a") - 2 * tech.rule("Cnt_f"))
+
+
+def units_per_run(l, fingers):
+    """Most units of a run, with its two dummy fingers, within reach()."""
+    most = 0
+    while unit_width(l, (most + 1) * fingers + DUMMY_FINGERS) <= reach() + 1e-9:
+        most += 1
+    return most
+
+
+def check(ratios, device, w, l, fingers, output_w, ring, current):
     rating.check_current(current)
     least_w, least_l, most = kit.mos_limits(device)
     kit.check_size("w", w, (max(W_LEAST, least_w), kit.MOS_W_MAX))
     kit.check_size("output_w", output_w, (max(W_LEAST, least_w), kit.MOS_W_MAX))
-    kit.check_size("l", l, (least_l, L_MOST))
+    kit.check_size("l", l, (least_l, l_most()))
     kit.check_count("fingers", fingers, (FINGER_RANGE[0], min(FINGER_RANGE[1], most)))
     if fingers % 2:
         raise ValueError(f"fingers = {fingers}: a unit needs an even number, so "
                          "that sources stand at both ends")
     if output_w < w:
         raise ValueError(f"output_w = {output_w} um is narrower than w = {w} um")
-    kit.check_count("dummies", dummies, DUMMY_RANGE)
     if ring not in guard_ring.KINDS:
         raise ValueError(f"ring must be p, pn or None, not {ring!r}")
-    reach = tech.rule("LU_b") - TIE_MARGIN
-    if unit_width(l, fingers) / 2 > reach:
-        raise ValueError(f"a unit of {fingers} fingers at l = {l} um is "
-                         f"{unit_width(l, fingers):g} um wide, and its middle "
-                         "lies beyond LU.b of its ties")
+    if units_per_run(l, fingers) < 1:
+        width = unit_width(l, fingers + DUMMY_FINGERS)
+        raise ValueError(f"a unit of {fingers} fingers at l = {l} um with a dummy "
+                         f"finger at each end is {width:g} um wide, more than the "
+                         f"{reach():g} um between two ties that LU.b allows")
 
 
 # ------------------------------------------------------------------------------
@@ -124,39 +152,57 @@ def check(ratios, device, w, l, fingers, output_w, dummies, ring, current):
 
 @dataclass
 class Unit:
-    label:    str         # a net, or DUMMY
-    row:      int         # of the whole array, dummies included
+    label:    str         # a net, or DUMMY for an empty place
+    row:      int
     column:   int
+    x:        float       # left edge of its first strip's pitch
+    y:        float       # bottom of its Activ
+    w:        float       # finger width
+    run:      int = 0     # run of its row
+    first:    int = 0     # its first strip in the run's PCell
+
+
+@dataclass
+class Run:
+    row:      int
     x:        float       # lower left of the Activ
     y:        float
     w:        float       # finger width
+    units:    list        # Unit records, left to right
+
+    def fingers(self, per_unit):
+        return len(self.units) * per_unit + DUMMY_FINGERS
 
 
 @dataclass
 class Row:
     index:    int
-    active:   bool
     bus:      db.DBox = None
     activ:    float = 0.0     # bottom of the Activ band
-    height:   float = 0.0     # finger width of the band
+    height:   float = 0.0     # widest finger of the band
     tracks:   dict = field(default_factory=dict)
+    runs:     list = field(default_factory=list)
 
     @property
     def top(self):
         return round(self.activ + self.height, 6)
 
+    @property
+    def left(self):
+        """Outer edge of the row's first tie."""
+        return round(self.runs[0].x - RUN_GAP + TIE_MARGIN, 6)
+
 
 @dataclass
 class Plan:
     nets:          list
-    grid:          list       # labels of the units, dummy ring excluded
+    grid:          list       # labels of the places, None where empty
     fingers:       int
     l:             float
     unit_current:  dict       # A in one unit of each net
     net_current:   dict       # A of each net
     units:         list
     rows:          list
-    columns:       list       # x of each column's Activ
     track_heights: dict
 
     def row_share(self, net, row):
@@ -178,6 +224,17 @@ class Plan:
         units = [u for u in self.units if u.label == net]
         return (sum(u.x for u in units) / len(units),
                 sum(u.y + u.w / 2 for u in units) / len(units))
+
+    def right(self):
+        """Outer edge of the last tie of the widest row."""
+        return max(round(row.runs[-1].x + unit_width(self.l, row.runs[-1].fingers(
+            self.fingers)) + RUN_GAP - TIE_MARGIN, 6) for row in self.rows)
+
+    def left(self):
+        return min(row.left for row in self.rows)
+
+    def dummy_fingers(self):
+        return DUMMY_FINGERS * sum(len(row.runs) for row in self.rows)
 
 
 def fit(length, enclosure, cut="Via2"):
@@ -224,7 +281,7 @@ def strip_halves(l, edge=False):
     wide-metal space of M1.f and Mn.f applies. An edge strip merges with the
     tie's column beside it, and the two together stay under that width."""
     pitch = strip_pitch(l)
-    column = UNIT_GAP + 2 * (tech.rule("Cnt_c") + tech.rule("Cnt_a") / 2)
+    column = RUN_GAP + 2 * (tech.rule("Cnt_c") + tech.rule("Cnt_a") / 2)
     halves = []
     for narrow, wide, threshold, widest in (("M1_b", "M1_e", "M1_e_w", "M1_f_w"),
                                             ("Mn_b", "Mn_e", "Mn_e_w", "Mn_f_w")):
@@ -240,9 +297,63 @@ def strip_halves(l, edge=False):
     return tuple(halves)
 
 
-def arrange(ratios, w=4.0, l=1.0, fingers=2, output_w=None, dummies=1,
-            current=100e-6):
-    """Units, rows and tracks of a mirror, before anything is drawn."""
+def place_widths(grid, widths):
+    """Finger width of every place. An empty place takes its left
+    neighbour's width, or its right neighbour's at the row's start."""
+    places = []
+    for labels in grid:
+        row = [widths[label] if label is not None else None for label in labels]
+        for c in range(1, len(row)):
+            if row[c] is None:
+                row[c] = row[c - 1]
+        for c in range(len(row) - 2, -1, -1):
+            if row[c] is None:
+                row[c] = row[c + 1]
+        places.append(row)
+    return places
+
+
+def chunks(count, most):
+    """Sizes of at most `most` that add up to count, as even as can be and
+    the same read from either end."""
+    parts = -(-count // most)
+    if parts % 2 == 0 and count % 2:
+        parts += 1
+    base, extra = divmod(count, parts)
+    sizes = [base] * parts
+    if extra % 2:
+        sizes[parts // 2] += 1
+        extra -= 1
+    for k in range(extra // 2):
+        sizes[k] += 1
+        sizes[parts - 1 - k] += 1
+    return sizes
+
+
+def run_spans(grid, widths, most):
+    """Columns (first, last + 1) of each run of each row. A run holds one
+    finger width. Each row breaks where it or the row mirrored through the
+    centre changes width, and long stretches split evenly, so that the runs
+    too are symmetric about the array's centre."""
+    places = place_widths(grid, widths)
+    rows, columns = len(grid), len(grid[0])
+    changes = [{c for c in range(1, columns) if row[c] != row[c - 1]}
+               for row in places]
+    spans = []
+    for r in range(rows):
+        breaks = sorted(changes[r] | {columns - c for c in changes[rows - 1 - r]})
+        edges = [0] + breaks + [columns]
+        row_spans = []
+        for start, end in zip(edges, edges[1:]):
+            for size in chunks(end - start, most):
+                row_spans.append((start, start + size))
+                start += size
+        spans.append(row_spans)
+    return spans
+
+
+def arrange(ratios, w=4.0, l=1.0, fingers=2, output_w=None, current=100e-6):
+    """Units, runs, rows and tracks of a mirror, before anything is drawn."""
     ratios = parse_ratios(ratios)
     output_w = w if output_w is None else output_w
     counts = unit_counts(ratios, w, output_w)
@@ -253,34 +364,29 @@ def arrange(ratios, w=4.0, l=1.0, fingers=2, output_w=None, dummies=1,
     net_current = {"REF": current}
     for k, ratio in enumerate(ratios[1:], start=1):
         net_current[f"OUT{k}"] = current * ratio / ratios[0]
+    widths = {n: (w if n == "REF" else output_w) for n in nets}
+    most = units_per_run(l, fingers)
+    pitch = strip_pitch(l)
 
-    pitch_x = unit_width(l, fingers) + UNIT_GAP
+    # A unit's place with its share of a run's dummies and tie
+    share = (DUMMY_FINGERS * pitch + tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+             + RUN_GAP) / most
     height = max(w, output_w)
     estimate = height + BUS_MIN + BUS_TO_ACTIV + PAD[1] + CHANNEL_GAP + ROW_GAP \
         + (len(nets) + 1) * (TRACK + TRACK_SPACE)
-    rows, columns = grid_shape(counts, pitch_x, estimate)
+    rows, columns = grid_shape(counts, fingers * pitch + share, estimate)
     grid = centroid_grid(counts, rows, columns)
-    all_rows, all_columns = rows + 2 * dummies, columns + 2 * dummies
-    if all_rows * all_columns > MAX_PLACES:
-        raise ValueError(f"more than {MAX_PLACES} units with dummies")
+    spans = run_spans(grid, widths, most)
+    places = place_widths(grid, widths)
 
-    def label(row, column):
-        inner = (row - dummies, column - dummies)
-        if 0 <= inner[0] < rows and 0 <= inner[1] < columns:
-            return grid[inner[0]][inner[1]] or "DUMMY"
-        return "DUMMY"
-
-    xs = [round(c * pitch_x, 6) for c in range(all_columns)]
-
-    # Currents of the busiest row, which size every active row alike
+    # Currents of the busiest row, which size every row alike
     strip_current = {n: 2 * unit_current[n] / fingers for n in nets}
-    shares = {n: [0.0] * all_rows for n in nets}
-    for r in range(all_rows):
-        for c in range(all_columns):
-            item = label(r, c)
-            if item != "DUMMY":
-                shares[item][r] += unit_current[item]
-    busiest = max(sum(shares[n][r] for n in nets) for r in range(all_rows))
+    shares = {n: [0.0] * rows for n in nets}
+    for r in range(rows):
+        for label in grid[r]:
+            if label is not None:
+                shares[label][r] += unit_current[label]
+    busiest = max(sum(shares[n][r] for n in nets) for r in range(rows))
     _, half_metal2 = strip_halves(l)
     track_heights = {"GATE": TRACK}
     for n in nets:
@@ -288,40 +394,44 @@ def arrange(ratios, w=4.0, l=1.0, fingers=2, output_w=None, dummies=1,
                                    rating.cuts("Via2", strip_current[n]), 0.05)
         track_heights[n] = tech.snap_up(max(TRACK, landing,
                                             rating.width("Metal3", max(shares[n]))))
-    bus_active = tech.snap_up(max(BUS_MIN, rating.stacked_width(
+    bus_height = tech.snap_up(max(BUS_MIN, rating.stacked_width(
         ("Metal1", "Metal2"), busiest)))
 
-    # Rows from the bottom up
-    rows_plan, base = [], 0.0
-    for r in range(all_rows):
-        active = dummies <= r < dummies + rows
-        bus_height = bus_active if active else BUS_MIN
-        row = Row(r, active)
+    # Rows from the bottom up, each centred on the widest
+    def row_width(row_spans):
+        return sum(unit_width(l, (end - start) * fingers + DUMMY_FINGERS)
+                   for start, end in row_spans) + (len(row_spans) - 1) * RUN_GAP
+
+    widest = max(row_width(row_spans) for row_spans in spans)
+    rows_plan, units, base = [], [], 0.0
+    for r in range(rows):
+        row = Row(r)
         row.bus = db.DBox(0, base, 0, round(base + bus_height, 6))
         row.activ = round(base + bus_height + BUS_TO_ACTIV, 6)
-        row.height = height if active else w
+        row.height = height
         level = round(row.top + PAD[1] + CHANNEL_GAP, 6)
-        if active:
-            for n in track_heights:
-                row.tracks[n] = (level, round(level + track_heights[n], 6))
-                level = round(level + track_heights[n] + TRACK_SPACE, 6)
-            end = level - TRACK_SPACE
-        else:
-            end = row.top + PAD[1]
-        base = round(end + ROW_GAP, 6)
+        for n in track_heights:
+            row.tracks[n] = (level, round(level + track_heights[n], 6))
+            level = round(level + track_heights[n] + TRACK_SPACE, 6)
+        base = round(level - TRACK_SPACE + ROW_GAP, 6)
+        x = tech.snap_down((widest - row_width(spans[r])) / 2)
+        for index, (start, end) in enumerate(spans[r]):
+            labels = grid[r][start:end]
+            finger_w = places[r][start]
+            y = round(row.activ + tech.snap_down((height - finger_w) / 2), 6)
+            run = Run(r, round(x, 6), y, finger_w, [])
+            for offset, label in enumerate(labels):
+                first = 1 + offset * fingers
+                unit = Unit(label or "DUMMY", r, start + offset,
+                            round(x + first * pitch, 6), y, finger_w, index, first)
+                run.units.append(unit)
+                units.append(unit)
+            row.runs.append(run)
+            x += unit_width(l, run.fingers(fingers)) + RUN_GAP
         rows_plan.append(row)
 
-    units = []
-    for r, row in enumerate(rows_plan):
-        for c, x in enumerate(xs):
-            item = label(r, c)
-            finger_w = row.height if item == "DUMMY" else \
-                (w if item == "REF" else output_w)
-            y = row.activ + tech.snap_down((row.height - finger_w) / 2)
-            units.append(Unit(item, r, c, x, round(y, 6), finger_w))
-
     return Plan(nets, grid, fingers, l, unit_current, net_current, units,
-                rows_plan, xs, track_heights)
+                rows_plan, track_heights)
 
 
 # ------------------------------------------------------------------------------
@@ -329,19 +439,16 @@ def arrange(ratios, w=4.0, l=1.0, fingers=2, output_w=None, dummies=1,
 # ------------------------------------------------------------------------------
 
 def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
-                l=1.0, fingers=2, output_w=None, dummies=1, ring="p",
-                current=100e-6):
+                l=1.0, fingers=2, output_w=None, ring="p", current=100e-6):
     ratios = parse_ratios(ratios)
     output_w = w if output_w is None else output_w
-    check(ratios, device, w, l, fingers, output_w, dummies, ring, current)
-    plan = arrange(ratios, w, l, fingers, output_w, dummies, current)
+    check(ratios, device, w, l, fingers, output_w, ring, current)
+    plan = arrange(ratios, w, l, fingers, output_w, current)
     cell = Cell(name, plan.nets + ["VSS"] + guard_ring.ports(ring))
-    width = unit_width(l, fingers)
-    left_edge = plan.columns[0] - UNIT_GAP + TIE_MARGIN
-    right_edge = plan.columns[-1] + width + UNIT_GAP - TIE_MARGIN
+    left_edge, right_edge = plan.left(), plan.right()
     spine, sides = _side_tracks(cell, plan, right_edge)
-    placed = _units(cell, plan, device, width)
-    vss = _rows(cell, plan, placed, width, left_edge, right_edge, spine, sides)
+    placed = _runs(cell, plan, device)
+    vss = _rows(cell, plan, placed, left_edge, right_edge, spine, sides)
     _vss_bus(cell, plan, vss)
     if device == "sg13_hv_nmos":
         cell.draw("ThickGateOx", db.DBox(
@@ -357,15 +464,14 @@ def bias_mirror(name="bias_mirror", ratios="1:4", device="sg13_lv_nmos", w=4.0,
 
 def _side_tracks(cell, plan, right_edge):
     """Gate spine and side tracks, one for each net, right of the array."""
-    active_rows = [row for row in plan.rows if row.active]
-    bottom = min(row.tracks["GATE"][0] for row in active_rows)
-    top = max(max(t[1] for t in row.tracks.values()) for row in active_rows)
+    bottom = min(row.tracks["GATE"][0] for row in plan.rows)
+    top = max(max(t[1] for t in row.tracks.values()) for row in plan.rows)
     x = right_edge + EDGE_GAP
     spine = db.DBox(x, bottom, x + TRACK, top)
     cell.draw("Metal4", spine)
     sides, x = {}, round(spine.right + TRACK_SPACE, 6)
     for n in plan.nets:
-        share = max(plan.row_share(n, row.index) for row in active_rows)
+        share = max(plan.row_share(n, row.index) for row in plan.rows)
         landing = route.pad_length("Via3", plan.track_heights[n],
                                    rating.cuts("Via3", share), 0.05)
         side_width = tech.snap_up(max(TRACK, landing,
@@ -377,28 +483,44 @@ def _side_tracks(cell, plan, right_edge):
     return spine, sides
 
 
-def _units(cell, plan, device, width):
-    """One PCell a unit; returns (unit, placed PCell) by row and column."""
+def _runs(cell, plan, device):
+    """One PCell a run, and the netlist's devices: each unit, and each
+    dummy finger and empty place, every terminal of a dummy on VSS. Returns
+    the placed PCell of each run by row and run."""
     count = {}
     placed = {}
-    for unit in plan.units:
-        count[unit.label] = count.get(unit.label, 0) + 1
-        if unit.label == "DUMMY":
-            nodes = ("VSS", "VSS", "VSS", "VSS")
-        else:
-            nodes = (unit.label, "REF", "VSS", "VSS")
-        finger = kit.nmos(cell, f"M{unit.label}_{count[unit.label]}", unit.x, unit.y,
-                          unit.w, plan.l, *nodes, fingers=plan.fingers, device=device)
-        if abs(finger.terminals["A"].width() - width) > 1e-6:
-            raise tech.KitError(f"{kit.mos_pcell(device)} PCell Activ is not "
-                                f"{width} um wide")
-        placed[(unit.row, unit.column)] = (unit, finger)
+
+    def name(label):
+        count[label] = count.get(label, 0) + 1
+        return f"M{label}_{count[label]}"
+
+    def dummy(w, fingers):
+        cell.add_device(kit.nmos_device(name("DUMMY"), w, plan.l, "VSS", "VSS",
+                                        "VSS", "VSS", fingers, device))
+
+    for row in plan.rows:
+        for index, run in enumerate(row.runs):
+            fingers = run.fingers(plan.fingers)
+            finger = kit.place_nmos(cell, run.x, run.y, run.w, plan.l, fingers, device)
+            width = unit_width(plan.l, fingers)
+            if abs(finger.terminals["A"].width() - width) > 1e-6:
+                raise tech.KitError(f"{kit.mos_pcell(device)} PCell Activ is not "
+                                    f"{width} um wide")
+            placed[(row.index, index)] = finger
+            dummy(run.w, 1)
+            for unit in run.units:
+                if unit.label == "DUMMY":
+                    dummy(unit.w, plan.fingers)
+                else:
+                    cell.add_device(kit.nmos_device(
+                        name(unit.label), unit.w, plan.l, unit.label, "REF", "VSS",
+                        "VSS", plan.fingers, device))
+            dummy(run.w, 1)
     return placed
 
 
-def _rows(cell, plan, placed, width, left_edge, right_edge, spine, sides):
+def _rows(cell, plan, placed, left_edge, right_edge, spine, sides):
     """Row buses, ties, strips, gates and tracks; returns the VSS bus."""
-    half_metal1, half_metal2 = strip_halves(plan.l)
     vss_width = tech.snap_up(max(
         2.0, rating.stacked_width(VSS_LAYERS, sum(plan.net_current.values())),
         min(route.slit_free(), _row_pitch(plan) / VSS_SQUARES)))
@@ -408,17 +530,14 @@ def _rows(cell, plan, placed, width, left_edge, right_edge, spine, sides):
     vss_left = round(vss_right - vss_width, 6)
     for row in plan.rows:
         bus = db.DBox(vss_left, row.bus.bottom, right_edge, row.bus.top)
-        row_units = [placed[(row.index, c)] for c in range(len(plan.columns))]
+        fingers = [placed[(row.index, index)] for index in range(len(row.runs))]
         _row_bus(cell, plan, row, bus, vss_right)
-        _ties(cell, plan, row, bus, row_units, width)
-        for unit, finger in row_units:
-            if unit.label == "DUMMY":
-                _dummy(cell, unit, finger, bus)
-            else:
-                _active(cell, plan, row, unit, finger, bus, half_metal1, half_metal2)
-        if row.active:
-            _gate_bus(cell, row, row_units)
-            _tracks(cell, plan, row, sides, spine)
+        _ties(cell, row, bus, fingers)
+        for run, finger in zip(row.runs, fingers):
+            _strips(cell, plan, row, run, finger, bus)
+            _gates(cell, plan, row, run, finger, bus)
+        _gate_bus(cell, row, fingers)
+        _tracks(cell, plan, row, sides, spine)
     for n in plan.nets:
         cell.port(n, "Metal4", sides[n], "right")
         cell.rate(n, "Metal4", sides[n], plan.net_current[n], "y")
@@ -458,9 +577,8 @@ def _guard_ring(cell, plan, ring, vss):
         cell.draw("Metal1", db.DBox(vss.left, frame.vss.bottom, vss.right, vss.bottom))
     else:
         cell.draw("Metal1", db.DBox(frame.inner.left, vss.bottom, vss.left, vss.top))
-    # Labelled on the middle active row's band, where the stack is joined
-    active_rows = [row for row in plan.rows if row.active]
-    middle = active_rows[len(active_rows) // 2].bus
+    # Labelled on the middle row's band, where the stack is joined
+    middle = plan.rows[len(plan.rows) // 2].bus
     cell.port("VSS", "Metal1", vss, "left",
               pin=db.DBox(vss.left, middle.bottom, vss.right, middle.top))
     if frame.nwell is not None:
@@ -469,10 +587,9 @@ def _guard_ring(cell, plan, ring, vss):
 
 
 def _row_pitch(plan):
-    active = [row for row in plan.rows if row.active]
-    if len(active) < 2:
+    if len(plan.rows) < 2:
         return 0.0
-    return active[1].bus.bottom - active[0].bus.bottom
+    return plan.rows[1].bus.bottom - plan.rows[0].bus.bottom
 
 
 # ------------------------------------------------------------------------------
@@ -483,8 +600,6 @@ def _row_bus(cell, plan, row, bus, vss_right):
     """Metal1 and Metal2 under the row, from the VSS bus to the last tie."""
     current = plan.row_current(row.index)
     cell.draw("Metal1", bus)
-    if not row.active:
-        return
     cell.draw("Metal2", bus)
     own = db.DBox(vss_right + CUT_GAP, bus.bottom, bus.right, bus.top)
     cut_line(cell, "Via1", own, (0.05, 0.05))
@@ -492,61 +607,70 @@ def _row_bus(cell, plan, row, bus, vss_right):
     cell.rate("VSS", "Via1", own, current)
 
 
-def _ties(cell, plan, row, bus, row_units, width):
-    """A p+ tie before, between and after the units, joined on Metal1 and
-    Metal2 to the edge sources beside it."""
-    for gap in range(len(row_units) + 1):
-        left = row_units[gap - 1] if gap > 0 else None
-        right = row_units[gap] if gap < len(row_units) else None
-        x = row_units[gap][0].x if right else row_units[-1][0].x + width + UNIT_GAP
-        tie = db.DBox(x - UNIT_GAP + TIE_MARGIN, bus.bottom, x - TIE_MARGIN, row.top)
+def _ties(cell, row, bus, fingers):
+    """A p+ tie before, between and after the runs, joined on Metal1 to the
+    outer strips of the dummy fingers beside it. No current returns through
+    a tie, since the sources next to the dummies drop to the row bus."""
+    for gap in range(len(fingers) + 1):
+        left = fingers[gap - 1] if gap > 0 else None
+        right = fingers[gap] if gap < len(fingers) else None
+        x = right.terminals["A"].left if right else left.terminals["A"].right + RUN_GAP
+        tie = db.DBox(x - RUN_GAP + TIE_MARGIN, bus.bottom, x - TIE_MARGIN, row.top)
         kit.ptap(cell, tie)
-        core_left = left[1].terminals["strips"][-1].left if left else tie.left
-        core_right = right[1].terminals["strips"][0].right if right else tie.right
-        core = db.DBox(core_left, bus.bottom, core_right, row.top)
-        cell.draw("Metal1", core)
-        if not row.active:
-            continue
-        cell.draw("Metal2", core)
-        above = db.DBox(core.left, bus.top + CUT_GAP, core.right, row.top)
-        cut_line(cell, "Via1", above, (0.05, 0.05), across=1)
-        # Edge fingers of both neighbours return through the tie's column
-        beside = [pair[0] for pair in (left, right) if pair is not None]
-        current = sum(plan.unit_current[u.label] / plan.fingers
-                      for u in beside if u.label != "DUMMY")
-        lowest = min(u.y for u in beside)
-        cell.rate("VSS", ("Metal1", "Metal2"),
-                  db.DBox(core.left, bus.top, core.right, lowest), current, "y")
-        cell.rate("VSS", "Via1", above, current)
+        core_left = left.terminals["strips"][-1].left if left else tie.left
+        core_right = right.terminals["strips"][0].right if right else tie.right
+        cell.draw("Metal1", db.DBox(core_left, bus.bottom, core_right, row.top))
 
 
-def _active(cell, plan, row, unit, finger, bus, half_metal1, half_metal2):
+def _strip_nets(plan, run):
+    """Net and current of each strip of a run's PCell. Drains carry two
+    fingers of their unit, sources one finger of each active unit beside
+    them, and the outer strips of the dummy fingers nothing."""
+    count = run.fingers(plan.fingers)
+    nets = [("VSS", 0.0) for _ in range(count + 1)]
+    finger_of = [None] * count          # unit of each finger, None for dummies
+    for unit in run.units:
+        for k in range(plan.fingers):
+            finger_of[unit.first + k] = unit
+    for strip in range(1, count):
+        beside = [finger_of[strip - 1], finger_of[strip]]
+        owner = beside[0] if beside[0] is not None else beside[1]
+        if owner is not None and owner.label != "DUMMY" \
+                and (strip - owner.first) % 2 == 1:
+            nets[strip] = (owner.label, 2 * plan.unit_current[owner.label] / plan.fingers)
+        else:
+            amount = sum(plan.unit_current[u.label] / plan.fingers for u in beside
+                         if u is not None and u.label != "DUMMY")
+            nets[strip] = ("VSS", amount)
+    return nets
+
+
+def _strips(cell, plan, row, run, finger, bus):
+    """Metal over every strip: drains up to their tracks, sources down to
+    the row bus, the outer strips into the ties."""
     strips = finger.terminals["strips"]
-    current = plan.unit_current[unit.label] / plan.fingers
-    bottom, top = unit.y, unit.y + unit.w
-    track = row.tracks[unit.label]
-    edge_metal1, edge_metal2 = strip_halves(plan.l, edge=True)
-    for k, strip in enumerate(strips):
-        centre = tech.snap(strip.center().x)
-        edge = k in (0, len(strips) - 1)
-        share = current if edge else 2 * current
-        net = unit.label if k % 2 else "VSS"
-        metal1 = _strip(strip, centre, edge_metal1 if edge else half_metal1, k,
-                        len(strips), bottom, top)
-        metal2 = _strip(strip, centre, edge_metal2 if edge else half_metal2, k,
-                        len(strips), bottom, top)
+    bottom, top = run.y, run.y + run.w
+    half_metal1, half_metal2 = strip_halves(plan.l)
+    edge_metal1, _ = strip_halves(plan.l, edge=True)
+    for k, (net, share) in enumerate(_strip_nets(plan, run)):
+        centre = tech.snap(strips[k].center().x)
+        if k in (0, len(strips) - 1):
+            cell.draw("Metal1", _strip(strips[k], centre, edge_metal1, k,
+                                       len(strips), bottom, top))
+            continue
+        metal1 = _strip(strips[k], centre, half_metal1, k, len(strips), bottom, top)
+        metal2 = _strip(strips[k], centre, half_metal2, k, len(strips), bottom, top)
         cell.draw("Metal1", metal1)
         cell.draw("Metal2", metal2)
-        if edge:
-            continue
-        if k == 1:
-            # All strips hold the same contacts, and an inner one carries most
-            cell.rate(net, "Cont", db.DBox(strip.left, bottom, strip.right, top), share)
         vias = metal1 & metal2
         cut_line(cell, "Via1", vias, (0.01, 0.05))
-        cell.rate(net, ("Metal1", "Metal2"), vias, share, "y")
-        cell.rate(net, "Via1", vias, share)
-        if k % 2:
+        if share > 0:
+            cell.rate(net, "Cont", db.DBox(strips[k].left, bottom, strips[k].right,
+                                           top), share)
+            cell.rate(net, ("Metal1", "Metal2"), vias, share, "y")
+            cell.rate(net, "Via1", vias, share)
+        if net != "VSS":
+            track = row.tracks[net]
             strap = db.DBox(centre - half_metal2, bottom, centre + half_metal2, track[1])
             route.strap(cell, "Metal2", strap)
             landing = db.DBox(strap.left, track[0], strap.right, track[1])
@@ -555,71 +679,85 @@ def _active(cell, plan, row, unit, finger, bus, half_metal1, half_metal2):
                       share, "y")
             cell.rate(net, "Via2", landing, share)
         else:
-            # Inner sources run down to the row bus
             drop = db.DBox(vias.left, bus.bottom, vias.right, bottom)
             cell.draw("Metal1", drop)
             cell.draw("Metal2", drop)
-            cell.rate(net, ("Metal1", "Metal2"),
-                      db.DBox(drop.left, bus.top, drop.right, bottom), share, "y")
-    _gate(cell, finger, top)
-    if top < row.top - 1e-6:
-        pad = _pad(finger, top)
-        cell.draw("Metal1", db.DBox(pad.left, pad.bottom, pad.right, row.top + PAD[1]))
+            if share > 0:
+                cell.rate(net, ("Metal1", "Metal2"),
+                          db.DBox(drop.left, bus.top, drop.right, bottom), share, "y")
 
 
 def _strip(strip, centre, half, k, count, bottom, top):
-    """Metal over one strip, widened inward only at the unit's ends."""
+    """Metal over one strip, widened inward only at the run's ends."""
     left = strip.left if k == 0 else centre - half
     right = strip.right if k == count - 1 else centre + half
     return db.DBox(left, bottom, right, top)
 
 
-def _pad(finger, top):
-    strips = finger.terminals["strips"]
-    return db.DBox(strips[0].right + PAD_INSET, top + PAD[0],
-                   strips[-1].left - PAD_INSET, top + PAD[1])
-
-
-def _gate(cell, finger, top):
-    """Poly bar over the gates' ends with its contacts under a Metal1 pad."""
-    gates = finger.terminals["gates"]
-    bar = db.DBox(gates[0].left, top + BAR[0], gates[-1].right, top + BAR[1])
-    cell.draw("GatPoly", bar)
-    pad = _pad(finger, top)
-    cell.draw("Metal1", pad)
-    route.cut_array(cell, "Cont", db.DBox(pad.left, top + GATE_CONTACT[0],
-                                          pad.right, top + GATE_CONTACT[1]), 0.0)
-
-
-def _dummy(cell, unit, finger, bus):
-    """Gates, drains and sources of a dummy on VSS through its inner strips."""
-    strips = finger.terminals["strips"]
-    top = unit.y + unit.w
-    _gate(cell, finger, top)
-    for strip in strips[1:-1]:
-        cell.draw("Metal1", db.DBox(strip.left, bus.bottom, strip.right, top + PAD[0]))
-
-
-def _gate_bus(cell, row, row_units):
-    """Metal1 over the pads of each run of active units, tied up to the GATE
-    track through a Metal2 link over the tie on the run's left."""
-    runs, run = [], []
-    for unit, finger in row_units:
+def _stretches(plan, run):
+    """First and last finger of each stretch of active units in a run."""
+    stretches, current = [], None
+    for unit in run.units:
         if unit.label == "DUMMY":
-            if run:
-                runs.append(run)
-            run = []
+            current = None
+            continue
+        last = unit.first + plan.fingers - 1
+        if current is None:
+            current = [unit.first, last]
+            stretches.append(current)
         else:
-            run.append((unit, finger))
-    if run:
-        runs.append(run)
+            current[1] = last
+    return stretches
+
+
+def _gates(cell, plan, row, run, finger, bus):
+    """A poly bar over each stretch of active gates with its contacts under a
+    Metal1 pad, and a poly head below every dummy gate, tied to the bus."""
+    strips, gates = finger.terminals["strips"], finger.terminals["gates"]
+    top = run.y + run.w
+    active = set()
+    for first, last in _stretches(plan, run):
+        active.update(range(first, last + 1))
+        cell.draw("GatPoly", db.DBox(gates[first].left, top + BAR[0],
+                                     gates[last].right, top + BAR[1]))
+        pad = db.DBox(strips[first].right + PAD_INSET, top + PAD[0],
+                      strips[last + 1].left - PAD_INSET, top + PAD[1])
+        cell.draw("Metal1", pad)
+        route.cut_array(cell, "Cont", db.DBox(pad.left, top + GATE_CONTACT[0],
+                                              pad.right, top + GATE_CONTACT[1]), 0.0)
+        if top < row.top - 1e-6:
+            # A narrow riser, since one as wide as a long pad falls under M1.f
+            middle = tech.snap(pad.center().x)
+            half = tech.snap_down(min(RISER, pad.width()) / 2)
+            cell.draw("Metal1", db.DBox(middle - half, pad.bottom, middle + half,
+                                        row.top + PAD[1]))
+    bottom = run.y
+    size = tech.rule("Cnt_a")
+    for k, gate in enumerate(gates):
+        if k in active:
+            continue
+        left = tech.snap_down(gate.center().x - size / 2)
+        contact = db.DBox(left, bottom - GATE_CONTACT[1], left + size,
+                          bottom - GATE_CONTACT[0])
+        cell.draw("Cont", contact)
+        cell.draw("GatPoly", db.DBox(min(gate.left, contact.left - HEAD_ENCLOSURE),
+                                     bottom - BAR[1],
+                                     max(gate.right, contact.right + HEAD_ENCLOSURE),
+                                     bottom - BAR[0]))
+        cell.draw("Metal1", db.DBox(strips[k].left, bus.top, strips[k + 1].right,
+                                    bottom - HEAD_METAL))
+
+
+def _gate_bus(cell, row, fingers):
+    """Metal1 along the row over the pads, tied up to the GATE track through
+    a Metal2 link over the tie left of every run."""
     track = row.tracks["GATE"]
-    for run in runs:
-        first, last = run[0], run[-1]
-        middle = first[0].x - UNIT_GAP / 2
-        pad = _pad(last[1], row.top)
-        bus = db.DBox(middle - LINK_HALF, row.top + PAD[0], pad.right, row.top + PAD[1])
-        cell.draw("Metal1", bus)
+    first = fingers[0].terminals["A"].left - RUN_GAP / 2
+    last = fingers[-1].terminals["A"].right
+    bus = db.DBox(first - LINK_HALF, row.top + PAD[0], last, row.top + PAD[1])
+    cell.draw("Metal1", bus)
+    for finger in fingers:
+        middle = finger.terminals["A"].left - RUN_GAP / 2
         link = db.DBox(middle - LINK_HALF, bus.bottom, middle + LINK_HALF, track[1])
         route.cut_array(cell, "Via1", db.DBox(link.left, bus.bottom, link.right,
                                               bus.top), 0.05)
@@ -630,9 +768,9 @@ def _gate_bus(cell, row, row_units):
 
 def _tracks(cell, plan, row, sides, spine):
     """Metal3 tracks of the row's drains, each run right to its side track,
-    and the row's GATE track, run to the gate spine. All start at the outer
-    tie, left of the first link."""
-    start = plan.columns[0] - UNIT_GAP + TIE_MARGIN
+    and the row's GATE track, run to the gate spine. All start at the
+    row's first tie, left of the first link."""
+    start = row.left
     low, high = row.tracks["GATE"]
     gate = db.DBox(start, low, spine.right, high)
     cell.draw("Metal3", gate)

@@ -1,61 +1,7 @@
 * Written by: python3 designs/driver/schematic.py designs/driver/sizing.toml -o build/driver
 * Generated from Kemlay's parameters; edit those, not this file.
 .subckt driver_tail REF OUT1 OUT2 OUT3 VSS
-XMDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_3 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_4 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_5 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_6 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_7 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_8 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_9 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_10 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_11 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_12 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_13 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_14 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_15 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_16 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_17 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_18 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_19 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_20 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_21 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_22 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_23 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_24 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_25 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_26 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_27 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_28 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_29 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_30 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_31 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_32 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_33 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_34 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_35 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_36 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_37 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_38 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_39 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_40 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_41 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_42 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_43 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_44 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_45 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_46 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_47 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_48 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_49 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_50 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_51 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_52 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_53 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_54 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_55 VSS VSS VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_1 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_1 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_1 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_2 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -64,6 +10,8 @@ XMOUT2_4 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_2 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_5 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_6 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_2 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_3 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_7 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_3 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_8 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -72,7 +20,11 @@ XMOUT1_4 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_10 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_11 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_12 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_4 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_5 VSS VSS VSS VSS sg13_hv_nmos w=40u l=1u ng=1
 XMREF_1 REF REF VSS VSS sg13_hv_nmos w=80u l=1u ng=2
+XMDUMMY_6 VSS VSS VSS VSS sg13_hv_nmos w=40u l=1u ng=1
+XMDUMMY_7 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_13 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_5 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_14 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -85,6 +37,8 @@ XMOUT1_7 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_19 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_20 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_21 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_8 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_9 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT3_1 OUT3 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_22 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_8 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -96,6 +50,8 @@ XMOUT2_26 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_27 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_10 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_28 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_10 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_11 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_29 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_30 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_11 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -108,8 +64,8 @@ XMOUT2_35 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_36 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_13 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_37 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
-XMDUMMY_56 VSS VSS VSS VSS sg13_hv_nmos w=160u l=1u ng=2
-XMDUMMY_57 VSS VSS VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_12 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_13 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_38 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_14 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_39 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -122,6 +78,8 @@ XMOUT2_44 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_16 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_45 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_46 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_14 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_15 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_47 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_17 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_48 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -132,7 +90,9 @@ XMOUT2_51 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_52 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_19 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_53 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
-XMDUMMY_58 VSS VSS VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_16 VSS VSS VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_17 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_18 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_54 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_55 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_56 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -145,7 +105,11 @@ XMOUT2_60 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_61 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_22 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_62 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_19 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_20 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_63 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_21 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_22 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_64 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_65 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_66 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -154,6 +118,8 @@ XMOUT2_67 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_68 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_24 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_69 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
+XMDUMMY_23 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
+XMDUMMY_24 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 XMOUT2_70 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_71 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_25 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
@@ -162,61 +128,7 @@ XMOUT2_73 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_74 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT1_26 OUT1 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
 XMOUT2_75 OUT2 REF VSS VSS sg13_hv_nmos w=160u l=1u ng=2
-XMDUMMY_59 VSS VSS VSS VSS sg13_hv_nmos w=160u l=1u ng=2
-XMDUMMY_60 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_61 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_62 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_63 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_64 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_65 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_66 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_67 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_68 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_69 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_70 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_71 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_72 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_73 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_74 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_75 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_76 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_77 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_78 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_79 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_80 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_81 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_82 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_83 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_84 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_85 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_86 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_87 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_88 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_89 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_90 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_91 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_92 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_93 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_94 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_95 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_96 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_97 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_98 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_99 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_100 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_101 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_102 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_103 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_104 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_105 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_106 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_107 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_108 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_109 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_110 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_111 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_112 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
-XMDUMMY_113 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=2
+XMDUMMY_25 VSS VSS VSS VSS sg13_hv_nmos w=80u l=1u ng=1
 .ends driver_tail
 
 .subckt driver_stage1 CA BA EA CB BB EB VSS
