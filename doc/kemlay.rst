@@ -132,25 +132,34 @@ signoff/pending.
 2.1 Design
 ----------
 
-A unit is one sg13_lv_nmos or sg13_hv_nmos PCell of an even number of
-fingers that share their diffusion, sources at both ends. The units stand in
-a two-dimensional array whose places are mirrored through its centre, so that
-every net's centroid falls on the centre in both axes, exactly where at most
-one unit count is odd. A ring of dummy units, every terminal on VSS, stands
-around the array, and a p+ tie between every two units keeps all n+ Activ
-within reach of rule LU.b.
+A unit is an even number of sg13_lv_nmos or sg13_hv_nmos fingers, sources
+at both ends. The units stand in a two-dimensional array whose places are
+mirrored through its centre, so that every net's centroid falls on the
+centre in both axes, exactly where at most one unit count is odd. The units
+of a row stand in runs. A run is one PCell whose units share their diffusion,
+with one dummy finger at each end whose gate, source and drain sit on VSS,
+so that every unit's outer fingers see a gate beside them. A p+ tie stands
+before, between and after the runs. A run holds one finger width and is at
+most 39.4 um wide, twice the reach of rule LU.b from its ties, and the runs
+are laid out symmetrically about the array's centre as well. An empty place
+of the array is a dummy unit inside its run.
 
 Sources run down to a Metal1 and Metal2 bus under each row of units. The row
 buses join a VSS bus on the left, stacked from Metal1 to TopMetal1, which is
 the VSS port. Drains rise to Metal3 tracks above each row, which run right to
 Metal4 side tracks, the REF and OUT ports. Gates join on a poly bar over each
-unit and on Metal1 gate buses, which a gate track and a Metal4 spine tie to
-REF at one point only, so that no drop of the reference current lies between
-two gates.
+stretch of units and on a Metal1 gate bus along each row, which a gate track
+and a Metal4 spine tie to REF at one point only, so that no drop of the
+reference current lies between two gates. Dummy gates end in poly heads
+below their run, contacted to the row bus. The units are named M<net>_<n>
+and the dummies MDUMMY_<n> in the netlist, counted along the rows from the
+lower left, and the driver's benches find the tail's first units by these
+names.
 
 .. image:: pictures/bias_mirror_1_4.png
 
-The picture shows bias_mirror_1_4 with its ring of dummy units.
+The picture shows bias_mirror_1_4, whose five units fill three rows of
+three places, the empty places being dummy units.
 
 2.2 Ports and parameters
 ------------------------
@@ -176,19 +185,18 @@ ratios     like 1:4 or 1:40:160, at most    units of the reference and of each
 device     sg13_lv_nmos or sg13_hv_nmos     the MOS of every unit
 w          0.5 um to 200 um, on the grid    finger width
 l          the kit's least (0.13 um lv,     finger length, 1 um by default
-           0.45 um hv) to 20 um
+           0.45 um hv) to 9.395 um
 fingers    2 to 20, even                    fingers of each unit
 output_w   w to 200 um                      finger width of the output units
-dummies    0 to 4                           rings of dummy units
 ring       p, pn or None                    guard ring
 current    0 A up, 100 uA by default, as    reference current
            the strips and buses carry
 =========  ===============================  ===================================
 
-A unit's Activ may be at most 39.4 um wide, the reach of LU.b from its ties,
-so l = 20 um holds only with two fingers short enough for it (19.15 um at
-most). With output_w above w an output unit carries current times output_w
-over w, and each output's ratio must divide into whole units.
+A run of one unit and its two dummy fingers may be at most 39.4 um wide, so
+l = 9.395 um holds only with two fingers, and more fingers need a shorter l.
+With output_w above w an output unit carries current times output_w over w,
+and each output's ratio must divide into whole units.
 
 2.3 Ratio error
 ---------------
