@@ -6,7 +6,7 @@ import math
 
 import klayout.db as db
 
-from kemlay import tech
+from kemlay import rating, tech
 
 # ------------------------------------------------------------------------------
 # Metal stack
@@ -127,3 +127,25 @@ def strap(cell, metal, box):
     if min(box.width(), box.height()) < metal_width(metal) - 1e-9:
         raise ValueError(f"{metal} strap {box} narrower than the rule")
     return cell.draw(metal, box)
+
+
+# ------------------------------------------------------------------------------
+# Via pads
+# ------------------------------------------------------------------------------
+
+def via_pad(cell, name, box, kept, current, metals, inset, cut="Via1"):
+    """Pad of box's width, lengthened away from its kept edge (bottom or top)
+    until its centred array holds the cuts the current needs; draws the
+    metals and the cuts, rates the cuts under name and returns the pad."""
+    length = pad_length(cut, box.width(), rating.cuts(cut, current), inset)
+    if kept == "bottom":
+        pad = db.DBox(box.left, box.bottom, box.right, max(box.top, box.bottom + length))
+    elif kept == "top":
+        pad = db.DBox(box.left, min(box.bottom, box.top - length), box.right, box.top)
+    else:
+        raise ValueError(f"a via pad keeps its bottom or top edge, not {kept!r}")
+    for metal in metals:
+        cell.draw(metal, pad)
+    cut_array(cell, cut, pad, inset)
+    cell.rate(name, cut, pad, current)
+    return pad

@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from kemlay import route, tech
+from kemlay import current, rating, route, tech
 from kemlay.cell import Cell
 
 
@@ -105,3 +105,37 @@ def test_pad_length_holds_its_cuts():
     assert across * rows >= 20 and gap == wide
     with pytest.raises(ValueError, match="holds no cut"):
         route.pad_length("Via2", 0.2, 1, 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Via pads
+# ------------------------------------------------------------------------------
+
+def test_via_pad_grows_away_from_its_kept_edge():
+    box = db.DBox(0, 0, 0.6, 0.3)
+    per_cut = rating.figure("Via1")[1]
+    for kept in ("bottom", "top"):
+        cell = Cell("pad", [])
+        # One column of three cuts
+        pad = route.via_pad(cell, "A", box, kept, 2.5 * per_cut, ("Metal1", "Metal2"),
+                            (0.05, 0.01))
+        assert pad.height() > box.height()
+        assert (pad.bottom, pad.top)[kept == "top"] == getattr(box, kept)
+        assert cell.region("Via1").count() == 3
+        for metal in ("Metal1", "Metal2"):
+            assert cell.region(metal).bbox() == pad.to_itype(tech.DBU)
+        finding = current.check(cell)[0]
+        assert finding.layers == ("Via1",) and finding.drawn == (3,)
+
+
+def test_via_pad_short_enough_keeps_its_box():
+    cell = Cell("pad", [])
+    box = db.DBox(0, 0, 0.6, 2.0)
+    assert route.via_pad(cell, "A", box, "top", 1e-6, ("Metal1",), (0.05, 0.01)) == box
+
+
+def test_via_pad_with_a_garbled_edge_fails():
+    cell = Cell("pad", [])
+    with pytest.raises(ValueError, match="bottom or top"):
+        route.via_pad(cell, "A", db.DBox(0, 0, 0.6, 0.3), "left", 1e-3, ("Metal1",),
+                      (0.05, 0.01))

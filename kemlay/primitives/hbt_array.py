@@ -18,6 +18,7 @@ from kemlay.cell import Cell
 EMITTER_PITCH  = 1.85     # npn13G2 PCell, per emitter
 NPN_RING       = 6.30     # outer width of the PCell's own ring at Nx = 1
 NPN_RING_WIDTH = 0.50     # shared between neighbours
+NPN_RING_PSD   = 0.20     # the PCell's pSD beyond its ring's Activ
 TRACK_SPACE    = 0.50
 TRACK          = 0.60     # least track width
 STACK_ABOVE    = 2.00     # widest track drawn on Metal3 alone
@@ -25,10 +26,13 @@ TAP            = 1.00     # least length of a middle tap
 BALLAST_SPACE  = 1.00     # PCell pSD to EXTBlock
 RESISTOR_SPACE = 0.80     # EXTBlock to EXTBlock
 EXTBLOCK       = 0.61     # EXTBlock beyond the rppd body, along its length
+EXTBLOCK_SIDE  = 0.20     # EXTBlock beyond the rppd body, each side across it
 BASE_STRAP     = 0.30     # least base strap width
 STRAP_ROOM     = 1.00     # kept clear between neighbouring Metal2 straps
+STRAP_FOOT     = 0.02     # collector strap's foot above its bar's lower edge
 TIE_BAR        = 0.50     # Metal1 from the row's tie down to the tie strip
 VIA1_INSET     = (0.05, 0.01)
+DEVICE_RANGE   = (1, 64)  # a side for a pair; the library's, not the kit's
 PATTERNS       = (None, "ABBA")     # ABBA names the interleaved pair
 STACK          = ("Metal3", "Metal4")
 
@@ -41,6 +45,12 @@ STACK          = ("Metal3", "Metal4")
 
 BETA_RATED      = 50
 DEFAULT_CURRENT = 0.5e-3     # A of collector current, a side for a pair
+
+
+def currents(collector):
+    """Current of each kind of conductor of one device."""
+    base = collector / BETA_RATED
+    return {"C": collector, "B": base, "E": collector + base}
 
 
 def device_pitch(nx):
@@ -71,7 +81,7 @@ def sequence(devices_per_side, pattern):
 
 
 def check(devices_per_side, nx, ballast_w, ballast_l, pattern, ring, current):
-    kit.check_count("devices", devices_per_side, (1, 64))
+    kit.check_count("devices", devices_per_side, DEVICE_RANGE)
     kit.check_count("nx", nx, kit.NX_RANGE)
     kit.check_size("ballast_w", ballast_w, kit.RPPD_W_RANGE)
     kit.check_size("ballast_l", ballast_l, kit.RPPD_L_RANGE)
@@ -79,7 +89,8 @@ def check(devices_per_side, nx, ballast_w, ballast_l, pattern, ring, current):
         raise ValueError(f"pattern must be ABBA or None, not {pattern!r}")
     if ring not in guard_ring.KINDS:
         raise ValueError(f"ring must be p, pn or None, not {ring!r}")
-    room = device_pitch(nx) - RESISTOR_SPACE - 0.4
+    # Neighbouring ballasts keep RESISTOR_SPACE between their EXTBlocks
+    room = device_pitch(nx) - RESISTOR_SPACE - 2 * EXTBLOCK_SIDE
     if ballast_w > room + 1e-9:
         raise ValueError(f"ballast_w = {ballast_w} um exceeds the {room:.2f} um "
                          f"that one device's pitch leaves at nx = {nx}")
@@ -136,6 +147,16 @@ class Unit:
 
 
 @dataclass
+class Row:
+    """The active devices, the dummies at both ends, their outline and the
+    x of the middle tap."""
+    units:    list
+    dummies:  list
+    box:      db.DBox
+    middle:   float
+
+
+@dataclass
 class Track:
     net:     str
     layers:  tuple
@@ -152,18 +173,30 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
     """current is the collector current a side for a pair, of the whole
     array otherwise."""
     check(devices, nx, ballast_w, ballast_l, pattern, ring, current)
-    sides = sequence(devices, pattern)
-    nets  = sorted(set(sides))
-    ports = [f"{t}{s}" for s in nets for t in ("C", "B", "E")] + ["VSS"] \
+    sides   = sequence(devices, pattern)
+    nets    = sorted(set(sides))
+    ports   = [f"{t}{s}" for s in nets for t in ("C", "B", "E")] + ["VSS"] \
         + guard_ring.ports(ring)
-    cell  = Cell(name, ports)
-    pitch = device_pitch(nx)
-    collector = current / devices
-    base      = collector / BETA_RATED
-    amounts   = {"C": collector, "B": base, "E": collector + base}
+    cell    = Cell(name, ports)
+    amounts = currents(current / devices)
 
-    # Devices, a dummy at each end
-    # --------------------------------------------------------------------------
+    row         = _place_devices(cell, sides, nets, nx)
+    body_bottom = _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts)
+    sizes       = _size_tracks(row, nets, amounts)
+    tracks      = _place_tracks(row, nets, sizes, body_bottom)
+    _join_straps(cell, row, tracks, amounts)
+    _tap_tracks(cell, row, tracks, amounts)
+    _tie_substrate(cell, row, ring)
+    return cell.finish()
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def _place_devices(cell, sides, nets, nx):
+    """Devices in their order along the row, a dummy at each end."""
+    pitch = device_pitch(nx)
     units, dummies = [], []
     count = {side: 0 for side in nets}
     for index in range(len(sides) + 2):
@@ -178,53 +211,66 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
         npn = kit.npn13g2(cell, f"Q{label}", x, 0.0, nx, f"C{side}", f"B{side}",
                           f"e{label.lower()}", "VSS")
         units.append(Unit(side, label, npn))
-    row = db.DBox(dummies[0].bbox.left, dummies[0].bbox.bottom,
+    box = db.DBox(dummies[0].bbox.left, dummies[0].bbox.bottom,
                   dummies[1].bbox.right, dummies[1].bbox.top)
     centres = [u.npn.terminals["E"].center().x for u in units]
     middle = tech.snap((min(centres) + max(centres)) / 2)
+    return Row(units, dummies, box, middle)
 
-    # Straps of each device and its ballast below the row
-    # --------------------------------------------------------------------------
-    base_width = max(BASE_STRAP, tech.snap_up(rating.width("Metal2", base)))
-    body_bottom = tech.snap(row.bottom - BALLAST_SPACE - EXTBLOCK - ballast_l)
-    for unit in units:
-        unit.collector = _collector(cell, unit, pitch, collector)
-        unit.base = _base(cell, unit, base_width, nx, base)
+
+def _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts):
+    """Straps of each device and its ballast below the row; returns the
+    bottom of the ballasts' bodies."""
+    pitch = device_pitch(nx)
+    base_width = max(BASE_STRAP, tech.snap_up(rating.width("Metal2", amounts["B"])))
+    body_bottom = tech.snap(row.box.bottom - BALLAST_SPACE - EXTBLOCK - ballast_l)
+    for unit in row.units:
+        unit.collector = _collector(cell, unit, pitch, amounts["C"])
+        unit.base = _base(cell, unit, base_width, nx, amounts["B"])
         unit.stub = _ballast(cell, unit, ballast_w, ballast_l, body_bottom,
                              pitch - base_width - 2 * STRAP_ROOM, amounts["E"])
+    return body_bottom
 
-    # Track widths: the larger half of each track, and the vias of one device
-    # --------------------------------------------------------------------------
+
+def _size_tracks(row, nets, amounts):
+    """Layers and width of each kind of track: the larger half of each
+    track, and the Via2 of one device."""
     sizes = {}
     for kind, amount in amounts.items():
-        largest = max(max(halves([u.strap(kind).center().x for u in units
-                                  if u.side == side], middle)) for side in nets)
+        largest = max(max(halves([u.strap(kind).center().x for u in row.units
+                                  if u.side == side], row.middle)) for side in nets)
         layers, height = track_layers(largest * amount)
-        for unit in units:
+        for unit in row.units:
             height = max(height, route.pad_length("Via2", unit.strap(kind).width(),
                                                   rating.cuts("Via2", amount),
                                                   tech.rule("Vn_c1")))
         sizes[kind] = (layers, height)
+    return sizes
 
-    # Collector tracks above the row, emitter and base tracks below the ballast
+
+def _place_tracks(row, nets, sizes, body_bottom):
+    """Collector tracks above the row, emitter and base tracks below the
+    ballasts."""
     tracks = {}
     space = route.track_space(max(height for _, height in sizes.values()),
                               TRACK_SPACE)
-    y = row.top + TRACK_SPACE
+    y = row.box.top + TRACK_SPACE
     for side in nets:
         layers, height = sizes["C"]
         tracks[f"C{side}"] = Track(f"C{side}", layers, y, y + height)
         y += height + space
-    y = min(min(u.stub.bottom for u in units), body_bottom - EXTBLOCK) - TRACK_SPACE
+    y = min(min(u.stub.bottom for u in row.units), body_bottom - EXTBLOCK) - TRACK_SPACE
     for kind in ("E", "B"):
         for side in nets:
             layers, height = sizes[kind]
             tracks[f"{kind}{side}"] = Track(f"{kind}{side}", layers, y - height, y)
             y -= height + space
+    return tracks
 
-    # Straps onto their tracks
-    # --------------------------------------------------------------------------
-    for unit in units:
+
+def _join_straps(cell, row, tracks, amounts):
+    """Every strap onto its track."""
+    for unit in row.units:
         _join(cell, f"Q{unit.label} collector", unit.collector,
               tracks[f"C{unit.side}"], amounts["C"])
         _join(cell, f"Q{unit.label} base", unit.base,
@@ -232,25 +278,30 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
         _join(cell, f"R{unit.label} emitter", unit.stub,
               tracks[f"E{unit.side}"], amounts["E"])
 
-    # Tracks tapped at their middle
-    # --------------------------------------------------------------------------
+
+def _tap_tracks(cell, row, tracks, amounts):
+    """Each track as a port, tapped at the middle of the row."""
+    middle = row.middle
     for net, track in tracks.items():
         kind, side = net[0], net[1:]
         reach = max(max(middle - u.strap(kind).left, u.strap(kind).right - middle)
-                    for u in units)
+                    for u in row.units)
         box = db.DBox(middle - reach, track.bottom, middle + reach, track.top)
-        positions = [u.strap(kind).center().x for u in units if u.side == side]
+        positions = [u.strap(kind).center().x for u in row.units if u.side == side]
         _port_track(cell, track, box, middle, "top" if kind == "C" else "bottom",
                     amounts[kind], positions)
 
-    # Dummies and substrate ties
-    # --------------------------------------------------------------------------
+
+def _tie_substrate(cell, row, ring):
+    """Contacts on the row's shared ring side, the dummies tied to it, and
+    the guard ring or tie strip."""
     # The PCells' own p+ rings carry no contacts; their shared bottom side gets
     # them here, and the dummies tie to it.
-    tie = db.DBox(row.left + 0.2, row.bottom + 0.2, row.right - 0.2,
-                  row.bottom + 0.2 + NPN_RING_WIDTH)
+    tie = db.DBox(row.box.left + NPN_RING_PSD, row.box.bottom + NPN_RING_PSD,
+                  row.box.right - NPN_RING_PSD,
+                  row.box.bottom + NPN_RING_PSD + NPN_RING_WIDTH)
     kit.ptap(cell, tie)
-    for dummy in dummies:
+    for dummy in row.dummies:
         _tie_dummy(cell, dummy, tie)
     frame = guard_ring.draw(cell, ring, cell.bbox())
     if ring is None:
@@ -266,7 +317,6 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
     cell.rate("VSS", "Metal1", frame.vss, 0.0, "x")
     if frame.nwell is not None:
         cell.rate("NW", "Metal1", frame.nwell, 0.0, "x")
-    return cell.finish()
 
 
 # ------------------------------------------------------------------------------
@@ -282,16 +332,13 @@ def _collector(cell, unit, pitch, current):
     width = max(bar.width(), tech.snap_up(rating.width("Metal2", current)))
     left, right = centred(bar.center().x, min(width, pitch - STRAP_ROOM))
     # The strap clears the emitter's Metal2 below the bar, by rule Mn.f once
-    # both are wide
-    foot = bar.bottom + 0.02
+    # both are wide. The bar's own edge would keep 0.24 um (Nx = 1) or 0.25 um
+    # from it, over Mn.b's 0.21 um, and STRAP_FOOT widens that by 0.02 um.
+    foot = bar.bottom + STRAP_FOOT
     if right - left > tech.rule("Mn_f_w"):
         foot = unit.npn.terminals["E"].top + tech.rule("Mn_f")
-    height = route.pad_length("Via1", bar.width(), rating.cuts("Via1", current),
-                              VIA1_INSET)
-    vias = db.DBox(bar.left, foot, bar.right, max(bar.top, foot + height))
-    cell.draw("Metal1", db.DBox(bar.left, bar.bottom, bar.right, vias.top))
-    route.cut_array(cell, "Via1", vias, VIA1_INSET)
-    cell.rate(name, "Via1", vias, current)
+    vias = route.via_pad(cell, name, db.DBox(bar.left, foot, bar.right, bar.top),
+                         "bottom", current, ("Metal1",), VIA1_INSET)
     return db.DBox(left, foot, right, vias.top)
 
 
@@ -307,13 +354,8 @@ def _base(cell, unit, width, nx, current):
     cell.draw("Metal1", tap)
     cell.rate(name, "Metal1", db.DBox(right, tap.bottom, bar.left, tap.top),
               current, "x")
-    height = max(tap_height, route.pad_length("Via1", width,
-                                              rating.cuts("Via1", current), VIA1_INSET))
-    pad = db.DBox(left, bar.top - height, right, bar.top)
-    cell.draw("Metal1", pad)
-    route.cut_array(cell, "Via1", pad, VIA1_INSET)
-    cell.rate(name, "Via1", pad, current)
-    return pad
+    return route.via_pad(cell, name, db.DBox(left, tap.bottom, right, bar.top),
+                         "top", current, ("Metal1",), VIA1_INSET)
 
 
 def _ballast(cell, unit, w, l, bottom, room, current):
@@ -326,20 +368,13 @@ def _ballast(cell, unit, w, l, bottom, room, current):
     resistor = kit.rppd(cell, name, x0, bottom, w, l, f"e{unit.label.lower()}",
                         f"E{unit.side}", "VSS")
     cell.rate(name, "rppd", resistor.terminals["R"], current, "y")
+    # Each head's pad grows away from the body
     pads = []
-    for head, outward in ((resistor.terminals["A"], 1), (resistor.terminals["B"], -1)):
+    for head, kept in ((resistor.terminals["A"], "bottom"),
+                       (resistor.terminals["B"], "top")):
         cell.rate(name, "Cont", head, current)
-        height = max(head.height(), route.pad_length(
-            "Via1", head.width(), rating.cuts("Via1", current), VIA1_INSET))
-        if outward > 0:
-            pad = db.DBox(head.left, head.bottom, head.right, head.bottom + height)
-        else:
-            pad = db.DBox(head.left, head.top - height, head.right, head.top)
-        for metal in ("Metal1", "Metal2"):
-            cell.draw(metal, pad)
-        route.cut_array(cell, "Via1", pad, VIA1_INSET)
-        cell.rate(name, "Via1", pad, current)
-        pads.append(pad)
+        pads.append(route.via_pad(cell, name, head, kept, current,
+                                  ("Metal1", "Metal2"), VIA1_INSET))
     top, lower = pads
     width = max(emitter.width(), tech.snap_up(rating.width("Metal2", current)))
     left, right = centred(emitter.center().x, min(width, room))

@@ -90,18 +90,23 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
     share  = current / parallel
     units  = centroid_order({k: series * parallel for k in range(resistors)})
     order  = ["DUMMY"] * dummies + units + ["DUMMY"] * dummies
-    pitch  = w + 2 * EXTBLOCK + SEGMENT_GAP
+    ends   = _segment_ends(names, [None] * dummies + units, series, parallel)
 
-    # Segments
-    # --------------------------------------------------------------------------
-    segments    = {}
-    heads       = {}
-    dummy_segments = []
-    plan = chains([None] * dummies + units, resistors, series, parallel)
+    heads, segments, dummy_segments = _place_segments(cell, order, ends, w, l, share)
+    _draw_lanes(cell, names, heads, segments, current, share)
+    _tie_dummies(cell, ring, heads, dummy_segments)
+    return cell.finish()
 
-    # Node names of each segment end, top (A side) and bottom
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def _segment_ends(names, order, series, parallel):
+    """Node names of each segment's ends, top (A side) and bottom, by its
+    position in the row."""
     ends = {}
-    for k, resistor_chains in plan.items():
+    for k, resistor_chains in chains(order, len(names), series, parallel).items():
         a_port, b_port = names[k]
         for c, chain in enumerate(resistor_chains):
             for j, position in enumerate(chain):
@@ -110,18 +115,25 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
                 # Serpentine: even segments run top to bottom, odd ones back up
                 top, bottom = (enter, leave) if j % 2 == 0 else (leave, enter)
                 ends[position] = (top, bottom)
+    return ends
 
-    count = {k: 0 for k in range(resistors)}
-    dummy_count = 0
+
+def _place_segments(cell, order, ends, w, l, share):
+    """Segments and dummies along the row; returns the heads and end nodes of
+    each segment by position, and the dummies."""
+    pitch = w + 2 * EXTBLOCK + SEGMENT_GAP
+    segments       = {}
+    heads          = {}
+    dummy_segments = []
+    count = {}
     for index, label in enumerate(order):
         x, y = index * pitch, 0.0
         if label == "DUMMY":
-            dummy_count += 1
-            placed = kit.rppd(cell, f"RDUMMY{dummy_count}", x, y, w, l,
+            placed = kit.rppd(cell, f"RDUMMY{len(dummy_segments) + 1}", x, y, w, l,
                               "VSS", "VSS", "VSS")
             dummy_segments.append(placed)
             continue
-        count[label] += 1
+        count[label] = count.get(label, 0) + 1
         top, bottom = ends[index]
         segment = f"R{label + 1}_{count[label]}"
         placed = kit.rppd(cell, segment, x, y, w, l, top, bottom, "VSS")
@@ -130,16 +142,24 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
         cell.rate(segment, "rppd", placed.terminals["R"], share, "y")
         for head in heads[index]:
             cell.rate(segment, "Cont", head, share)
+    return heads, segments, dummy_segments
 
-    # Lanes: port tracks outermost, links nearer the row
-    # --------------------------------------------------------------------------
+
+def _row_span(heads):
+    """Left and right ends of the port lanes."""
+    return (min(h[0].left for h in heads.values()) - 0.5,
+            max(h[0].right for h in heads.values()) + 0.5)
+
+
+def _draw_lanes(cell, names, heads, segments, current, share):
+    """Lanes above and below the row: port tracks outermost, links nearer
+    the row, each head's stub up or down to its lane."""
     sides = {"top": {}, "bottom": {}}
     for index, (top, bottom) in segments.items():
         sides["top"].setdefault(top, []).append(index)
         sides["bottom"].setdefault(bottom, []).append(index)
     ports = {p for pair in names for p in pair}
-    row_left = min(h[0].left for h in heads.values()) - 0.5
-    row_right = max(h[0].right for h in heads.values()) + 0.5
+    row_left, row_right = _row_span(heads)
     top_edge = max(h[0].top for h in heads.values())
     bottom_edge = min(h[1].bottom for h in heads.values())
 
@@ -180,10 +200,12 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
                 cell.draw("Metal3", track)
                 cell.rate(net, "Metal3", track, share, "x")
 
-    # Dummies tied to VSS, out to the ring or down to the tie strip
-    # --------------------------------------------------------------------------
+
+def _tie_dummies(cell, ring, heads, dummy_segments):
+    """Dummies tied to VSS, out to the ring or down to the tie strip."""
     frame = guard_ring.draw(cell, ring, cell.bbox())
     inner, band = frame.inner, frame.vss
+    row_left, row_right = _row_span(heads)
     middle = 0.5 * (row_left + row_right)
     for placed in dummy_segments:
         top, bottom = placed.terminals["A"], placed.terminals["B"]
@@ -206,7 +228,6 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
     cell.rate("VSS", "Metal1", frame.vss, 0.0, "x")
     if frame.nwell is not None:
         cell.rate("NW", "Metal1", frame.nwell, 0.0, "x")
-    return cell.finish()
 
 
 def _stub(cell, head, track, side, net, share):
