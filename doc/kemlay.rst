@@ -77,8 +77,8 @@ ballast_w   0.5 um up to the pitch less   width of each rppd ballast
 ballast_l   0.5 um to 1000 um             length of each rppd ballast
 pattern     None or ABBA                  a single array or an interleaved pair
 ring        p, pn or None                 guard ring
-current     0 A to about 130 mA, 0.5 mA   collector current, a side for a pair
-            by default (section 1.3)
+current     0 A to 128.0 mA, 0.5 mA by    collector current, a side for a pair
+            default (section 1.3)
 ==========  ============================  ======================================
 
 1.3 Current rating
@@ -88,14 +88,23 @@ The collector current of a device is current over devices. It may not pass
 the process specification's NPN13G2_ICMAX of 3.5 mA an emitter (SG13G2
 Process Specification, section 3.1), and the array refuses more. Below that
 figure, two parts of the array set the current a device can take at 125 C.
-The kit's rppd head holds one contact bar, rated as the square contacts its
-length holds, (ballast_w - 0.14 um + 0.18 um) / 0.34 um of them at 0.175 mA
-each, which comes to about 0.51 mA for each um of a wide ballast.
-The PCell's own collector contacts carry about 0.87 mA an emitter. Base
-conductors are rated for the collector current over 50, a sixth of the least
-beta of 300 in section 3.1, to cover high injection. No track is drawn wider
-than 28 um, 2 um under the slit rule Slt.c, so a side takes at most about
-130 mA on its two halves of Metal3 and Metal4, and the array refuses more.
+Base conductors are rated for the collector current over 50, a sixth of the
+least beta of 300 in section 3.1, to cover high injection, so the emitter
+conductors carry the collector current times 1 + 1/50. The kit's rppd head
+holds one contact bar, rated as the square contacts its length holds,
+(ballast_w - 0.14 um + 0.18 um) / 0.34 um of them rounded down, at 0.1749 mA
+each. A device thus takes at most 0.1714 mA of collector current for each
+contact of its ballast head, about 0.50 mA for each um of a wide ballast.
+The PCell's own collector contacts carry about 0.87 mA an emitter.
+
+No track is drawn wider than 28 um, 2 um under the slit rule Slt.c. Each half
+of a track carries the devices on its side of the tap, and a device on the
+tap counts in both halves. A half of the emitter track, 28 um of Metal3 and
+Metal4, carries 65.3 mA of emitter current. A side whose devices split evenly
+between the halves, as every pair and every even count does, takes at most
+128.0 mA. With an odd count n the middle device sits on the tap, so the side
+takes at most 128.0 mA times n / (n + 1), which is 124.6 mA at 37 devices.
+The array refuses more.
 
 1.4 Current spread
 ------------------
@@ -252,8 +261,10 @@ series over parallel times one segment. Several matched resistors are
 interleaved in common-centroid order. Every segment head rises on Metal2 to a
 Metal3 lane, where the port tracks run outermost and each series link has a
 short lane of its own, so that no link crosses another on one metal. Each
-lane is as wide as its current needs, a port lane for the whole resistor and
-a link lane for one chain.
+head carries a pad of Metal1 and Metal2 with the Via1 that its chain's
+current needs, grown away from the body where the head alone holds too few.
+Each lane is as wide as its current needs, a port lane for the whole resistor
+and a link lane for one chain, and wide enough for the Via2 of each stub.
 
 .. image:: pictures/resistor_array_pair.png
 
@@ -292,9 +303,15 @@ current     0 A to 32.6 mA, 0.1 mA by  current through each resistor
             default
 ==========  =========================  =========================================
 
-The kit's contact bar at each segment head limits a chain to about 0.51 mA
-for each um of w at 125 C, below the rppd body's own 0.70 mA/um, so a large
-current needs chains in parallel. A lane is at most 28 um wide, 2 um under the
+A row holds at most 400 segments, dummies included, so resistors times series
+times parallel plus twice the dummies may not pass 400, and the array refuses
+more. The kit's contact bar at each segment head limits a chain at 125 C to its
+square contacts, (w - 0.14 um + 0.18 um) / 0.34 um of them rounded down, at
+0.1749 mA each. That is about 0.51 mA for each um of w, below the rppd body's
+own 0.70 mA/um, so a large current needs chains in parallel. The head pads
+and lanes hold the Via1 and Via2 for it at every w. resistor_array_heads
+carries 5.59 mA on sixteen chains of 0.655 um, whose heads hold two contacts
+but one Via1 across. A lane is at most 28 um wide, 2 um under the
 slit rule Slt.c, which bounds a resistor's current at 32.6 mA, and lanes
 wider than 10 um keep the 0.6 um space of rule Mn.f. A stub from a head wider
 than 28 um to its lane keeps to 28 um. resistor_array_load, the driver's

@@ -10,8 +10,8 @@ from kemlay.cell import Cell
 from kemlay.devices import NPN_ICMAX
 from kemlay.pattern import centroid
 from kemlay.primitives import hbt_array
-from kemlay.primitives.hbt_array import (BETA_RATED, STACK, halves, sequence,
-                                         track_layers)
+from kemlay.primitives.hbt_array import (BETA_RATED, STACK, halves, largest_half,
+                                         sequence, side_most, track_layers)
 
 OUTPUT  = {"devices": 4, "nx": 3, "ballast_w": 8.0, "ballast_l": 0.87,
            "pattern": "ABBA", "current": 8e-3}
@@ -60,6 +60,18 @@ def test_current_just_past_the_ballast_heads_fails():
     current.require(hbt_array(current=limit * 0.999, **params))
     with pytest.raises(current.CurrentError, match="Cont"):
         current.require(hbt_array(current=limit * 1.001, **params))
+
+
+@pytest.mark.parametrize("ballast_w, nx", [(0.5, 1), (2.0, 2), (8.0, 5)])
+def test_current_at_the_manuals_head_bound(ballast_w, nx):
+    # By hand, as the library manual states it: the head's square contacts
+    # at 0.1749 mA carry the collector current times 1 + 1/50
+    contacts = int((ballast_w - 0.14 + 0.18) / 0.34 + 1e-9)
+    bound = 2 * contacts * 0.1749e-3 / (1 + 1 / 50)
+    params = {"devices": 2, "nx": nx, "ballast_w": ballast_w, "ballast_l": 1.0}
+    current.require(hbt_array(current=bound * 0.999, **params))
+    with pytest.raises(current.CurrentError, match=r"R2: .* of Cont, rated"):
+        current.require(hbt_array(current=bound * 1.001, **params))
 
 
 def test_current_just_past_icmax_is_refused():
@@ -201,3 +213,36 @@ def test_track_just_past_the_slit_free_width_is_refused():
     assert track_layers(limit * 0.999)[1] <= route.slit_free()
     with pytest.raises(ValueError, match="Slt.c"):
         track_layers(limit * 1.001)
+
+
+# ------------------------------------------------------------------------------
+# Track bound of a side
+# ------------------------------------------------------------------------------
+
+def test_side_bound_by_hand():
+    # A half of 28 um of Metal3 and Metal4 at 1.166 mA/um carries 65.30 mA of
+    # emitter current, collector current times 1.02
+    half = 28 * 2 * 1.1660e-3
+    assert side_most(sequence(38, None)) == pytest.approx(2 * half / 1.02, rel=1e-4)
+    assert side_most(sequence(6, "ABBA")) == pytest.approx(2 * half / 1.02, rel=1e-4)
+    # With 37 devices the middle one counts in both halves, 19 on each
+    assert side_most(sequence(37, None)) == pytest.approx(half * 37 / 19 / 1.02,
+                                                          rel=1e-4)
+    assert side_most(sequence(37, None)) == pytest.approx(124.67e-3, abs=0.01e-3)
+
+
+def test_largest_half_in_both_orders():
+    assert largest_half(list("AAABBBBB")) == 4
+    assert largest_half(list("BBBBBAAA")) == 4
+    assert largest_half(list("BBBAAAAA")) == 4
+    assert largest_half([""] * 3) == 2
+
+
+def test_side_just_inside_and_just_past_the_track_bound():
+    params = {"devices": 37, "nx": 5, "ballast_w": 8.0, "ballast_l": 1.0}
+    most = side_most(sequence(37, None))
+    cell = hbt_array(current=most * 0.999, **params)
+    halves_of_e = [f for f in current.require(cell) if f.name == "E"]
+    assert max(f.use for f in halves_of_e) == pytest.approx(0.999, abs=1e-3)
+    with pytest.raises(ValueError, match=r"exceeds the 124.7 mA .* 19 of them .*Slt.c"):
+        hbt_array(current=most * 1.001, **params)

@@ -37,6 +37,7 @@ def no_drawing(monkeypatch):
     {"current": float("nan")},
     {"devices": 1, "nx": 1, "current": 3.5e-3 * 1.001},
     {"devices": 4, "nx": 3, "pattern": "ABBA", "current": 4 * 3 * 3.5e-3 * 1.001},
+    {"devices": 37, "nx": 5, "ballast_w": 8.0, "current": 130e-3},
 ])
 def test_hbt_array_refuses(no_drawing, params):
     with pytest.raises(ValueError):
@@ -91,6 +92,7 @@ def test_bias_mirror_refuses(no_drawing, params):
     {"series": 2.0},
     {"ring": "n"},
     {"series": 64, "parallel": 7},
+    {"series": 37, "parallel": 24},
 ])
 def test_resistor_array_refuses(no_drawing, params):
     with pytest.raises(ValueError):

@@ -13,6 +13,23 @@ random_sets = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(random_sets)
 
 
+def contacts(w):
+    """Square contacts of an rppd head's bar, as the library manual gives them."""
+    return max(1, int((w - 0.14 + 0.18) / 0.34 + 1e-9))
+
+
+def test_currents_round_down():
+    assert random_sets.below(1.02849e-3) == 1.02e-3
+    assert random_sets.below(0.171479e-3) == 0.171e-3
+    assert random_sets.below(128e-3) == 128e-3
+
+
+def test_counts_stay_in_their_range():
+    draw = random_sets.random.Random(5)
+    drawn = [random_sets.count(draw, 64) for _ in range(2000)]
+    assert min(drawn) == 1 and max(drawn) == 64
+
+
 def test_same_seed_same_sets():
     assert list(random_sets.sets(3, 4)) == list(random_sets.sets(3, 4))
     assert list(random_sets.sets(3, 4)) != list(random_sets.sets(4, 4))
@@ -26,6 +43,18 @@ def test_sets_lie_inside_the_ranges():
         if params["primitive"] == "hbt_array":
             assert 1 <= params["devices"] <= 64 and 1 <= params["nx"] <= 10
             assert 0.5 <= params["ballast_l"] <= 1000
+            device = min(contacts(params["ballast_w"]) * 0.1749e-3 / 1.02,
+                         0.87e-3 * params["nx"])
+            side = 128e-3
+            if params["pattern"] is None and params["devices"] % 2:
+                side *= params["devices"] / (params["devices"] + 1)
+            assert params["current"] <= min(side, params["devices"] * device)
+        if params["primitive"] == "resistor_array":
+            segments = params["resistors"] * params["series"] * params["parallel"]
+            assert segments + 2 * params["dummies"] <= 400
+            assert 1 <= params["series"] <= 64 and 1 <= params["parallel"] <= 64
+            chain = contacts(params["w"]) * 0.1749e-3
+            assert params["current"] <= min(32.6e-3, params["parallel"] * chain)
         if params["primitive"] == "bias_mirror":
             least = 0.13 if params["device"] == "sg13_lv_nmos" else 0.45
             assert least <= params["l"] <= 20 and 0.5 <= params["w"] <= 200

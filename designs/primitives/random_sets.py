@@ -13,18 +13,21 @@ from kemlay import cli
 # ------------------------------------------------------------------------------
 # Ranges of the library manual
 # ------------------------------------------------------------------------------
-# Lengths and widths are drawn evenly in their logarithm, so that small and
-# large cells both come up. Currents are drawn below what the drawn heads and
-# tracks carry (the manual's sections 1.3 and 3.2), since a larger current is
-# refused by the current check as it should be. An rppd head's contact bar
-# holds (w - 0.14 um + 0.18 um) / 0.34 um square contacts.
+# Lengths, widths and counts are drawn evenly in their logarithm, so that
+# small and large cells both come up. Currents are drawn up to the bounds the
+# manual states in its sections 1.3 and 3.2, since a larger current is
+# refused by the current check as it should be, and rounded down to three
+# figures. An rppd head's contact bar holds (w - 0.14 um + 0.18 um) / 0.34 um
+# square contacts.
 
 GRID           = 0.005
 RINGS          = ("p", "pn", None)
-CONTACT        = 0.17e-3    # A a head contact, under the derated 0.175 mA
-COLLECTOR      = 0.80e-3    # A an emitter, under the kit's 0.87 mA contacts
-SIDE_MOST      = 120e-3     # A a side, under the 130 mA of 28 um tracks
-RESISTOR_MOST  = 30e-3      # A, under the 32.6 mA of a 28 um lane
+CONTACT        = 0.1749e-3  # A a head contact at 125 C
+BETA_RATED     = 50         # emitter current is collector current times 1 + 1/50
+COLLECTOR      = 0.87e-3    # A an emitter, the PCell's own collector contacts
+SIDE_MOST      = 128.0e-3   # A a side split evenly between the track halves
+RESISTOR_MOST  = 32.6e-3    # A, a 28 um lane
+SEGMENTS_MOST  = 400        # segments of a resistor_array row, dummies included
 
 
 def on_grid(value):
@@ -40,17 +43,37 @@ def logarithmic(draw, low, high):
     return on_grid(math.exp(draw.uniform(math.log(low), math.log(high))))
 
 
+def count(draw, high):
+    """Whole number from 1 to high, evenly in its logarithm."""
+    return min(high, int(math.exp(draw.uniform(0.0, math.log(high + 1)))))
+
+
+def below(value):
+    """A current rounded down to three figures, so that it stays inside."""
+    scale = 10.0 ** (math.floor(math.log10(value)) - 2)
+    return float(f"{math.floor(value / scale + 1e-9) * scale:.3g}")
+
+
+def side_most(devices, pair):
+    """The manual's bound of a side: with an odd count the middle device
+    counts in both halves of its tracks."""
+    if pair or devices % 2 == 0:
+        return SIDE_MOST
+    return SIDE_MOST * devices / (devices + 1)
+
+
 def hbt_array(draw):
     pair = draw.random() < 0.5
     devices = 2 * draw.randint(1, 32) if pair else draw.randint(1, 64)
     nx = draw.randint(1, 10)
     pitch = 6.30 + 1.85 * (nx - 1) - 0.50
     ballast_w = logarithmic(draw, 0.5, pitch - 1.2)
-    most = min(SIDE_MOST, devices * min(head(ballast_w), COLLECTOR * nx))
+    device = min(head(ballast_w) / (1 + 1 / BETA_RATED), COLLECTOR * nx)
+    most = min(side_most(devices, pair), devices * device)
     return {"primitive": "hbt_array", "devices": devices, "nx": nx,
             "ballast_w": ballast_w, "ballast_l": logarithmic(draw, 0.5, 1000.0),
             "pattern": "ABBA" if pair else None, "ring": draw.choice(RINGS),
-            "current": float(f"{draw.uniform(0.1, 1.0) * most:.3g}")}
+            "current": below(draw.uniform(0.1, 1.0) * most)}
 
 
 def bias_mirror(draw):
@@ -74,12 +97,18 @@ def bias_mirror(draw):
 
 def resistor_array(draw):
     w = logarithmic(draw, 0.5, 100.0)
-    parallel = draw.randint(1, 8)
-    return {"primitive": "resistor_array", "w": w,
-            "l": logarithmic(draw, 0.5, 1000.0), "series": draw.randint(1, 8),
-            "parallel": parallel, "resistors": draw.randint(1, 4),
-            "dummies": draw.randint(0, 4), "ring": draw.choice(RINGS),
-            "current": float(f"{draw.uniform(0.1, 1.0) * min(RESISTOR_MOST, head(w) * parallel):.3g}")}
+    l = logarithmic(draw, 0.5, 1000.0)
+    resistors = draw.randint(1, 8)
+    dummies = draw.randint(0, 4)
+    # Counts within the segments of one row
+    room = (SEGMENTS_MOST - 2 * dummies) // resistors
+    series = count(draw, min(64, room))
+    parallel = count(draw, min(64, room // series))
+    most = min(RESISTOR_MOST, head(w) * parallel)
+    return {"primitive": "resistor_array", "w": w, "l": l, "series": series,
+            "parallel": parallel, "resistors": resistors, "dummies": dummies,
+            "ring": draw.choice(RINGS),
+            "current": below(draw.uniform(0.1, 1.0) * most)}
 
 
 def capacitor_array(draw):

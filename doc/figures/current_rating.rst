@@ -31,6 +31,8 @@ resistor_array_pn              22  A              0.5 mA                71 %
 resistor_array_bare            32  A              0.2 mA                43 %
 resistor_array_wide            43  A1             12 mA                100 %
 resistor_array_load            48  A              8 mA                 100 %
+resistor_array_heads          147  A              5.59 mA              100 %
+resistor_array_links           61  A              1.04 mA              100 %
 capacitor_array_min             3  B              0 mA                   0 %
 capacitor_array_large           3  B              0 mA                   0 %
 capacitor_array_pair            5  B1             0 mA                   0 %

@@ -96,6 +96,15 @@ def check(devices_per_side, nx, ballast_w, ballast_l, pattern, ring, current):
                          f"that one device's pitch leaves at nx = {nx}")
     rating.check_current(current)
     kit.check_npn_current(current / devices_per_side, nx)
+    sides = sequence(devices_per_side, pattern)
+    most = side_most(sides)
+    if current > most:
+        raise ValueError(f"{current * 1e3:.4g} mA a side exceeds the "
+                         f"{most * 1e3:.4g} mA that a side of {devices_per_side} "
+                         f"devices takes, with {largest_half(sides)} of them on one "
+                         f"half of its emitter track at {route.slit_free():g} um of "
+                         "Metal3 and Metal4, the widest drawn without slits "
+                         "(rule Slt.c)")
 
 
 # ------------------------------------------------------------------------------
@@ -126,6 +135,21 @@ def halves(positions, middle):
     left = sum(1 for x in positions if x < middle + 1e-6)
     right = sum(1 for x in positions if x > middle - 1e-6)
     return left, right
+
+
+def largest_half(sides):
+    """Most devices of one side on one half of its tracks."""
+    middle = (len(sides) - 1) / 2
+    return max(max(halves([i for i, s in enumerate(sides) if s == side], middle))
+               for side in set(sides))
+
+
+def side_most(sides):
+    """Largest collector current a side, set by the half of its emitter track
+    that collects the most devices, at the widest track drawn without slits."""
+    half = sum(rating.capacity(layer, route.slit_free()) for layer in STACK)
+    per_side = len(sides) // len(set(sides))
+    return half * per_side / (largest_half(sides) * currents(1.0)["E"])
 
 
 # ------------------------------------------------------------------------------

@@ -17,8 +17,10 @@ SEGMENT_GAP    = 0.60     # EXTBlock to EXTBlock
 EXTBLOCK       = 0.20     # EXTBlock beyond the body, each side
 TRACK          = 0.60
 TRACK_SPACE    = 0.50
-ROW_TO_TRACK   = 0.60     # head Metal1 to the first track
-MAX_SEGMENTS   = 400
+ROW_TO_TRACK   = 0.60     # head pad to the first track
+VIA1_INSET     = (0.05, 0.01)
+VIA2_INSET     = 0.05
+MAX_SEGMENTS   = 400      # dummies included; the library's, not the kit's
 
 
 def check(w, l, series, parallel, resistors, dummies, ring, current):
@@ -29,8 +31,11 @@ def check(w, l, series, parallel, resistors, dummies, ring, current):
     kit.check_count("parallel", parallel, (1, 64))
     kit.check_count("resistors", resistors, (1, 8))
     kit.check_count("dummies", dummies, (0, 4))
-    if resistors * series * parallel + 2 * dummies > MAX_SEGMENTS:
-        raise ValueError(f"more than {MAX_SEGMENTS} segments in one row")
+    segments = resistors * series * parallel + 2 * dummies
+    if segments > MAX_SEGMENTS:
+        raise ValueError(f"{resistors} x {series} x {parallel} segments and "
+                         f"{2 * dummies} dummies make {segments}, more than the "
+                         f"{MAX_SEGMENTS} of one row")
     if ring not in guard_ring.KINDS:
         raise ValueError(f"ring must be p, pn or None, not {ring!r}")
 
@@ -93,7 +98,8 @@ def resistor_array(name="resistor_array", w=1.0, l=2.0, series=1, parallel=1,
     ends   = _segment_ends(names, [None] * dummies + units, series, parallel)
 
     heads, segments, dummy_segments = _place_segments(cell, order, ends, w, l, share)
-    _draw_lanes(cell, names, heads, segments, current, share)
+    pads = _draw_head_pads(cell, heads, segments, share)
+    _draw_lanes(cell, names, pads, segments, current, share)
     _tie_dummies(cell, ring, heads, dummy_segments)
     return cell.finish()
 
@@ -145,23 +151,41 @@ def _place_segments(cell, order, ends, w, l, share):
     return heads, segments, dummy_segments
 
 
-def _row_span(heads):
+def _draw_head_pads(cell, heads, segments, share):
+    """Via1 on every segment head, its pad grown away from the body where
+    the head is too short for the cuts of one chain; returns the top and
+    bottom pad of each segment."""
+    pads = {}
+    for index, (top, bottom) in segments.items():
+        upper, lower = heads[index]
+        pads[index] = (route.via_pad(cell, top, upper, "bottom", share,
+                                     ("Metal1", "Metal2"), VIA1_INSET),
+                       route.via_pad(cell, bottom, lower, "top", share,
+                                     ("Metal1", "Metal2"), VIA1_INSET))
+    return pads
+
+
+def _row_span(boxes):
     """Left and right ends of the port lanes."""
-    return (min(h[0].left for h in heads.values()) - 0.5,
-            max(h[0].right for h in heads.values()) + 0.5)
+    return (min(b[0].left for b in boxes.values()) - 0.5,
+            max(b[0].right for b in boxes.values()) + 0.5)
 
 
-def _draw_lanes(cell, names, heads, segments, current, share):
+def _draw_lanes(cell, names, pads, segments, current, share):
     """Lanes above and below the row: port tracks outermost, links nearer
-    the row, each head's stub up or down to its lane."""
+    the row, each head pad's stub up or down to its lane."""
     sides = {"top": {}, "bottom": {}}
     for index, (top, bottom) in segments.items():
         sides["top"].setdefault(top, []).append(index)
         sides["bottom"].setdefault(bottom, []).append(index)
     ports = {p for pair in names for p in pair}
-    row_left, row_right = _row_span(heads)
-    top_edge = max(h[0].top for h in heads.values())
-    bottom_edge = min(h[1].bottom for h in heads.values())
+    row_left, row_right = _row_span(pads)
+    top_edge = max(p[0].top for p in pads.values())
+    bottom_edge = min(p[1].bottom for p in pads.values())
+    # Every stub is as wide as the first, and its lane holds the stub's Via2
+    stub_left, stub_right = _stub_span(next(iter(pads.values()))[0])
+    landing = route.pad_length("Via2", stub_right - stub_left,
+                               rating.cuts("Via2", share), VIA2_INSET)
 
     for side, nets in sides.items():
         links = sorted((n for n in nets if n not in ports),
@@ -171,8 +195,8 @@ def _draw_lanes(cell, names, heads, segments, current, share):
         depth = max(link_lane.values(), default=-1) + 1
         port_nets = [n for n in sorted(nets) if n in ports]
         # Lane widths: a port lane carries the resistor, a link one chain
-        widths = [track_width(share)] * depth \
-            + [track_width(current)] * len(port_nets)
+        widths = [max(track_width(share), landing)] * depth \
+            + [max(track_width(current), landing)] * len(port_nets)
         space = route.track_space(max(widths), TRACK_SPACE)
         for net, indices in nets.items():
             if net in ports:
@@ -180,8 +204,8 @@ def _draw_lanes(cell, names, heads, segments, current, share):
                 left, right = row_left, row_right
             else:
                 lane = link_lane[net]
-                left = heads[min(indices)][0].left - 0.1
-                right = heads[max(indices)][0].right + 0.1
+                left = pads[min(indices)][0].left - 0.1
+                right = pads[max(indices)][0].right + 0.1
             offset = ROW_TO_TRACK + sum(widths[:lane]) + lane * space
             height = widths[lane]
             if side == "top":
@@ -191,8 +215,8 @@ def _draw_lanes(cell, names, heads, segments, current, share):
                 track = db.DBox(left, bottom_edge - offset - height, right,
                                 bottom_edge - offset)
             for index in indices:
-                head = heads[index][0 if side == "top" else 1]
-                _stub(cell, head, track, side, net, share)
+                _stub(cell, pads[index][0 if side == "top" else 1], track, side,
+                      net, share)
             if net in ports:
                 cell.port(net, "Metal3", track, side)
                 cell.rate(net, "Metal3", track, current, "x")
@@ -230,19 +254,21 @@ def _tie_dummies(cell, ring, heads, dummy_segments):
         cell.rate("NW", "Metal1", frame.nwell, 0.0, "x")
 
 
-def _stub(cell, head, track, side, net, share):
-    """Metal2 from a segment head to its Metal3 track."""
-    cell.draw("Metal2", head)
-    route.cut_array(cell, "Via1", head, (0.05, 0.01))
-    # A stub no wider than slits allow, centred on a wider head
-    half = min(head.width(), route.slit_free()) / 2
-    left, right = tech.snap_down(head.center().x - half), tech.snap_up(head.center().x + half)
+def _stub_span(pad):
+    """Left and right of a stub: no wider than slits allow, centred on a
+    wider pad."""
+    half = min(pad.width(), route.slit_free()) / 2
+    return tech.snap_down(pad.center().x - half), tech.snap_up(pad.center().x + half)
+
+
+def _stub(cell, pad, track, side, net, share):
+    """Metal2 from a segment's head pad to its Metal3 track."""
+    left, right = _stub_span(pad)
     if side == "top":
-        stub = db.DBox(left, head.bottom, right, track.top)
+        stub = db.DBox(left, pad.bottom, right, track.top)
     else:
-        stub = db.DBox(left, track.bottom, right, head.top)
+        stub = db.DBox(left, track.bottom, right, pad.top)
     route.strap(cell, "Metal2", stub)
-    route.cut_array(cell, "Via2", stub & track, 0.05)
-    cell.rate(net, "Via1", head, share)
+    route.cut_array(cell, "Via2", stub & track, VIA2_INSET)
     cell.rate(net, "Metal2", stub, share, "y")
     cell.rate(net, "Via2", stub & track, share)
