@@ -242,19 +242,26 @@ The cost of the tail in the driver's transients is given in the next table.
 ``make timing`` extracts the output pair and the tail with wire resistance as
 the sign-off does and runs one 48-cycle 2.4 GHz transient at 32 points a
 cycle, at tt, with one ngspice thread. The first row comes from that command
-and the second from one run of the same deck on the tail as first drawn, with
-output_w = 160 um.
+on the tail drawn in runs with dummy fingers. The second comes from the same
+command on the tail drawn with a ring of dummy units at commit 09a9d95, and
+the third from one run of the same deck on the tail as first drawn, with
+output_w = 160 um. Each CPU time is a single run, and the machines ran
+other work beside it in differing amounts.
 
 ==============================  =============  ==========  ===================
 Tail                            MOS devices    Resistors   CPU time
 ==============================  =============  ==========  ===================
-bias_mirror_tail                602            8499        252 s
+bias_mirror_tail                444            3578        79.1 s
+with a ring of dummy units      602            8499        252 s
 the same with output_w = 160    190            2736        28.6 s
 ==============================  =============  ==========  ===================
 
-Both stand far above the plan's estimate of a tenth of a second a carrier
-cycle, 4.8 s for such a transient. The MOS count and the extracted network
-grow together between the two rows, and no run here separates their shares.
+The extractor counts each finger as a device, so the 201 units of two
+fingers give 402 of the 444, and the dummy fingers of the runs the rest.
+All three stand far above the plan's estimate of a tenth of a second a
+carrier cycle, 4.8 s for such a transient. The MOS count and the extracted
+network grow together between the rows, and no run here separates their
+shares.
 
 3. resistor_array
 =================
