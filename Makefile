@@ -12,7 +12,7 @@ SIGNOFFS  := signoff/primitives.toml signoff/driver.toml
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: all build test signoff netlists doc cases timing random fingerprint
+.PHONY: all build test signoff netlists doc cases timing draw-timing random fingerprint
 
 all: build test signoff
 
@@ -101,6 +101,14 @@ timing: build
 	    ngspice -b stage_transient.sp > stage_transient.log 2> time.txt
 	grep -E '^swing' build/timing/stage_transient.log
 	tail -n 1 build/timing/time.txt
+
+# CPU seconds to draw, current-check and write every sign-off set and the
+# largest sets of the manual's ranges; a benchmark, never a gate
+draw-timing: | $(VENV)/installed
+	rm -rf build/draw_timing
+	mkdir -p build/draw_timing
+	$(PYTHON) benches/timing/draw_time.py designs/primitives/cells.toml \
+	    benches/timing/draw_sets.toml -o build/draw_timing | tee build/draw_timing/table.txt
 
 # ------------------------------------------------------------------------------
 # Random parameter sets

@@ -14,7 +14,8 @@ from kemlay import tech
 # Records
 # ------------------------------------------------------------------------------
 
-SIDES = ("left", "right", "bottom", "top")
+SIDES          = ("left", "right", "bottom", "top")
+GDS_ARRAY_MOST = 32767      # columns or rows of one GDS2 AREF
 
 
 @dataclass
@@ -72,16 +73,22 @@ class Cell:
         self.port_order = list(ports)
         self.ports     = {}
         self.devices   = []
+        self.device_names = set()
         self.conductors = []
         self.finished  = False
+        self.indexes   = {}
+        self.cut_cells = {}
+        self.outlines  = {}
 
     # --------------------------------------------------------------------------
     # Drawing
     # --------------------------------------------------------------------------
 
     def layer_index(self, name):
-        number, datatype = tech.layer(name)
-        return self.layout.layer(number, datatype)
+        if name not in self.indexes:
+            number, datatype = tech.layer(name)
+            self.indexes[name] = self.layout.layer(number, datatype)
+        return self.indexes[name]
 
     def draw(self, layer, box):
         box = on_grid(box, f"{self.name}: {layer}")
@@ -89,6 +96,53 @@ class Cell:
             raise ValueError(f"{self.name}: empty {layer} box {box}")
         self.top.shapes(self.layer_index(layer)).insert(box)
         return box
+
+    def draw_array(self, layer, box, columns, rows, step_x, step_y):
+        """columns by rows copies of one box at steps in x and y, placed as
+        one array of a cell that holds the box; returns the first box. The
+        copies never touch, so that the current check may count them."""
+        box = on_grid(box, f"{self.name}: {layer}")
+        if box.width() <= 0 or box.height() <= 0:
+            raise ValueError(f"{self.name}: empty {layer} box {box}")
+        for count in (columns, rows):
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise ValueError(f"{self.name}: {layer} array of {columns} by "
+                                 f"{rows}")
+        for step in (step_x, step_y):
+            if not tech.on_grid(step):
+                raise ValueError(f"{self.name}: {layer} array step {step} lies "
+                                 f"off the {tech.grid()} um grid")
+        if (columns > 1 and step_x <= box.width()) or (rows > 1 and step_y <= box.height()):
+            raise ValueError(f"{self.name}: {layer} array steps {step_x}, {step_y} "
+                             f"leave no space between its {box.width()} x "
+                             f"{box.height()} um boxes")
+        child = self.cut_cell(layer, box.width(), box.height())
+        step_x, step_y = tech.snap(step_x), tech.snap(step_y)
+        # GDS2 holds at most GDS_ARRAY_MOST columns and rows in one array
+        for first_column in range(0, columns, GDS_ARRAY_MOST):
+            for first_row in range(0, rows, GDS_ARRAY_MOST):
+                place = db.DTrans(box.left + first_column * step_x,
+                                  box.bottom + first_row * step_y)
+                self.top.insert(db.DCellInstArray(
+                    child.cell_index(), place, db.DVector(step_x, 0),
+                    db.DVector(0, step_y),
+                    min(GDS_ARRAY_MOST, columns - first_column),
+                    min(GDS_ARRAY_MOST, rows - first_row)))
+        return box
+
+    def cut_cell(self, layer, width, height):
+        """Cell of one box of a layer at the origin, made once a size."""
+        key = (layer, round(width / tech.DBU), round(height / tech.DBU))
+        if key not in self.cut_cells:
+            name = f"{self.name}_{layer}"
+            taken = sum(1 for k in self.cut_cells if k[0] == layer)
+            if taken:
+                name = f"{name}_{taken + 1}"
+            child = self.layout.create_cell(name)
+            child.shapes(self.layer_index(layer)).insert(
+                db.DBox(0, 0, key[1] * tech.DBU, key[2] * tech.DBU))
+            self.cut_cells[key] = child
+        return self.cut_cells[key]
 
     def region(self, layer):
         return db.Region(self.top.begin_shapes_rec(self.layer_index(layer)))
@@ -110,20 +164,24 @@ class Cell:
 
     def shapes_of(self, instance, layer):
         """Boxes of one layer of a placed PCell, in the cell's coordinates."""
-        child = self.layout.cell(instance.cell_index)
-        region = db.Region(child.begin_shapes_rec(self.layer_index(layer)))
+        key = (instance.cell_index, layer)
+        if key not in self.outlines:
+            child = self.layout.cell(instance.cell_index)
+            region = db.Region(child.begin_shapes_rec(self.layer_index(layer)))
+            self.outlines[key] = [p.bbox().to_dtype(self.layout.dbu)
+                                  for p in region.merged().each()]
         trans = instance.dcplx_trans
-        return [p.bbox().to_dtype(self.layout.dbu).transformed(trans)
-                for p in region.merged().each()]
+        return [box.transformed(trans) for box in self.outlines[key]]
 
     # --------------------------------------------------------------------------
     # Netlist and ports
     # --------------------------------------------------------------------------
 
     def add_device(self, device):
-        if any(d.name == device.name for d in self.devices):
+        if device.name in self.device_names:
             raise ValueError(f"{self.name}: device {device.name} twice")
         self.devices.append(device)
+        self.device_names.add(device.name)
 
     def port(self, name, metal, box, side, pin=None):
         """Metal of a port, with its pin and label on pin (default: all of it)."""
@@ -179,7 +237,8 @@ class Cell:
 
     def devices_centre(self):
         """Centre of the PCell instances, or of the cell where there are none."""
-        boxes = [i.dbbox() for i in self.top.each_inst()]
+        cuts = {c.cell_index() for c in self.cut_cells.values()}
+        boxes = [i.dbbox() for i in self.top.each_inst() if i.cell_index not in cuts]
         if not boxes:
             return self.bbox().center()
         return db.DBox(min(b.left for b in boxes), min(b.bottom for b in boxes),
@@ -201,11 +260,15 @@ class Cell:
 
 
 def on_grid(box, what):
-    """The box itself, refused where any edge lies off the grid."""
-    edges = (box.left, box.bottom, box.right, box.top)
-    if not all(tech.on_grid(v) for v in edges):
-        raise ValueError(f"{what} box {box} lies off the {tech.grid()} um grid")
-    return db.DBox(*(tech.snap(v) for v in edges))
+    """The box itself, refused where any edge lies off the grid. The test
+    and the snap are tech.on_grid's and tech.snap's, written out once for
+    the four edges, since every shape drawn passes here."""
+    step = tech.grid()
+    units = (box.left / step, box.bottom / step, box.right / step, box.top / step)
+    nearest = [round(u) for u in units]
+    if any(abs(u - n) >= 1e-6 for u, n in zip(units, nearest)):
+        raise ValueError(f"{what} box {box} lies off the {step} um grid")
+    return db.DBox(*(round(n * step, 6) for n in nearest))
 
 
 def check_side(name, port, middle):

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-from collections import defaultdict
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -48,40 +47,105 @@ def cut_layer(key):
 # Measurement of the drawn layout
 # ------------------------------------------------------------------------------
 
-class LayerIndex:
-    """Shapes of one layer in square buckets, so that a query merges only
-    the shapes near its box and not the whole layer."""
+class Layer:
+    """Drawn shapes of one layer, PCells and cut arrays included, found
+    through the layout's own box trees rather than a walk over the layer."""
 
-    BUCKET = 20000      # database units, 20 um
-
-    def __init__(self, region):
-        self.buckets = defaultdict(list)
-        for polygon in region.each():
-            for key in self.keys(polygon.bbox()):
-                self.buckets[key].append(polygon)
-
-    def keys(self, box):
-        step = self.BUCKET
-        return [(x, y) for x in range(box.left // step, box.right // step + 1)
-                for y in range(box.bottom // step, box.top // step + 1)]
+    def __init__(self, cell, index):
+        self.top     = cell.top
+        self.index   = index
+        self.cuts    = single_cuts(cell.layout, index)
+        self.drawn   = not cell.top.shapes(index).is_empty()   # in the top itself
+        self.holding = {}
 
     def near(self, box):
         """Merged shapes that touch the box, each whole."""
-        found, seen = db.Region(), set()
-        for key in self.keys(box):
-            for polygon in self.buckets.get(key, ()):
-                if id(polygon) not in seen and polygon.bbox().touches(box):
-                    seen.add(id(polygon))
-                    found.insert(polygon)
-        return found.merged()
+        return db.Region(self.top.begin_shapes_rec_touching(self.index, box)).merged()
+
+    def clipped(self, box):
+        """Parts inside the box of the shapes that touch it, or None where
+        any shape is no box."""
+        parts = []
+        for polygon in db.Region(self.top.begin_shapes_rec_touching(self.index, box)).each():
+            if not polygon.is_box():
+                return None
+            part = polygon.bbox() & box
+            if not part.empty() and part.width() > 0 and part.height() > 0:
+                parts.append(part)
+        return parts
+
+    def pieces(self, box):
+        """Arrays of single cuts that touch the box, as (first cut, step x,
+        step y, columns, rows), and the other shapes that touch it; None for
+        both where a cell is placed in a way that is not counted here."""
+        fields, loose = [], db.Region()
+        if self.drawn:
+            own = self.top.begin_shapes_rec_touching(self.index, box)
+            own.max_depth = 0
+            loose = db.Region(own)
+        # The iterator's own cell selection still walks every place of an
+        # array, so the cells are taken one by one
+        for instance in self.top.each_touching_inst(box):
+            if instance.cell_index in self.cuts:
+                field = self.field(instance)
+                if field is None:
+                    return None, None
+                fields.append(field)
+            elif self.holds(instance.cell_index):
+                if instance.is_regular_array():
+                    return None, None
+                trans = instance.cplx_trans
+                child = self.top.layout().cell(instance.cell_index)
+                shapes = child.begin_shapes_rec_touching(self.index,
+                                                         box.transformed(trans.inverted()))
+                loose += db.Region(shapes).transformed(trans)
+        return fields, loose
+
+    def field(self, instance):
+        """(first cut, step x, step y, columns, rows) of an array of single
+        cuts, or None where it is turned or its cuts touch."""
+        array = instance.cell_inst
+        trans = array.trans
+        if array.is_complex() or trans.rot != 0 or trans.is_mirror():
+            return None
+        cut = self.cuts[instance.cell_index].moved(trans.disp)
+        columns, rows = (array.na, array.nb) if array.is_regular_array() else (1, 1)
+        step_x = array.a.x if columns > 1 else 0
+        step_y = array.b.y if rows > 1 else 0
+        if (columns > 1 and (array.a.y != 0 or step_x <= cut.width())) \
+                or (rows > 1 and (array.b.x != 0 or step_y <= cut.height())):
+            return None
+        return cut, step_x, step_y, columns, rows
+
+    def holds(self, index):
+        """Whether a placed cell has shapes of this layer."""
+        if index not in self.holding:
+            child = self.top.layout().cell(index)
+            self.holding[index] = not child.bbox_per_layer(self.index).empty()
+        return self.holding[index]
+
+
+def single_cuts(layout, index):
+    """Cell index to the box of every cell that holds one box of this layer
+    and nothing else, the cell that an array of cuts places."""
+    found = {}
+    for child in layout.each_cell():
+        if child.is_proxy() or child.child_cells() > 0 or child.parent_cells() == 0:
+            continue
+        if sum(child.shapes(layer).size() for layer in layout.layer_indexes()) != 1:
+            continue
+        for shape in child.shapes(index).each():
+            if shape.is_box():
+                found[child.cell_index()] = shape.box
+    return found
 
 
 def region(cell, key, regions):
-    """Index of a rating key's drawn layer, built once a check."""
+    """Drawn layer of a rating key, looked up once a check."""
     layer = rating.drawn_layer(key)
     if layer not in regions:
         try:
-            regions[layer] = LayerIndex(cell.region(layer))
+            regions[layer] = Layer(cell, cell.layer_index(layer))
         except tech.KitError as error:
             raise CurrentError(f"{cell.name}: {error}") from None
     return regions[layer]
@@ -89,6 +153,32 @@ def region(cell, key, regions):
 
 def cross_section(metal, box, flow):
     """Least total metal width across the flow, over the box's length."""
+    parts = metal.clipped(box)
+    if parts is None:
+        return merged_section(metal, box, flow)
+    if flow == "x":
+        spans, ends = [(p.left, p.right, p.bottom, p.top) for p in parts], (box.left, box.right)
+    else:
+        spans, ends = [(p.bottom, p.top, p.left, p.right) for p in parts], (box.bottom, box.top)
+    if not spans:
+        return 0.0
+    stops = sorted(set(ends) | {s[0] for s in spans} | {s[1] for s in spans})
+    least = None
+    for low, high in zip(stops, stops[1:]):
+        # Union of the spans across the flow that cover this stretch
+        extent, reach = 0, None
+        for start, end in sorted((s[2], s[3]) for s in spans if s[0] <= low and s[1] >= high):
+            if reach is None or start >= reach:
+                extent, reach = extent + end - start, end
+            elif end > reach:
+                extent, reach = extent + end - reach, end
+        least = extent if least is None else min(least, extent)
+    return least * tech.DBU
+
+
+def merged_section(metal, box, flow):
+    """cross_section of shapes that are not all boxes, on their merged
+    outline."""
     window = metal.near(box) & db.Region(box)
     if window.is_empty():
         return 0.0
@@ -112,17 +202,61 @@ def cross_section(metal, box, flow):
     return (least or 0) * tech.DBU
 
 
+def squares(shape, size, space):
+    """Square cuts that a cut or bar holds along its length."""
+    length = max(shape.width(), shape.height()) * tech.DBU
+    return max(1, math.floor((length + space) / (size + space) + 1e-9))
+
+
 def cut_count(cuts, box, key):
-    """Cuts wholly inside the box; a bar counts the squares its length holds."""
+    """Cuts wholly inside the box; a bar counts the squares its length holds.
+
+    Cuts placed as arrays are counted by their places inside the box, unless
+    an array touches another one or a loose shape, where cuts may merge;
+    then every shape is merged and counted as drawn."""
     size, space, _, _ = route.cut_rules(key)
-    count = 0
-    for polygon in cuts.near(box).each():
-        shape = polygon.bbox()
-        if not box.contains(shape.p1) or not box.contains(shape.p2):
-            continue
-        length = max(shape.width(), shape.height()) * tech.DBU
-        count += max(1, math.floor((length + space) / (size + space) + 1e-9))
+    fields, loose = cuts.pieces(box)
+    if fields is None or not apart(fields, loose):
+        return merged_count(cuts.near(box), box, size, space)
+    count = 0 if loose.is_empty() else merged_count(loose.merged(), box, size, space)
+    for cut, step_x, step_y, columns, rows in fields:
+        across = places(cut.left, cut.right, step_x, columns, box.left, box.right)
+        along = places(cut.bottom, cut.top, step_y, rows, box.bottom, box.top)
+        count += across * along * squares(cut, size, space)
     return count
+
+
+def merged_count(shapes, box, size, space):
+    """Cuts of merged shapes that lie wholly inside the box."""
+    inside = shapes.inside(db.Region(box))
+    # Square cuts of the rule's size count one each without a walk over them
+    side = round(size / tech.DBU)
+    plain = inside.with_bbox_width(side, False).with_bbox_height(side, False)
+    return plain.count() + sum(squares(p.bbox(), size, space)
+                               for p in (inside - plain).each())
+
+
+def places(low, high, step, count, least, most):
+    """Places of an array along one axis whose cut lies within least to most."""
+    if count == 1:
+        return 1 if low >= least and high <= most else 0
+    first = max(0, -((low - least) // step))
+    last = min(count - 1, (most - high) // step)
+    return max(0, last - first + 1)
+
+
+def apart(fields, loose):
+    """Whether no array touches another array or a loose shape."""
+    extents = [db.Box(cut.left, cut.bottom,
+                      cut.right + (columns - 1) * step_x, cut.top + (rows - 1) * step_y)
+               for cut, step_x, step_y, columns, rows in fields]
+    for k, extent in enumerate(extents):
+        if any(extent.touches(other) for other in extents[k + 1:]):
+            return False
+    if extents and not loose.is_empty():
+        if not loose.interacting(db.Region(extents)).is_empty():
+            return False
+    return True
 
 
 def measure(cell, conductor, regions):
@@ -180,7 +314,8 @@ def worst(findings):
 
 
 def shortfalls(findings):
-    return [f for f in findings if f.use > 1.0 + 1e-9]
+    """Findings past their rating by more than rating.ROUNDING."""
+    return [f for f in findings if f.use > 1.0 + rating.ROUNDING]
 
 
 def require(cell):

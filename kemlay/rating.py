@@ -125,6 +125,13 @@ def drawn_layer(key):
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
+# A current that fills its conductors exactly can come back from a division a
+# few parts in 1e16 over. cuts() forgives this much of one cut and the current
+# check this much of a rating, so that the check accepts every count that
+# cuts() gives.
+
+ROUNDING       = 1e-9     # of one cut, or of a rating
+
 
 def check_current(current):
     if not isinstance(current, (int, float)) or isinstance(current, bool) \
@@ -158,7 +165,7 @@ def cuts(key, current):
     kind, limit = figure(key)
     if kind != "cut":
         raise RatingError(f"{key} is a metal layer and has no cut rating")
-    return max(1, math.ceil(check_current(current) / limit - 1e-9))
+    return max(1, math.ceil(check_current(current) / limit - ROUNDING))
 
 
 def capacity(key, drawn):

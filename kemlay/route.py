@@ -104,11 +104,10 @@ def cut_array(cell, cut, box, enclosure=None):
         raise ValueError(f"{cut}: box {box} too small for one cut")
     left = tech.snap_down(box.left + (box.width() - across * (size + space) + space) / 2)
     bottom = tech.snap_down(box.bottom + (box.height() - rows * (size + gap) + gap) / 2)
-    for i in range(across):
-        for j in range(rows):
-            x = left + i * (size + space)
-            y = bottom + j * (size + gap)
-            cell.draw(cut, db.DBox(x, y, x + size, y + size))
+    # One array instance of one cut, which the kit's DRC and the sign-off's
+    # extraction flatten
+    cell.draw_array(cut, db.DBox(left, bottom, left + size, bottom + size),
+                    across, rows, size + space, size + gap)
     return across * rows
 
 

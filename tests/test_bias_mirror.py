@@ -48,7 +48,8 @@ def test_device_names_the_model_and_the_pcell(device, pcell):
     models = {words[5] for words in device_lines(cell)}
     assert models == {device}
     pcells = {cell.layout.cell(i.cell_index).pcell_declaration().name()
-              for i in cell.top.each_inst()}
+              for i in cell.top.each_inst()
+              if cell.layout.cell(i.cell_index).is_pcell_variant()}
     assert pcells == {pcell}
     assert cell.region("ThickGateOx").is_empty() == (device == "sg13_lv_nmos")
 

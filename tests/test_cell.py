@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from kemlay import devices as kit
-from kemlay import tech
-from kemlay.cell import Cell
+from kemlay import route, tech
+from kemlay.cell import GDS_ARRAY_MOST, Cell
 
 
 def boundary(cell):
@@ -48,6 +48,22 @@ def test_finish_moves_the_lower_left_to_the_origin():
     assert boundary(cell).count() == 1
     assert cell.ports["A"].box == db.DBox(4.0, 6.0, 5.0, 7.0)
     assert cell.conductors[0].box == db.DBox(4.0, 6.0, 5.0, 7.0)
+
+
+def test_array_past_the_gds_limit_is_written_in_parts(tmp_path):
+    cell = Cell("long", ["A"])
+    columns = GDS_ARRAY_MOST + 10
+    cell.draw_array("Via1", db.DBox(0, 0, 0.19, 0.19), columns, 2, 0.5, 0.5)
+    cell.port("A", "Metal1", db.DBox(0, 0, 0.5 * columns, 1.0), "bottom")
+    cell.finish()
+    path = cell.write_gds(tmp_path / "long.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    cuts = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Via1"))))
+    assert cuts.count() == 2 * columns
+    assert cuts.bbox() == db.Box(0, 0, 500 * (columns - 1) + 190, 690)
+    assert top.child_instances() == 2
 
 
 def test_unfinished_cell_is_not_written(tmp_path):
@@ -94,6 +110,16 @@ def test_side_is_taken_about_the_devices():
     cell.port("A", "Metal3", db.DBox(0, -3.0, 1.0, -2.4), "top")
     with pytest.raises(ValueError, match="top side"):
         cell.finish()
+
+
+def test_cut_arrays_are_no_devices():
+    # Vias far below the resistor leave the port just under it on the
+    # bottom side
+    cell = Cell("resistor", ["A"])
+    kit.rppd(cell, "R1", 0.0, 0.0, 1.0, 2.0, "A", "B", "VSS")
+    route.cut_array(cell, "Via1", db.DBox(0, -40.0, 1.0, -30.0))
+    cell.port("A", "Metal3", db.DBox(0, -3.0, 1.0, -2.4), "bottom")
+    cell.finish()
 
 
 def test_unknown_side_and_stray_pin_fail():

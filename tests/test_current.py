@@ -116,6 +116,135 @@ def test_load_of_one_narrow_rppd_is_refused():
 
 
 # ------------------------------------------------------------------------------
+# Cut fields placed as arrays
+# ------------------------------------------------------------------------------
+
+FIELD = db.DBox(0, 0, 3.0, 2.0)
+
+
+def field_cell(cut, box, flat):
+    """A field of cuts on its two metals, placed as route.cut_array places
+    it, or drawn again cut by cut from that array's places."""
+    below = route.METALS[route.CUTS.index(cut)]
+    above = route.METALS[route.CUTS.index(cut) + 1]
+    cell = Cell("field", ["A"])
+    for metal in (below, above):
+        cell.draw(metal, box)
+    if flat:
+        arrayed = Cell("arrayed", [])
+        route.cut_array(arrayed, cut, box)
+        for polygon in arrayed.region(cut).each():
+            cell.draw(cut, polygon.bbox().to_dtype(tech.DBU))
+    else:
+        route.cut_array(cell, cut, box)
+    cell.port("A", below, box, "bottom")
+    cell.rate("A", cut, box, 0.0)
+    return cell
+
+
+def counted(cell):
+    return current.check(cell)[0].drawn[0]
+
+
+@pytest.mark.parametrize("cut", ["Via1", "Via3", "TopVia1"])
+def test_array_counts_as_its_flat_cuts(cut):
+    box = db.DBox(0, 0, 6.0, 4.0) if cut == "TopVia1" else FIELD
+    arrayed, flat = field_cell(cut, box, False), field_cell(cut, box, True)
+    assert arrayed.region(cut).count() == flat.region(cut).count()
+    assert not list(flat.top.each_inst()) and list(arrayed.top.each_inst())
+    assert counted(arrayed) == counted(flat) == arrayed.region(cut).count() >= 2
+
+
+@pytest.mark.parametrize("flat", [False, True])
+def test_box_one_column_short_is_refused(flat):
+    cell = field_cell("Via2", FIELD, flat)
+    whole = counted(cell)
+    per_cut = rating.figure("Via2")[1]
+    cell.conductors[0].current = whole * per_cut * 0.999
+    assert passes(cell)
+    # The rated box ends inside the last column, which no longer counts
+    cuts = sorted({p.bbox().right for p in cell.region("Via2").each()})
+    column = sum(1 for p in cell.region("Via2").each() if p.bbox().right == cuts[-1])
+    cell.conductors[0].box = db.DBox(FIELD.left, FIELD.bottom,
+                                     cuts[-1] * tech.DBU - tech.grid(), FIELD.top)
+    assert counted(cell) == whole - column
+    assert not passes(cell)
+
+
+def test_part_of_an_array_counts_its_places_inside():
+    cell = field_cell("Via2", db.DBox(0, 0, 10.0, 10.0), False)
+    inside = db.DBox(2.0, 3.0, 7.0, 6.0)
+    cell.conductors[0].box = inside
+    by_hand = sum(1 for p in cell.region("Via2").each()
+                  if inside.contains(p.bbox().to_dtype(tech.DBU).p1)
+                  and inside.contains(p.bbox().to_dtype(tech.DBU).p2))
+    assert 0 < counted(cell) == by_hand < cell.region("Via2").count()
+
+
+def test_field_drawn_twice_counts_once():
+    cell = field_cell("Via2", FIELD, False)
+    once = counted(cell)
+    route.cut_array(cell, "Via2", FIELD)
+    assert len(list(cell.top.each_inst())) == 2
+    assert counted(cell) == once
+
+
+def test_touching_cuts_count_as_one_bar():
+    # A second field one cut width to the right: each pair of cuts merges
+    # into a bar that holds one square cut, as a flat drawing would, and the
+    # last column's bars reach out of the box
+    size = tech.rule("Vn_a")
+    arrayed = field_cell("Via2", FIELD, False)
+    route.cut_array(arrayed, "Via2", FIELD.moved(size, 0))
+    flat = field_cell("Via2", FIELD, True)
+    moved = field_cell("Via2", FIELD.moved(size, 0), True)
+    for polygon in moved.region("Via2").each():
+        flat.draw("Via2", polygon.bbox().to_dtype(tech.DBU))
+    once = counted(field_cell("Via2", FIELD, False))
+    column = sum(1 for p in flat.region("Via2").each()
+                 if p.bbox().right == flat.region("Via2").bbox().right)
+    assert counted(arrayed) == counted(flat) == once - column
+
+
+@pytest.mark.parametrize("spot", [(-0.5, -0.5), (3.2, 1.0), "gap"])
+def test_loose_cut_beside_an_array_counts_with_it(spot):
+    # Clear of the field, or in a gap between its columns without touching
+    counts = []
+    for flat in (False, True):
+        cell = field_cell("Via2", FIELD, flat)
+        if spot == "gap":
+            lefts = sorted({p.bbox().left for p in cell.region("Via2").each()})
+            x = (lefts[0] + lefts[1]) / 2 * tech.DBU
+            y = cell.region("Via2").bbox().bottom * tech.DBU
+        else:
+            x, y = spot
+        cell.draw("Via2", db.DBox(x, y, x + 0.19, y + 0.19))
+        cell.conductors[0].box = db.DBox(-1.0, -1.0, 4.0, 3.0)
+        counts.append(counted(cell))
+    assert counts[0] == counts[1] == counted(field_cell("Via2", FIELD, True)) + 1
+
+
+def test_array_of_another_cell_counts_as_drawn():
+    # A cell of two cuts is no single cut: its places are merged and counted
+    cell = field_cell("Via2", FIELD, False)
+    pair = cell.layout.create_cell("pair")
+    for x in (0.0, 0.5):
+        pair.shapes(cell.layer_index("Via2")).insert(db.DBox(x, 0, x + 0.19, 0.19))
+    cell.top.insert(db.DCellInstArray(pair.cell_index(), db.DTrans(20.0, 0.0),
+                                      db.DVector(1.0, 0), db.DVector(0, 1.0), 3, 2))
+    cell.conductors[0].box = db.DBox(19.0, -1.0, 25.0, 3.0)
+    assert counted(cell) == 12
+
+
+@pytest.mark.parametrize("columns, rows, step", [(0, 2, 0.5), (2, 2, 0.19),
+                                                 (2, 2, 0.5025), (2.0, 2, 0.5)])
+def test_garbled_array_is_refused(columns, rows, step):
+    cell = Cell("field", [])
+    with pytest.raises(ValueError):
+        cell.draw_array("Via2", db.DBox(0, 0, 0.19, 0.19), columns, rows, step, step)
+
+
+# ------------------------------------------------------------------------------
 # Drawn width
 # ------------------------------------------------------------------------------
 
@@ -128,6 +257,22 @@ def test_narrowest_part_of_a_strap_sets_its_width():
     cell.port("A", "Metal2", db.DBox(0, 0, 4.0, 2.0), "left")
     cell.rate("A", "Metal2", box, 0.0, "x")
     assert current.check(cell)[0].drawn == (1.0,)
+
+
+def test_outline_of_no_box_measures_as_its_boxes():
+    # An L of Metal2 drawn as one polygon and as two boxes
+    outline = db.DPolygon([db.DPoint(0, 0), db.DPoint(10.0, 0), db.DPoint(10.0, 1.0),
+                           db.DPoint(4.0, 1.0), db.DPoint(4.0, 2.0), db.DPoint(0, 2.0)])
+    drawn = []
+    for pieces in ([outline], [db.DBox(0, 0, 10.0, 1.0), db.DBox(0, 1.0, 4.0, 2.0)]):
+        cell = Cell("outline", ["A"])
+        for piece in pieces:
+            cell.top.shapes(cell.layer_index("Metal2")).insert(piece)
+        cell.port("A", "Metal2", db.DBox(0, 0, 1.0, 1.0), "left")
+        cell.rate("A", "Metal2", db.DBox(0, 0, 10.0, 2.0), 0.0, "x")
+        cell.rate("A", "Metal2", db.DBox(0, 0, 10.0, 2.0), 0.0, "y")
+        drawn.append([f.drawn for f in current.check(cell)])
+    assert drawn[0] == drawn[1] == [(1.0,), (4.0,)]
 
 
 def test_nothing_drawn_in_the_box_falls_short():
