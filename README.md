@@ -50,6 +50,8 @@ Three studies run outside CI. `make cases` runs the review cases of
 benches/cases, `make timing` times one transient of the extracted output pair
 on the extracted tail mirror, and `make random SEED=1` draws parameter sets
 inside the manual's ranges and judges them by DRC and LVS.
+`make draw-timing` prints the CPU seconds that every sign-off set and the
+largest sets of the manual's ranges take to draw, check and write.
 
 ## 4. Sign-off
 
