@@ -470,6 +470,40 @@ units that MIM.g allows, of one side that gives the value with their
 perimeter. The driver takes the first candidate whose drawn cell meets its
 current rating (the driver datasheet, section 1.2).
 
+6.4 Draw time
+-------------
+
+Every cut field of a via group, tap or ring is placed as one array of one
+cut, which the kit's DRC and the sign-off's extraction flatten, and the check
+counts an array's cuts by its places inside a box. ``make draw-timing`` draws
+every sign-off set and the largest sets of the ranges above, which
+benches/timing/draw_sets.toml lists, and prints the CPU seconds of the draw,
+the current check and the GDS write of each. The next table gives the largest
+sets and the slowest sign-off set from one run of that command at commit
+165f81e, on a machine shared with other jobs. Every other sign-off set took
+0.24 s or less.
+
+===========================  ==========  =======  =======  =======
+Set                          Shapes      Draw     Check    Write
+===========================  ==========  =======  =======  =======
+hbt_array_64                    816,821  0.05 s   0.06 s   0.00 s
+hbt_array_pair_64             2,426,668  0.10 s   0.13 s   0.00 s
+hbt_array_pair_60             1,294,070  0.09 s   0.11 s   0.00 s
+bias_mirror_tail                203,105  0.62 s   0.60 s   0.01 s
+bias_mirror_400                  71,865  0.49 s   0.56 s   0.01 s
+bias_mirror_400_lv           16,797,484  27.0 s   28.4 s   0.72 s
+bias_mirror_400_hv           15,476,403  29.1 s   17.5 s   0.41 s
+resistor_array_400_series     3,639,529  0.15 s   0.22 s   0.00 s
+resistor_array_392_parallel   3,497,909  0.13 s   0.18 s   0.00 s
+capacitor_array_square        1,827,941  0.08 s   0.00 s   0.00 s
+capacitor_array_long          1,833,761  0.14 s   0.00 s   0.00 s
+===========================  ==========  =======  =======  =======
+
+The two mirrors of 400 units of twenty 200 um fingers stay far above 2 s.
+bias_mirror still draws the Via1 of its source and drain strips cut by cut,
+1.66 million of them in bias_mirror_400_lv, and the check measures their
+28,121 conductors one box at a time.
+
 7. Faults
 =========
 
