@@ -163,11 +163,17 @@ def cross_section(metal, box, flow):
     if not spans:
         return 0.0
     stops = sorted(set(ends) | {s[0] for s in spans} | {s[1] for s in spans})
-    least = None
+    spans.sort()
+    least, active, taken = None, [], 0
     for low, high in zip(stops, stops[1:]):
-        # Union of the spans across the flow that cover this stretch
+        # Spans that cover this stretch, swept along the flow
+        while taken < len(spans) and spans[taken][0] <= low:
+            active.append(spans[taken])
+            taken += 1
+        active = [s for s in active if s[1] >= high]
+        # Union of their extents across the flow
         extent, reach = 0, None
-        for start, end in sorted((s[2], s[3]) for s in spans if s[0] <= low and s[1] >= high):
+        for start, end in sorted((s[2], s[3]) for s in active):
             if reach is None or start >= reach:
                 extent, reach = extent + end - start, end
             elif end > reach:

@@ -2,6 +2,7 @@
 # bias_mirror.py : nmos current mirror as a common-centroid array of units
 # ==============================================================================
 
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -251,28 +252,37 @@ def span(count, enclosure, cut="Via2"):
 
 def cut_line(cell, cut, box, enclosure, across=None):
     """Cuts spaced CUT_STEP along the longer side of a box and at the least
-    pitch across it (at most `across` of them); returns the count drawn. A
-    long strap needs no denser cuts for its current."""
+    pitch across it (at most `across` of them), drawn as one array; returns
+    the count drawn. A long strap needs no denser cuts for its current."""
+    x, y, counts, steps, size = _line(cut, round(box.width(), 6),
+                                      round(box.height(), 6), enclosure, across)
+    x, y = round(box.left + x, 6), round(box.bottom + y, 6)
+    cell.draw_array(cut, db.DBox(x, y, x + size, y + size), *counts, *steps)
+    return counts[0] * counts[1]
+
+
+@functools.lru_cache(maxsize=None)
+def _line(cut, width, height, enclosure, across):
+    """First cut's corner from a box's lower left, counts, steps and size,
+    the same for every box of one size on the grid."""
     size, space, _, _ = route.cut_rules(cut)
-    upright = box.height() >= box.width()
-    width, length = (box.width(), box.height()) if upright else (box.height(), box.width())
+    upright = height >= width
+    across_length, length = (width, height) if upright else (height, width)
     side, end = enclosure if upright else enclosure[::-1]
-    columns = fit(width, side, cut)
+    columns = fit(across_length, side, cut)
     if across is not None:
         columns = min(columns, across)
     rows = int(math.floor((length - 2 * end - size) / CUT_STEP + 1e-9)) + 1
     if columns < 1 or rows < 1:
-        raise ValueError(f"{cut}: box {box} too small for one cut")
-    centre = box.center()
-    first = (centre.x, centre.y) if upright else (centre.y, centre.x)
-    start_across = tech.snap_down(first[0] - span(columns, 0, cut) / 2)
-    start_along = tech.snap_down(first[1] - ((rows - 1) * CUT_STEP + size) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            a, b = start_across + i * (size + space), start_along + j * CUT_STEP
-            x, y = (a, b) if upright else (b, a)
-            cell.draw(cut, db.DBox(x, y, x + size, y + size))
-    return columns * rows
+        raise ValueError(f"{cut}: a box of {width:g} x {height:g} um is too small "
+                         "for one cut")
+    centre = (across_length / 2, length / 2)
+    start_across = tech.snap_down(centre[0] - span(columns, 0, cut) / 2)
+    start_along = tech.snap_down(centre[1] - ((rows - 1) * CUT_STEP + size) / 2)
+    x, y = (start_across, start_along) if upright else (start_along, start_across)
+    steps = (size + space, CUT_STEP) if upright else (CUT_STEP, size + space)
+    counts = (columns, rows) if upright else (rows, columns)
+    return x, y, counts, steps, size
 
 
 def strip_halves(l, edge=False):
@@ -528,16 +538,18 @@ def _rows(cell, plan, placed, left_edge, right_edge, spine, sides):
         raise ValueError(f"{cell.name}: a VSS bus of {vss_width} um would need slits")
     vss_right = left_edge - EDGE_GAP
     vss_left = round(vss_right - vss_width, 6)
+    busiest = {}
     for row in plan.rows:
         bus = db.DBox(vss_left, row.bus.bottom, right_edge, row.bus.top)
         fingers = [placed[(row.index, index)] for index in range(len(row.runs))]
         _row_bus(cell, plan, row, bus, vss_right)
         _ties(cell, row, bus, fingers)
         for run, finger in zip(row.runs, fingers):
-            _strips(cell, plan, row, run, finger, bus)
+            _strips(cell, plan, row, run, finger, bus, busiest)
             _gates(cell, plan, row, run, finger, bus)
         _gate_bus(cell, row, fingers)
         _tracks(cell, plan, row, sides, spine)
+    _rate_strips(cell, busiest)
     for n in plan.nets:
         cell.port(n, "Metal4", sides[n], "right")
         cell.rate(n, "Metal4", sides[n], plan.net_current[n], "y")
@@ -645,13 +657,16 @@ def _strip_nets(plan, run):
     return nets
 
 
-def _strips(cell, plan, row, run, finger, bus):
+def _strips(cell, plan, row, run, finger, bus, busiest):
     """Metal over every strip: drains up to their tracks, sources down to
-    the row bus, the outer strips into the ties."""
+    the row bus, the outer strips into the ties. Strips of one finger width
+    are drawn alike, so the busiest strip of each net and width stands in
+    busiest, as (current, conductors), for _rate_strips."""
     strips = finger.terminals["strips"]
     bottom, top = run.y, run.y + run.w
     half_metal1, half_metal2 = strip_halves(plan.l)
     edge_metal1, _ = strip_halves(plan.l, edge=True)
+    lines = []
     for k, (net, share) in enumerate(_strip_nets(plan, run)):
         centre = tech.snap(strips[k].center().x)
         if k in (0, len(strips) - 1):
@@ -660,31 +675,74 @@ def _strips(cell, plan, row, run, finger, bus):
             continue
         metal1 = _strip(strips[k], centre, half_metal1, k, len(strips), bottom, top)
         metal2 = _strip(strips[k], centre, half_metal2, k, len(strips), bottom, top)
-        cell.draw("Metal1", metal1)
-        cell.draw("Metal2", metal2)
         vias = metal1 & metal2
-        cut_line(cell, "Via1", vias, (0.01, 0.05))
-        if share > 0:
-            cell.rate(net, "Cont", db.DBox(strips[k].left, bottom, strips[k].right,
-                                           top), share)
-            cell.rate(net, ("Metal1", "Metal2"), vias, share, "y")
-            cell.rate(net, "Via1", vias, share)
+        if net == "VSS":
+            # A source runs on down to the row bus
+            drop = db.DBox(vias.left, bus.bottom, vias.right, bottom)
+            _column(cell, "Metal1", metal1, drop)
+            _column(cell, "Metal2", metal2, drop)
+        else:
+            cell.draw("Metal1", metal1)
+            cell.draw("Metal2", metal2)
+        lines.append(vias)
+        conductors = [("Cont", db.DBox(strips[k].left, bottom, strips[k].right, top),
+                       None),
+                      (("Metal1", "Metal2"), vias, "y"),
+                      ("Via1", vias, None)]
         if net != "VSS":
             track = row.tracks[net]
             strap = db.DBox(centre - half_metal2, bottom, centre + half_metal2, track[1])
             route.strap(cell, "Metal2", strap)
             landing = db.DBox(strap.left, track[0], strap.right, track[1])
             route.cut_array(cell, "Via2", landing, 0.05)
-            cell.rate(net, "Metal2", db.DBox(strap.left, top, strap.right, track[0]),
-                      share, "y")
-            cell.rate(net, "Via2", landing, share)
+            conductors += [("Metal2", db.DBox(strap.left, top, strap.right, track[0]),
+                            "y"),
+                           ("Via2", landing, None)]
         else:
             drop = db.DBox(vias.left, bus.bottom, vias.right, bottom)
-            cell.draw("Metal1", drop)
-            cell.draw("Metal2", drop)
-            if share > 0:
-                cell.rate(net, ("Metal1", "Metal2"),
-                          db.DBox(drop.left, bus.top, drop.right, bottom), share, "y")
+            conductors.append((("Metal1", "Metal2"),
+                               db.DBox(drop.left, bus.top, drop.right, bottom), "y"))
+        key = (net, run.w)
+        if share > 0 and share > busiest.get(key, (0.0, None))[0]:
+            busiest[key] = (share, conductors)
+    _via_lines(cell, lines, strip_pitch(plan.l))
+
+
+def _via_lines(cell, boxes, pitch):
+    """Via1 along the inner strips of a run: one array over all of them
+    where each line is one cut wide and the strips stand at one pitch,
+    a line a strip otherwise."""
+    enclosure = (0.01, 0.05)
+    layout = _line("Via1", round(boxes[0].width(), 6), round(boxes[0].height(), 6),
+                   enclosure, None)
+    x, y, counts, steps, size = layout
+    even = all(abs(b.width() - boxes[0].width()) < 1e-9
+               and abs(b.bottom - boxes[0].bottom) < 1e-9
+               and abs(b.top - boxes[0].top) < 1e-9
+               and abs(b.left - boxes[0].left - k * pitch) < 1e-9
+               for k, b in enumerate(boxes))
+    if not (even and counts[0] == 1 and len(boxes) > 1 and pitch > size):
+        for box in boxes:
+            cut_line(cell, "Via1", box, enclosure)
+        return
+    x, y = round(boxes[0].left + x, 6), round(boxes[0].bottom + y, 6)
+    cell.draw_array("Via1", db.DBox(x, y, x + size, y + size), len(boxes),
+                    counts[1], pitch, steps[1])
+
+
+def _column(cell, layer, strip, drop):
+    """A strip and the drop below it, as one box where they are as wide."""
+    if abs(strip.left - drop.left) < 1e-9 and abs(strip.right - drop.right) < 1e-9:
+        cell.draw(layer, db.DBox(strip.left, drop.bottom, strip.right, strip.top))
+    else:
+        cell.draw(layer, strip)
+        cell.draw(layer, drop)
+
+
+def _rate_strips(cell, busiest):
+    for (net, _), (share, conductors) in busiest.items():
+        for layers, box, flow in conductors:
+            cell.rate(net, layers, box, share, flow)
 
 
 def _strip(strip, centre, half, k, count, bottom, top):
