@@ -466,7 +466,7 @@ Metal1                 1 mA/um          0.583 mA/um
 Metal2 to Metal5       2 mA/um          1.166 mA/um
 TopMetal1              15 mA/um         8.75 mA/um
 Via1 to Via4           0.4 mA a cut     0.233 mA a cut
-Cont                   0.3 mA a cut     0.175 mA a cut
+Cont                   0.3 mA a cut     0.1749 mA a cut
 rppd                   1.2 mA/um        0.70 mA/um
 =====================  ===============  ===============
 
@@ -516,33 +516,35 @@ every sign-off set and the largest sets of the ranges above, which
 benches/timing/draw_sets.toml lists, and prints the CPU seconds of the draw,
 the current check and the GDS write of each. The next table gives the largest
 sets and the slowest sign-off set from one run of that command at commit
-165f81e, on a machine shared with other jobs. Every other sign-off set took
-0.24 s or less.
+65195f7, on a machine shared with other jobs. Every other sign-off set took
+0.16 s or less.
 
 ===========================  ==========  =======  =======  =======
 Set                          Shapes      Draw     Check    Write
 ===========================  ==========  =======  =======  =======
-hbt_array_64                    816,821  0.05 s   0.06 s   0.00 s
+hbt_array_64                    816,821  0.05 s   0.07 s   0.00 s
 hbt_array_pair_64             2,426,668  0.10 s   0.13 s   0.00 s
-hbt_array_pair_60             1,294,070  0.09 s   0.11 s   0.00 s
-bias_mirror_tail                203,105  0.62 s   0.60 s   0.01 s
-bias_mirror_400                  71,865  0.49 s   0.56 s   0.01 s
-bias_mirror_400_lv           16,797,484  27.0 s   28.4 s   0.72 s
-bias_mirror_400_hv           15,476,403  29.1 s   17.5 s   0.41 s
-resistor_array_400_series     3,639,529  0.15 s   0.22 s   0.00 s
-resistor_array_392_parallel   3,497,909  0.13 s   0.18 s   0.00 s
-capacitor_array_square        1,827,941  0.08 s   0.00 s   0.00 s
-capacitor_array_long          1,833,761  0.14 s   0.00 s   0.00 s
+hbt_array_pair_60             1,294,070  0.13 s   0.12 s   0.00 s
+bias_mirror_riser_2             353,843  0.26 s   0.03 s   0.00 s
+bias_mirror_400                  56,647  0.11 s   0.01 s   0.00 s
+bias_mirror_400_lv            6,880,336  1.68 s   0.07 s   0.02 s
+bias_mirror_400_hv            7,012,035  1.33 s   0.09 s   0.02 s
+resistor_array_400_series     3,639,529  0.15 s   0.19 s   0.00 s
+resistor_array_392_parallel   3,497,909  0.13 s   0.16 s   0.00 s
+capacitor_array_square          116,725  0.05 s   0.00 s   0.00 s
+capacitor_array_long            123,325  0.05 s   0.00 s   0.00 s
 ===========================  ==========  =======  =======  =======
 
-The two mirrors of 400 units of twenty 200 um fingers stay far above 2 s.
-bias_mirror still draws the Via1 of its source and drain strips cut by cut,
-1.66 million of them in bias_mirror_400_lv, and the check measures their
-28,121 conductors one box at a time.
+The two mirrors of 400 units of twenty 200 um fingers take the longest. The
+kit's own PCell code spends 0.98 s of the lv mirror's draw and 0.68 s of the
+hv mirror's on the contacts of their runs, two PCells of up to 62 fingers,
+measured apart. bias_mirror draws the Via1 of a run's strips as one array and
+rates the busiest strip of each net and finger width for all of them, since
+the strips of a finger width are drawn alike.
 
 7. Faults
 =========
 
 The fault guard_ring_removed draws the bias mirror with neither its ring, nor
-its tie strip, nor the ties between its units. The kit's DRC must then fail
+its tie strip, nor the ties between its runs. The kit's DRC must then fail
 rule LU.b, and the sign-off run catches it on every mirror set.
