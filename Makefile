@@ -69,15 +69,23 @@ $(VENV)/doc-installed: pyproject.toml | $(VENV)/installed
 # ------------------------------------------------------------------------------
 
 # Decks of benches/cases run on the committed netlists with the kit's own
-# .spiceinit, which finds the models through PDK_ROOT
+# .spiceinit, which finds the models through PDK_ROOT, on one thread, since
+# ngspice takes two unless told. Its scripts drive kemlay's benches.
 cases:
 	mkdir -p build/cases
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cases/
+	echo 'set num_threads=1' >> build/cases/.spiceinit
 	@for deck in benches/cases/*.sp; do \
 	    cp $$deck build/cases/; \
 	    echo "=== $$deck"; \
 	    (cd build/cases && PDK=ihp-sg13g2 ngspice -b $$(basename $$deck) 2>&1 \
 	        | grep -E '^[a-z(].* = ') || exit 1; \
+	done
+	@for script in benches/cases/*.py; do \
+	    name=$$(basename $$script .py); \
+	    echo "=== $$script"; \
+	    $(PYTHON) $$script build/cases/$$name > build/cases/$$name.txt || exit 1; \
+	    grep -E '^[a-z(].* = ' build/cases/$$name.txt || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

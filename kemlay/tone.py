@@ -21,6 +21,11 @@ TEMPLATES  = ROOT / "benches" / "driver"
 CYCLES     = 48       # carrier cycles of a tone transient
 POINTS     = 32       # points a carrier cycle
 WINDOW     = 16       # last cycles, taken as settled, in the DFT
+HOLD       = 24       # cycles with the mirror's reference node held
+RELEASE    = 32       # cycle by which the hold has ramped to nothing
+HELD_OHMS  = 10.0     # of the hold, 1 ns on the node's 97 pF
+START      = 1e-9     # A in the hold at the start, 0.9 uV on the node
+SETTLED    = 1440     # carrier cycles of a settled run, benches/cases
 TOLERANCE  = 0.05     # dB of delivered power, drive search
 STEPS      = 5        # transients of one drive search, at most
 BACKOFF    = 30.0     # dB below the rated drive, small-signal gain
@@ -145,8 +150,9 @@ class Tone:
 
 @dataclass
 class Rest:
-    gain:  complex   # Vout / Vs at f0 from .ac
-    hbts:  list      # npn13G2 carrying current at the operating point
+    gain:      complex   # Vout / Vs at f0 from .ac
+    hbts:      list      # npn13G2 carrying current at the operating point
+    reference: float     # V at IREF, the operating point
 
 
 def small_signal(bench):
@@ -155,11 +161,23 @@ def small_signal(bench):
                 f"ac lin 1 {bench.f0} {bench.f0}\n"
                 "write small_signal_ac.raw v(outp) v(outn)")
     run_deck(bench, "small_signal", "tone.sp", half=0, f0=bench.f0,
-             options="savecurrents", analyses=analyses)
+             options="savecurrents", lead_in="", analyses=analyses)
     spot = measure.read_raw(bench.folder / "small_signal_ac.raw")
     op = measure.read_raw(bench.folder / "small_signal_op.raw")
     gain = measure.vector(spot, "v(outp)")[0] - measure.vector(spot, "v(outn)")[0]
-    return Rest(gain, measure.carrying_hbts(bench.devices(), op))
+    return Rest(gain, measure.carrying_hbts(bench.devices(), op),
+                float(measure.vector(op, "v(iref)")[0]))
+
+
+def lead_in(reference, f0):
+    """Deck lines that hold IREF at its operating point through the first
+    HOLD cycles and ramp the hold to nothing by RELEASE."""
+    if not math.isfinite(reference):
+        raise ToneError(f"no operating point to hold IREF at: {reference}")
+    return (f"Vheld     iref_held 0      {reference:.17g}\n"
+            f"Vlead     lead_in   0      pwl(0 1 {HOLD / f0:.9g} 1 {RELEASE / f0:.9g} 0)\n"
+            f"Bheld     iref   iref_held i = v(lead_in) * (v(iref) - v(iref_held)) "
+            f"/ {HELD_OHMS}")
 
 
 def hbt_nodes(devices):
@@ -173,18 +191,31 @@ def hbt_nodes(devices):
     return nodes
 
 
-def tone(bench, amplitude, name, rest=None):
-    """One transient at the given drive, and its first harmonics."""
+def tone(bench, amplitude, name, rest=None, cycles=CYCLES, held=True):
+    """One transient at the given drive, and its first harmonics over the
+    last WINDOW cycles. Held, the lead-in holds IREF before the window."""
+    if cycles < (RELEASE if held else 0) + WINDOW:
+        raise ToneError(f"{name}: {cycles} cycles leave no {WINDOW}-cycle window "
+                        f"after the lead-in")
     rest = small_signal(bench) if rest is None else rest
     step = 1 / (POINTS * bench.f0)
-    stop = CYCLES / bench.f0
+    stop = cycles / bench.f0
     probes = " ".join(f"v({n})" for n in hbt_nodes(rest.hbts))
+    hold = "i(vheld)" if held else ""
     analyses = (f"tran {step:.9g} {stop:.9g} 0 {step:.9g}\n"
-                f"write {name}.raw v(outp) v(outn) v(sp) v(sn) {probes}")
+                f"write {name}.raw v(outp) v(outn) v(sp) v(sn) {hold} {probes}")
     run_deck(bench, name, "tone.sp", half=f"{amplitude / 2:.9g}", f0=bench.f0,
-             options="", analyses=analyses)
+             options="", analyses=analyses,
+             lead_in=lead_in(rest.reference, bench.f0) if held else "")
     vectors = measure.read_raw(bench.folder / f"{name}.raw")
-    grid = (CYCLES - WINDOW) / bench.f0 + np.arange(WINDOW * POINTS) * step
+    if held:
+        # A hold off the operating point would kick the node it settles
+        current = measure.vector(vectors, "i(vheld)")[0]
+        if not abs(current) <= START:
+            raise ToneError(f"{name}: the hold of IREF carries {current:.3g} A at "
+                            f"the start, so {rest.reference:.9g} V is not its "
+                            f"operating point")
+    grid = (cycles - WINDOW) / bench.f0 + np.arange(WINDOW * POINTS) * step
     out = on_grid(vectors, "v(outp)", grid) - on_grid(vectors, "v(outn)", grid)
     source = on_grid(vectors, "v(sp)", grid) - on_grid(vectors, "v(sn)", grid)
     vout, vs = phasor(out), phasor(source)
@@ -247,10 +278,16 @@ def peak_gain(small, rated, target_dbm, rload):
     return gain
 
 
-def tone_command(bench, pout_dbm, peak_dbm=None):
-    rest = small_signal(bench)
+def compression(bench, pout_dbm, rest):
+    """Rated and small-signal tones, and the steps of the search."""
     rated, steps = search(bench, pout_dbm, rest.gain, "rated", rest)
     small = tone(bench, rated.amplitude * 10 ** (-BACKOFF / 20), "small", rest)
+    return rated, small, steps
+
+
+def tone_command(bench, pout_dbm, peak_dbm=None):
+    rest = small_signal(bench)
+    rated, small, steps = compression(bench, pout_dbm, rest)
     ratio = rated.gain / small.gain
     figures = {
         "eps_pct":        index_pct(small.gain, rated.gain),

@@ -182,6 +182,71 @@ def test_modulated_source_realises_the_record(linear):
 
 
 # ------------------------------------------------------------------------------
+# Lead-in against a slow node that the drive kicks
+# ------------------------------------------------------------------------------
+
+KICK_KS = 133.0     # of the square node, a settled index near 1 %
+
+
+def kicked_index(rated, small, k):
+    """Settled index of the kicked gain a1 (1 + 5 k ks A^2 / 420)."""
+    gain = lambda amplitude: 1 + 5 * k * KICK_KS * (amplitude / 2) ** 2 / 420
+    return 100 * abs(gain(small) - gain(rated)) / abs(gain(small))
+
+
+def kicked(tmp_path, monkeypatch, k):
+    return bench_on(tmp_path, case("tone_kicked.spice"), monkeypatch,
+                    [f".param a1={A1} k={k} ks={KICK_KS}"])
+
+
+@pytest.mark.parametrize("k", [-10.0, 10.0])
+def test_lead_in_settles_a_kicked_node(tmp_path, monkeypatch, k):
+    bench = kicked(tmp_path, monkeypatch, k)
+    rest = tone.small_signal(bench)
+    rated, small, _ = tone.compression(bench, TARGET, rest)
+    exact = kicked_index(rated.amplitude, small.amplitude, k)
+    index = lambda label, **run: tone.index_pct(
+        tone.tone(bench, small.amplitude, f"{label}_small", rest, **run).gain,
+        tone.tone(bench, rated.amplitude, f"{label}_rated", rest, **run).gain)
+    settled = index("settled", cycles=tone.SETTLED, held=False)
+    plain = index("plain", held=False)
+    assert settled == pytest.approx(exact, rel=0.005)
+    assert tone.index_pct(small.gain, rated.gain) == pytest.approx(exact, rel=0.01)
+    # Without the hold the kick is still on IREF in the window
+    assert plain > 2 * exact
+
+
+@pytest.mark.parametrize("offset, fails", [(-1.5e-6, True), (1.5e-6, True),
+                                           (-0.5e-6, False), (0.5e-6, False)])
+def test_hold_off_the_operating_point_fails(linear, offset, fails):
+    # IREF of the linear network sits on 1 kohm, so 1 uV off draws 1 nA
+    rest = tone.small_signal(linear)
+    rest.reference += offset
+    if fails:
+        with pytest.raises(tone.ToneError, match="not its operating point"):
+            tone.tone(linear, 0.05, "probe", rest)
+    else:
+        tone.tone(linear, 0.05, "probe", rest)
+
+
+def test_hold_is_gone_before_the_window(tmp_path, monkeypatch):
+    bench = kicked(tmp_path, monkeypatch, 10.0)
+    tone.tone(bench, 0.05, "probe")
+    vectors = measure.read_raw(bench.folder / "probe.raw")
+    times = np.array(measure.vector(vectors, "time"))
+    current = np.array(measure.vector(vectors, "i(vheld)"))
+    assert np.abs(current[times < tone.HOLD / F0]).max() > 0
+    assert np.all(np.abs(current[times >= tone.RELEASE / F0]) < 1e-15)
+
+
+def test_transient_too_short_for_the_lead_in_fails(linear):
+    rest = tone.small_signal(linear)
+    with pytest.raises(tone.ToneError, match="window"):
+        tone.tone(linear, 0.05, "short", rest, cycles=tone.RELEASE + tone.WINDOW - 1)
+    tone.tone(linear, 0.05, "shortest", rest, cycles=tone.RELEASE + tone.WINDOW)
+
+
+# ------------------------------------------------------------------------------
 # Peak probes
 # ------------------------------------------------------------------------------
 
@@ -259,6 +324,14 @@ def test_truncated_run_fails(linear):
     raw.write_text(raw.read_text()[: len(raw.read_text()) // 2])
     with pytest.raises(measure.MeasureError):
         measure.read_raw(raw)
+
+
+@pytest.mark.parametrize("reference", [float("nan"), float("inf")])
+def test_garbled_operating_point_fails(linear, reference):
+    rest = tone.small_signal(linear)
+    rest.reference = reference
+    with pytest.raises(tone.ToneError):
+        tone.tone(linear, 0.05, "probe", rest)
 
 
 def test_partial_cycles_fail():

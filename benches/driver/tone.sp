@@ -22,6 +22,13 @@ Rload_n   outn   0      {rload / 2}
 
 Xdut      inp inn outp outn iref vdd 0  driver
 
+* Lead-in of a transient. The tail mirror's reference node, about 97 pF of
+* gates on the 0.93 kohm of its reference unit, takes 90 ns to recover from
+* the kick that the tails give it through their gate-drain capacitance when
+* the drive sets in. Held at its operating point, it is let go, still
+* settled, before the DFT window.
+${lead_in}
+
 .control
 set filetype = ascii
 ${analyses}
