@@ -193,12 +193,14 @@ filter span of 6 symbols, at a drive whose peak reaches 0.078 V of source
 (tests/test_tone.py, test_evm_of_the_transient_agrees_with_the_curves). Both
 paths are demodulated by the same code, the model being fed with the
 transient's own source envelope, and the transient's group delay is taken
-out by the receiver's timing before the one gain correction. The transient
-gave 3.157 % and the curves 3.139 %, and the two sets of symbols lie 0.117 %
-apart, a twenty-seventh of the EVM. The test holds them within 10 % of each
-other and within a quarter of the EVM symbol by symbol. That bound catches a
-factor of two in either figure, while leaving room for the memory of the
-bias network, which the curves do not have. The sign of AM/PM is held by the
+out by the receiver's timing before the one gain correction. In a run of
+that test with the curves' transients held at IREF in their lead-in
+(section 7), the transient gave 3.157 % and the curves 3.230 %, and the two
+sets of symbols lie 0.132 % apart, a twenty-fourth of the EVM. The test
+holds them within 10 % of each other and within a quarter of the EVM symbol
+by symbol. That bound catches a factor of two in either figure, while
+leaving room for the memory of the bias network and of IREF, which the
+curves do not have. The sign of AM/PM is held by the
 phase-lead network of section 7, since the driver's own AM/PM is too small
 to show in the EVM.
 
@@ -211,13 +213,49 @@ each deck writes in its run folder. The benches tone, tone_0dbm and qam are
 commands of kemlay.tone, which fill the templates benches/driver/tone.sp and
 benches/driver/qam.sp, run each deck in the run folder, and fail when a
 simulation or a search fails. A tone transient is 48 carrier cycles of 32
-points, with the phasors taken by a DFT over the last 16 cycles. On the
-raw files of the sign-off run at hot_low_r, the index moves by less than
-0.001 points when that window starts at cycle 16, 24 or 32, so the start-up
-has settled. The drive
+points, with the phasors taken by a DFT over the last 16 cycles. The drive
 for a rated power is found by a secant on the delivered power in dB, started
 from the small-signal gain, to within 0.05 dB in at most 5 steps, and H comes
 from the same transient 30 dB below the found drive (design review, DR7).
+
+The slow component of a tone transient is the tail mirror's reference
+node, IREF. It carries about 97 pF of gates on the 0.93 kohm of the reference
+unit, a time constant of 90 ns, as an .ac run of that node at tt shows with
+its pole at 1.77 MHz. When the drive sets in, the mean of the stage-2 tail
+rises by about 1.7 mV at tt, and 7.2 % of a step there reaches IREF through
+the gate-drain capacitance of the tail units. Left alone, IREF still stood
+61 uV above its operating point in the window at tt, and the index read low.
+Runs with the npn13G2 self-heating switched off (selft=0) kept that slow
+drift. Runs with IREF held by an ideal source lost it and kept only a
+component of about 6 ns, which vanished with selft=0 and stayed with the
+input bias node held as well, so that component is the HBTs' self-heating.
+Each tone transient therefore holds IREF through 10 ohm at the operating
+point of the small-signal deck for its first 24 cycles and ramps the hold
+to nothing by cycle 32, so that the window sees the driver alone. A
+transient whose hold carries more than 1 nA at its start, 0.9 uV on IREF,
+fails, since its held point is not the operating point.
+
+The case benches/cases/tone_settling.py (``make cases``) holds the bench
+against settled runs. At tt and at hot_low_r it runs the bench's search and
+index on the committed netlist, then at the drives found the index from
+48-cycle transients without the hold, and from transients of 1440 cycles
+without it, which runs of 1920 cycles made for this comparison moved by
+less than 0.0001 points. Its figures from the run at commit d727ed1 are
+given in the next table, in points of the index.
+
+=========  ========  ===================  =====================  ====================
+Corner     Bench     48 cycles, unheld    1440 cycles, unheld    Bias of the bench
+=========  ========  ===================  =====================  ====================
+tt         1.6349    1.6029               1.6319                 +0.0030
+hot_low_r  2.2894    2.2406               2.2860                 +0.0035
+=========  ========  ===================  =====================  ====================
+
+The bias left comes mostly from the self-heating, still settling in the
+window, and in part from the 1 uV to 2 uV that the tails' drift sends onto
+IREF after the hold lets go. The index figures of section 6 and of the corner table come
+from the sign-off run at b504452, made without the hold, and so carry the
+unheld bias of 0.03 to 0.05 points.
+
 The comparisons of the next table are tests in tests/test_driver.py and
 tests/test_tone.py.
 
@@ -241,7 +279,11 @@ tone       eps_pct, compression_db,          a behavioural cubic, whose index is
            gain_ac_db, drive_dbm,            senses; a phase lead that grows with drive,
            vbc_peak_v, vce_peak_v            within 2 % and positive; a linear RC network
                                              and the driver at low drive, both under
-                                             0.05 %; two HBTs in both orders for the peaks
+                                             0.05 %; two HBTs in both orders for the
+                                             peaks; a gain set by a slow node that the
+                                             drive kicks, whose settled index is
+                                             5 k ks A^2 / 420, within 1 % with the hold
+                                             and over twice it without, in both senses
 tone_0dbm  eps_pct at 0 dBm                  as tone
 qam        evm_pct, am_am_db, am_pm_deg,     a linear RC network under 0.05 %, the phase
            papr_db, drive_dbm                lead's sign, and the transient of the
