@@ -5,7 +5,8 @@ Design review
 This table follows the findings of the plan's design review, DR1 to DR7, the
 cases of its second review, S1 and S2, and the findings of the review of the
 changed plan, P1 to P3 and C1 to C4 (Design review of the Kemlay plan, second
-round). Each row gives the failing case, its severity, the fix or the reason
+round), and the findings of its third round, T1 to T12, made on the measured
+schematic. Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. A row whose covering test is not
 built yet says so and names the planned part, which stands in signoff/pending
 under the project's key ``planned:``.
@@ -255,3 +256,105 @@ the review's own.
      - Built: tests/test_rating.py (test_derating_by_hand) and
        tests/test_current.py (test_load_of_one_narrow_rppd_is_refused), and
        the set resistor_array_load, 100 ohm at 8 mA.
+
+
+4. Findings of the third round
+==============================
+
+The findings of the third round, made on the driver schematic as first cut,
+are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The tail's drain capacitance on the stage-1 common emitter node makes
+       the common mode unstable, mu_min -2.71 at tt.
+     - high
+     - The sizing tries the common-mode levers of Kemlay architecture,
+       section 3.1, in a case deck first and holds mu_min above 1 from its
+       step 3.
+     - The row mu_min of signoff/driver.toml and
+       benches/cases/stability_tail_capacitance.sp. Not built yet: the
+       lever table of planned:driver_sizing.
+   * - T2
+     - npn13G2 current sources in place of the hv mirror pass BVCEO at rest
+       and while IREF ramps.
+     - high
+     - None to the tail: the hv mirror stays.
+     - The rows vce_max, power_up_vce, tail1_headroom and tail2_headroom of
+       signoff/driver.toml.
+   * - T3
+     - Halving the output emitters does not raise eps on the first cut.
+     - high
+     - The sizing tries output arrays of differing current density as
+       recorded attempts, and an uncaught fault stays listed.
+     - Not built yet: planned:fault:emitter_area_halved.
+   * - T4
+     - The kit's HBT area mismatch does not shrink with Nx, so the driver's
+       pairs spread 19.4 % and 19.8 %.
+     - medium
+     - The sizing holds the spread by its closed form, and the driver-size
+       sets follow sizing.toml.
+     - The rows hbt_output_spread and hbt_stage1_spread of
+       signoff/primitives.toml, both listed as missed in signoff/pending.
+   * - T5
+     - No extracted figure holds an HBT's track resistance.
+     - medium
+     - The driver is extracted with "c", and Kemlay's own path-resistance
+       check holds each HBT's paths against its ballast.
+     - Not built yet: planned:driver_layout.
+   * - T6
+     - 113 of the tail's 216 sg13_hv_nmos are dummy units in a ring, and
+       each costs transient time whether it conducts or not.
+     - medium
+     - bias_mirror ends every run of a row with one dummy finger that shares
+       its diffusion, in place of the ring. The driver's tail has 128
+       devices, 24 of them dummy fingers and one an empty place.
+     - The rows mirror_ratio_error and mirror_ratio_error_tail of
+       signoff/primitives.toml, tests/test_bias_mirror.py
+       (test_tail_holds_a_dummy_finger_at_each_run_end_in_place_of_a_ring),
+       and the tail's cost table in the library manual, section 2.4.
+   * - T7
+     - The tone bench reads eps before the driver settles.
+     - low
+     - The slow component is the tail mirror's reference node, about 90 ns.
+       Each tone transient holds that node at its operating point through
+       its first cycles and releases it before the DFT's window.
+     - benches/cases/tone_settling.py (``make cases``), which gives the
+       bench's bias against settled runs at tt and hot_low_r in the driver
+       datasheet, section 7, and tests/test_tone.py
+       (test_lead_in_settles_a_kicked_node).
+   * - T8
+     - Spread, the smallest output count and gain cannot all hold together.
+     - high
+     - The output count is free above its 0.7 ikf bound, and the sizing
+       checks feasibility by the closed forms before step 1.
+     - Not built yet: the feasibility table of planned:driver_sizing.
+   * - T9
+     - The CI budget does not fit a busy machine.
+     - high
+     - The total is capped at 58 CPU minutes, built from counted runs.
+     - The step times of .ci/run and the budget rows of signoff/pending.
+   * - T10
+     - A series rppd in the tail costs headroom that is not there.
+     - medium
+     - The lever is an rppd in series with a cap_cmim as a shunt damper.
+     - Not built yet: the lever table of planned:driver_sizing.
+   * - T11
+     - The tone confirmation barely gates the sizing.
+     - medium
+     - The tone runs only where the stage-2 law passes, and the sampled
+       rows and qam only for the last candidates.
+     - Not built yet: the step times of planned:driver_sizing.
+   * - T12
+     - The two fault attempts run at one current density.
+     - low
+     - The attempts differ in current a unit of Nx.
+     - Not built yet: planned:fault:emitter_area_halved.
