@@ -157,8 +157,9 @@ mode is not. Its factor falls below 1 between 1.0 GHz and 4.5 GHz, because
 the drain capacitance of the stage-1 tail loads both emitters in common mode
 and gives the stage-1 bases a negative input resistance. The case deck
 benches/cases/stability_tail_capacitance.sp (``make cases``) shows it. On
-ideal tail sources the common mode holds 1.31 at tt, and with the 1.9 pF
-that the stage-1 tail output shows at 100 MHz it falls to -2.94. The row
+ideal tail sources the common mode holds 1.31 at tt, and with the 2.12 pF
+that the stage-1 tail output shows at 100 MHz it falls to -2.94, in a run of
+the deck at commit 3d724af. The row
 mu_min is listed in signoff/pending with its figures, for the sizing to
 close.
 

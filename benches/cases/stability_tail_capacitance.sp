@@ -2,8 +2,8 @@
 * stability_tail_capacitance.sp : common-mode mu with ideal tails
 * ==============================================================================
 * Why the first cut misses mu_min: its parts on ideal tail sources, first
-* alone and then with 1.9 pF on the stage-1 tail, the capacitance that the
-* mirror's 50 sg13_hv_nmos units of that output show at 100 MHz and 0.95 V.
+* alone and then with the capacitance on the stage-1 tail that the mirror's
+* units of that output show at 100 MHz and 0.95 V, measured first.
 * The top is the first cut's driver subcircuit with the mirror replaced.
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -54,6 +54,9 @@ Vport_4   outn   0      dc 0 ac 1 portnum 4 z0 50
 ac lin 1 100meg 100meg
 let stage1_tail_pf = -imag(i(vmirror_1)) / (2 * pi * 100e6) * 1e12
 print stage1_tail_pf
+* Kept as a variable, since the vector stays with the .ac plot
+let tail_farads = stage1_tail_pf * 1e-12
+set tail_farads = $&tail_farads
 * Common-mode matrix and its Edwards-Sinsky factor, in the control language
 sp dec 20 0.1g 100g
 let scc11 = (s_1_1 + s_1_2 + s_2_1 + s_2_2) / 2
@@ -65,7 +68,7 @@ let conjugate = real(scc11) - j(imag(scc11))
 let mu = (1 - mag(scc11) * mag(scc11)) / (mag(scc22 - delta * conjugate) + mag(scc12 * scc21))
 let mu_cm_ideal = vecmin(mu)
 print mu_cm_ideal
-alter ctail1 = 1.9p
+alter ctail1 = $tail_farads
 sp dec 20 0.1g 100g
 let scc11 = (s_1_1 + s_1_2 + s_2_1 + s_2_2) / 2
 let scc12 = (s_1_3 + s_1_4 + s_2_3 + s_2_4) / 2
@@ -74,7 +77,7 @@ let scc22 = (s_3_3 + s_3_4 + s_4_3 + s_4_4) / 2
 let delta = scc11 * scc22 - scc12 * scc21
 let conjugate = real(scc11) - j(imag(scc11))
 let mu = (1 - mag(scc11) * mag(scc11)) / (mag(scc22 - delta * conjugate) + mag(scc12 * scc21))
-let mu_cm_stage1_1p9pf = vecmin(mu)
-print mu_cm_stage1_1p9pf
+let mu_cm_stage1_tail = vecmin(mu)
+print mu_cm_stage1_tail
 .endc
 .end
