@@ -52,10 +52,37 @@ def netlist_devices(text):
     return Counter(found)
 
 
+def mos_totals(devices):
+    """Total width and fingers of each MOS model and length."""
+    totals = Counter()
+    for (model, sizes), count in devices.items():
+        if model in ("sg13_lv_nmos", "sg13_hv_nmos"):
+            w, l, fingers = sizes
+            totals[(model, l, "w")] += round(w * count, 4)
+            totals[(model, l, "ng")] += fingers * count
+    return totals
+
+
 def test_every_set_has_its_pcells_in_the_netlist(built):
+    """A mirror's run is one PCell and several devices, its units and dummy
+    fingers, so there the widths and fingers add up instead."""
     for name, cell in built.items():
         text = netlist.subcircuit(cell)
-        assert netlist_devices(text) == layout_devices(cell), name
+        if name.startswith("bias_mirror"):
+            assert mos_totals(netlist_devices(text)) \
+                == mos_totals(layout_devices(cell)), name
+        else:
+            assert netlist_devices(text) == layout_devices(cell), name
+
+
+def test_a_missing_finger_breaks_the_mirror_totals():
+    one = Counter({("sg13_hv_nmos", (80.0, 1.0, 2.0)): 3,
+                   ("sg13_hv_nmos", (40.0, 1.0, 1.0)): 2})
+    run = Counter({("sg13_hv_nmos", (320.0, 1.0, 8.0)): 1})
+    assert mos_totals(one) == mos_totals(run)
+    short = Counter({("sg13_hv_nmos", (80.0, 1.0, 2.0)): 3,
+                     ("sg13_hv_nmos", (40.0, 1.0, 1.0)): 1})
+    assert mos_totals(short) != mos_totals(run)
 
 
 def test_committed_netlists_name_their_command(sign_off_sets):

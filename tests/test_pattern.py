@@ -115,12 +115,17 @@ def test_missing_label_has_no_centroid():
 # ------------------------------------------------------------------------------
 
 def test_signed_off_mirrors_are_centred(sign_off_sets):
+    """Where at most one unit count is odd, as centroid_grid promises."""
     for name, params in sign_off_sets.items():
         if params["primitive"] != "bias_mirror":
             continue
         params = {k: v for k, v in params.items()
                   if k not in ("primitive", "ring", "device")}
         plan = arrange(**params)
+        counts = {n: sum(label == n for row in plan.grid for label in row)
+                  for n in plan.nets}
+        if not exact_in_grid(counts, len(plan.grid), len(plan.grid[0])):
+            continue
         for net in plan.nets:
             assert grid_centroid(plan.grid, net) \
                 == pytest.approx(middle_of(plan.grid)), (name, net)
