@@ -58,7 +58,7 @@ def mos_totals(devices):
     for (model, sizes), count in devices.items():
         if model in ("sg13_lv_nmos", "sg13_hv_nmos"):
             w, l, fingers = sizes
-            totals[(model, l, "w")] += round(w * count, 4)
+            totals[(model, l, "w")] = round(totals[(model, l, "w")] + w * count, 4)
             totals[(model, l, "ng")] += fingers * count
     return totals
 
