@@ -32,12 +32,14 @@ The findings are listed in the next table.
      - The output emitter count is the smallest whose peak current stays at
        or below 0.7 of the knee current. The patch halves Nx and keeps the
        ballast.
-     - Run once at schematic level on the first cut: the halved copy, Nx of
-       every stage-2 device from 2 to 1 with the ballast kept, gives eps of
-       1.546 % at tt and 1.940 % at slow_hot, against the first cut's
-       1.602 % and 1.892 % (tone bench, the copy's netlist through ``signoff
-       sim``). Halving the array lowers eps at tt and raises it by 0.05
-       points at slow_hot, so the first cut would not catch the fault. Not
+     - Run at schematic level on the first cut at commit 3d724af: the
+       halved copy, Nx of every stage-2 device from 2 to 1 with the ballast
+       kept, gives eps of 1.579 % at tt, 1.973 % at slow_hot and 2.347 % at
+       hot_low_r, against the first cut's 1.635 %, 1.930 % and 2.289 %
+       (tone bench with its lead-in hold, the copy's netlist through
+       ``signoff sim``). Halving the array lowers eps at tt and raises it by
+       at most 0.06 points at the hot corners, so the first cut would not
+       catch the fault. Not
        built yet: planned:fault:emitter_area_halved, which comes with the
        sizing.
    * - DR2
