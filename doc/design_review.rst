@@ -57,7 +57,7 @@ The findings are listed in the next table.
        driver datasheet, section 4). The rows vbc_peak, with ten samples at
        tt and at slow_hot, and vbc_peak_corners hold the junction at the
        record's peak power from the tone bench. The first cut misses both,
-       0.401 V at slow_hot sample 6 and 0.301 V to 0.325 V at the corners
+       0.359 V at slow_hot sample 3 and 0.301 V to 0.324 V at the corners
        (the driver datasheet, section 4). Not built yet:
        planned:driver_sizing.
    * - DR3

@@ -11,7 +11,7 @@ The netlist netlists/driver/driver.spice is written by
 designs/driver/schematic.py from designs/driver/sizing.toml alone. ``make
 build`` writes it again into build/driver, and the sign-off holds the
 committed copy to it. The figures of sections 3 to 6 come from one run of
-``signoff run signoff/driver.toml`` on that netlist at commit b504452, at the
+``signoff run signoff/driver.toml`` on that netlist at commit 3d724af, at the
 five corners of the specification and with ten fixed-seed mismatch samples
 where a row asks for them. The corner table and the plots are written by
 ``make doc`` from that run.
@@ -90,7 +90,7 @@ corner without mismatch are given in the next table.
 .. include:: figures/driver_corners.rst
 
 With ten mismatch samples at tt, the transducer gain spans 24.50 dB to
-24.76 dB and the supply current 19.51 mA to 19.98 mA. Against the
+24.71 dB and the supply current 19.36 mA to 19.77 mA. Against the
 specification's binding rows, the schematic meets gain, idd, noise_out, nf
 and evm at every corner, and eps at every corner but hot_low_r (section 6).
 The stretch rows for the -3 dB bandwidth and for the index at 0 dBm are
@@ -122,22 +122,23 @@ rest. That disagreement with the specification is listed in signoff/pending
 under kit:sg13_hv_nmos_vdb_max.
 
 The dc bench holds the rest point at five corners with ten samples at each.
-Over those 50 runs the largest Vce is 0.982 V at cold_high_r sample 6 and the
-largest forward base-collector voltage 0.100 V at slow_hot sample 6. The
-least headroom above saturation is 0.591 V for the stage-1 tail and 0.494 V
-for the stage-2 tail, at slow_hot samples 1 and 2.
+Over those 50 runs the largest Vce is 0.929 V at fast_cold sample 3 and the
+largest forward base-collector voltage 0.075 V at cold_high_r sample 7. The
+least headroom above saturation is 0.586 V for the stage-1 tail and 0.504 V
+for the stage-2 tail, at slow_hot samples 6 and 9.
 
 At the drive that delivers the QAM record's peak envelope power, -1.40 dBm,
 the tone bench holds every HBT carrying current to BVCEO, with 1.126 V at
 fast_cold. The stage-2 base-collector junction is forward biased there by
-more than the 0.3 V of the row vbc_peak at every corner, and by 0.324 V to
-0.401 V on the ten samples at tt and at slow_hot, the most at slow_hot
-sample 6. Direct coupling sets that junction (design review, DR2), and the
+more than the 0.3 V of the row vbc_peak at every corner, and by 0.314 V to
+0.359 V on the ten samples at tt and at slow_hot, the most at slow_hot
+sample 3. Direct coupling sets that junction (design review, DR2), and the
 miss is listed in signoff/pending for the sizing.
 
 The power_up bench sweeps IREF from 1 uA to 100 uA in steps of 1 uA at the
-corner's supply and again at 2.625 V, and runs IREF = 0 as a point of its
-own, where an HBT that still carries 1 uA or more is held to BVCEO as well.
+corner's supply and again at 2.625 V. It runs IREF = 0 on its own, at the
+corner's supply and swept over the specification's supplies from 2.375 V to
+2.625 V, where an HBT that still carries 1 uA or more is held to BVCEO as well.
 Every figure stays inside its rating at every corner. With the input
 bias proportional to IREF, the largest Vce while carrying current is that of
 the full IREF, as the corner table shows. With IREF off the largest voltage
@@ -170,17 +171,17 @@ The compression index is eps = abs(H - Hhat) / abs(H) of the second
 reference, "A computationally efficient approach for the design of RF power
 amplifiers", section "Power amplifier design", with H the small-signal gain
 and Hhat the first-harmonic gain at the drive that delivers -5 dBm. The
-first cut meets the row eps on its ten samples at tt, 1.544 % to 1.658 %, and
-at four corners. At hot_low_r it gives 2.238 %, against the 2.27 % that the
+first cut meets the row eps on its ten samples at tt, 1.626 % to 1.727 %, and
+at four corners. At hot_low_r it gives 2.289 %, against the 2.27 % that the
 plan's study found there (Kemlay architecture, section 3.2). The compression
 is AM/AM, with the phase within 0.13 degree at every corner. At 0 dBm the
-index is 5.18 % to 9.30 %, over the 5 % of the stretch row.
+index is 5.29 % to 9.61 %, over the 5 % of the stretch row.
 
 The qam bench measures the gain at 12 drive levels and passes the record
-through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.358 %
-to 0.645 %, the most at hot_low_r, inside the row's 1.0 %. The record's peak
-lies 6.60 dB above its mean, and there the gain has fallen by 0.27 dB to
-0.48 dB. The curves and the constellation at tt are shown below.
+through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.364 %
+to 0.660 %, the most at hot_low_r, inside the row's 1.0 %. The record's peak
+lies 6.60 dB above its mean, and there the gain has fallen by 0.28 dB to
+0.49 dB. The curves and the constellation at tt are shown below.
 
 .. image:: pictures/driver_am_am.png
 

@@ -16,14 +16,14 @@ Stage-1 tail above saturation               0.8113       0.6046       0.9774    
 Stage-2 tail above saturation               0.6839       0.5081       0.8536       0.6403       0.7267       V
 Largest Vce carrying current, power-up      0.8561       0.7898       0.8991       0.7988       0.8904       V
 Largest sg13_hv_nmos voltage, power-up      2.617        2.616        2.618        2.618        2.616        V
-Compression index at -5 dBm                 1.602        1.892        1.48         2.238        1.224        %
-Gain change at -5 dBm                       -0.1402      -0.1648      -0.1294      -0.1961      -0.1068      dB
-Phase change at -5 dBm                      0.02676      -0.1254      0.04292      -0.09512     0.03088      deg
+Compression index at -5 dBm                 1.635        1.93         1.506        2.289        1.243        %
+Gain change at -5 dBm                       -0.1431      -0.1682      -0.1316      -0.2007      -0.1086      dB
+Phase change at -5 dBm                      0.02832      -0.1232      0.04385      -0.09284     0.03203      deg
 Small-signal gain, transient                24.7         22.78        26.15        22.05        26.76        dB
-Largest forward Vbc at the record's peak    0.3133       0.3248       0.3009       0.317        0.3086       V
-Largest Vce at the record's peak            1.083        1.019        1.126        1.02         1.123        V
-Compression index at 0 dBm                  6.75         7.622        6.456        9.302        5.179        %
-EVM at -8 dBm average                       0.465        0.5456       0.4334       0.6447       0.358        %
-AM/AM at the record's peak                  -0.353       -0.4048      -0.3316      -0.4817      -0.273       dB
-AM/PM at the record's peak                  0.07243      -0.2757      0.1177       -0.208       0.084        deg
+Largest forward Vbc at the record's peak    0.3141       0.3244       0.3009       0.3164       0.3092       V
+Largest Vce at the record's peak            1.083        1.018        1.126        1.02         1.124        V
+Compression index at 0 dBm                  6.943        7.834        6.616        9.613        5.292        %
+EVM at -8 dBm average                       0.4749       0.5568       0.4412       0.6599       0.3639       %
+AM/AM at the record's peak                  -0.361       -0.4138      -0.338       -0.4938      -0.2778      dB
+AM/PM at the record's peak                  0.07669      -0.2693      0.1209       -0.2011      0.08696      deg
 ==========================================  ===========  ===========  ===========  ===========  ===========  ========

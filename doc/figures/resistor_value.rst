@@ -6,7 +6,9 @@ Worst figures of bench resistance in ``signoff run signoff/primitives.toml``.
 Set                    Worst     Where
 =====================  ========  ======================
 resistor_array_bare      1.07 %  slow_hot
+resistor_array_heads     1.62 %  slow_hot
 resistor_array_large    0.584 %  slow_hot
+resistor_array_links     1.07 %  slow_hot
 resistor_array_load     0.291 %  slow_hot
 resistor_array_min       1.63 %  slow_hot
 resistor_array_pair      1.12 %  slow_hot
