@@ -343,7 +343,9 @@ are listed in the next table.
      - The CI budget does not fit a busy machine.
      - high
      - The total is capped at 58 CPU minutes, built from counted runs.
-     - The step times of .ci/run and the budget rows of signoff/pending.
+     - The step times that .ci/run prints. A run on a clean clone of
+       commit 72073f6 held to two cores took 33.1 CPU minutes and 18
+       minutes of wall time, the driver at schematic level.
    * - T10
      - A series rppd in the tail costs headroom that is not there.
      - medium
