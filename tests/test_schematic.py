@@ -116,6 +116,36 @@ def test_garbled_sizing_is_refused(tmp_path, edit):
 
 
 # ------------------------------------------------------------------------------
+# Common-mode network
+# ------------------------------------------------------------------------------
+
+def common_parts(farads, ohms):
+    return [(label, primitive, nets) for label, _, primitive, _, nets in
+            schematic.common_mode({"capacitance": farads, "damper": ohms})]
+
+
+def test_no_capacitance_is_no_network():
+    assert common_parts(0.0, 0.0) == []
+
+
+def test_a_capacitance_alone_sits_on_the_common_emitter_node():
+    assert common_parts(8e-12, 0.0) == [
+        ("Xcommon", "capacitor_array", dict(T="tail1", B="VSS", VSS="VSS"))]
+
+
+def test_a_damper_sits_between_the_node_and_the_capacitor():
+    assert common_parts(8e-12, 20.0) == [
+        ("Xcommon", "capacitor_array", dict(T="damp", B="VSS", VSS="VSS")),
+        ("Xdamper", "resistor_array", dict(A="tail1", B="damp", VSS="VSS"))]
+
+
+@pytest.mark.parametrize("farads, ohms", [(0.0, 20.0), (-1e-12, 0.0), (8e-12, -1.0)])
+def test_a_damper_alone_or_a_negative_value_is_refused(farads, ohms):
+    with pytest.raises(schematic.SizingError):
+        common_parts(farads, ohms)
+
+
+# ------------------------------------------------------------------------------
 # Reference current shared with the specification
 # ------------------------------------------------------------------------------
 

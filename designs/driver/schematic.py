@@ -10,7 +10,8 @@ from pathlib import Path
 from kemlay import cli, current, netlist, tech, values
 from kemlay.primitives import PRIMITIVES
 
-PORTS = ["INP", "INN", "OUTP", "OUTN", "IREF", "VCC", "VSS"]
+PORTS          = ["INP", "INN", "OUTP", "OUTN", "IREF", "VCC", "VSS"]
+DAMPER_CURRENT = 1e-3    # A rated, the damper carries only signal
 
 
 class SizingError(ValueError):
@@ -28,6 +29,7 @@ SECTIONS = {
     "stage2":   ("devices", "nx", "degeneration", "load"),
     "bias":     ("drop", "base", "base_current"),
     "coupling": ("input", "output", "bias", "supply"),
+    "common":   ("capacitance", "damper"),
 }
 
 
@@ -63,13 +65,37 @@ def currents(sizing):
 # The MIM's bottom plate, the one nearer the substrate, faces the pads and
 # the supply, so that its parasitic loads no collector or base.
 
+def common_mode(common):
+    """Network from the stage-1 common emitter node to VSS: none, a
+    capacitor, or a capacitor under an rppd damper (Kemlay architecture,
+    section 3.1). It carries no DC."""
+    farads, ohms = common["capacitance"], common["damper"]
+    if farads < 0 or ohms < 0:
+        raise SizingError(f"[common] capacitance {farads} and damper {ohms} "
+                          f"must not be negative")
+    if farads == 0:
+        if ohms:
+            raise SizingError("[common] a damper needs a capacitance")
+        return []
+    if ohms == 0:
+        return [("Xcommon", "driver_common", "capacitor_array",
+                 dict(farads=farads, capacitors=1),
+                 dict(T="tail1", B="VSS", VSS="VSS"))]
+    return [("Xcommon", "driver_common", "capacitor_array",
+             dict(farads=farads, capacitors=1),
+             dict(T="damp", B="VSS", VSS="VSS")),
+            ("Xdamper", "driver_damper", "resistor_array",
+             dict(ohms=ohms, resistors=1, current=DAMPER_CURRENT),
+             dict(A="tail1", B="damp", VSS="VSS"))]
+
+
 def parts(sizing):
     tail, one, two = sizing["tail"], sizing["stage1"], sizing["stage2"]
     bias, coupling = sizing["bias"], sizing["coupling"]
     amps = currents(sizing)
     ratios = ":".join(str(n) for n in (1, tail["stage1_units"],
                                        tail["stage2_units"], tail["bias_units"]))
-    return [
+    return common_mode(sizing["common"]) + [
         ("Xtail", "driver_tail", "bias_mirror",
          dict(ratios=ratios, device=tail["device"], w=tail["finger_w"],
               output_w=tail["output_finger_w"], l=tail["l"],
