@@ -12,7 +12,7 @@ SIGNOFFS  := signoff/primitives.toml signoff/driver.toml
 export PYTHONPATH := $(CURDIR)
 export PATH       := $(abspath $(dir $(PYTHON))):$(PATH)
 
-.PHONY: all build test signoff sim netlists doc cases timing draw-timing random fingerprint
+.PHONY: all build test signoff sim netlists doc cases timing draw-timing random fingerprint sizing
 
 all: build test signoff
 
@@ -63,6 +63,25 @@ sim: | $(VENV)/installed
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)$(if $(SAMPLES), --samples $(SAMPLES))
 
 # ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Stage-by-stage sizing over the five corners (Kemlay architecture, section
+# 3.3), with Optuna's TPE sampler and, side by side on the same budget, with
+# random sampling. Its result replaces designs/driver/sizing.toml only by
+# hand, after its record is read.
+CORES        ?= 5
+RANDOM_CORES ?= 3
+sizing: | $(VENV)/installed
+	$(PYTHON) designs/driver/size.py --cores $(CORES) --out build/sizing \
+	    --write build/sizing/sizing.toml > build/sizing.txt 2>&1 & \
+	$(PYTHON) designs/driver/size.py --cores $(RANDOM_CORES) --sampler random \
+	    --out build/sizing_random > build/sizing_random.txt 2>&1 & \
+	wait
+	cp build/sizing/record.json designs/driver/sizing_record.json
+	cp build/sizing_random/record.json designs/driver/sizing_random_record.json
+
+# ------------------------------------------------------------------------------
 # Manual
 # ------------------------------------------------------------------------------
 
@@ -74,6 +93,8 @@ doc: | $(VENV)/installed $(VENV)/doc-installed
 	$(PYTHON) -m kemlay.datasheet build/signoff/driver/spec $(DRIVER)/current.txt doc/figures
 	$(PYTHON) doc/pictures.py $(BUILD) doc/pictures
 	$(PYTHON) doc/driver_plots.py build/signoff/driver/spec/qam/tt doc/pictures
+	$(PYTHON) doc/sizing_tables.py designs/driver/sizing_record.json \
+	    designs/driver/sizing_random_record.json doc/figures
 
 $(VENV)/doc-installed: pyproject.toml | $(VENV)/installed
 	$(VENV)/bin/pip install --quiet --editable '.[test,doc]'

@@ -504,9 +504,9 @@ def ac_figures(run):
             "bw_ghz": bandwidth(frequencies, gains, gain, f0) / 1e9}
 
 
-def noise_figures(run):
-    temp = environment_number("SIGNOFF_TEMP")
-    rsource = environment_number("SIGNOFF_RSOURCE")
+def noise_figures(run, temp=None, rsource=None):
+    temp = environment_number("SIGNOFF_TEMP") if temp is None else temp
+    rsource = environment_number("SIGNOFF_RSOURCE") if rsource is None else rsource
     loaded = read_raw(run / "noise_load.raw")
     quiet = read_raw(run / "noise_quiet.raw")
     out = vector(loaded, "onoise_spectrum")[0]
