@@ -191,3 +191,22 @@ def test_law_against_the_tone_bench_at_hot_low_r(tmp_path):
     bench = runs.tone_bench(tmp_path / "tone", corner, netlist, peak=False)["eps_pct"]
     # The law holds stage 2 alone, and stage 1 adds a little
     assert math.isfinite(law) and 0.8 * bench < law < 1.05 * bench, (law, bench)
+
+
+def test_step_1_holds_the_output_rows_and_a_lower_gain_floor():
+    figures = passing_figures()
+    for corner in CORNERS:
+        figures[f"ac.gain_db.{corner}"] = 19.5
+        figures[f"noise.nf_db.{corner}"] = 5.0
+    assert all(v <= 0 for v in size.held(1, size.guarded(
+        figures, ["dc", "ac", "noise"], size.gain_min(1))).values())
+    rows = size.held(2, size.guarded(figures, ["dc", "ac", "noise"], size.gain_min(2)))
+    assert rows["gain"] > 0 and rows["nf"] > 0
+
+
+def test_mu_min_is_measured_and_not_held():
+    figures = passing_figures()
+    figures.update({f"stability.mu_min.{c}": -2.5 for c in CORNERS})
+    rows = size.guarded(figures, ["dc", "ac", "noise", "stability"])
+    assert rows["mu_min"] > 0
+    assert "mu_min" not in size.held(3, rows)

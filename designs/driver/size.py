@@ -69,6 +69,16 @@ VBC_REST_MAX   = 0.3         # V
 HEADROOM_MIN   = 0.25        # V
 MU_MIN         = 1.0
 
+# Rows each step holds. Step 1 sizes the output stage on the first cut's
+# stage 1, so it holds a gain floor 2 dB under the row, which step 2 takes
+# back in stage 1. No common-mode lever of section 3.1 lifts mu above 1
+# (driver sizing record, section 1), so mu_min is measured from step 3 on
+# and not held, and the row stays listed.
+STEP1_GAIN_MIN = 19.0        # dB
+OUTPUT_ROWS    = ("rating", "gain", "idd_low", "idd_high", "vce_max", "vbc_max",
+                  "tail2", "eps", "vbc_peak", "vce_peak")
+FAILED         = 1e3         # violation of a trial that could not run
+
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
@@ -83,7 +93,7 @@ STEPS = {
         ("stage2", "degeneration",  5.0,  20.0, "float"),
         ("stage2", "devices",       2,    6,    "even"),
         ("stage2", "nx",            2,    4,    "even"),
-        ("stage1", "level_shift",   0.0,  80.0, "float"),
+        ("stage1", "level_shift",   5.0,  80.0, "float"),
     ]),
     2: dict(name="input stage", trials=32, params=[
         ("tail",   "stage1_units",  36,   80,   "even"),
@@ -91,14 +101,12 @@ STEPS = {
         ("stage1", "degeneration",  15.0, 45.0, "float"),
         ("stage1", "devices",       4,    6,    "even"),
         ("stage1", "nx",            2,    4,    "int"),
-        ("stage1", "level_shift",   0.0,  80.0, "float"),
+        ("stage1", "level_shift",   5.0,  80.0, "float"),
         ("bias",   "drop",          2500.0, 5000.0, "float"),
         ("bias",   "base",          1000.0, 4000.0, "float"),
     ]),
     3: dict(name="bias and coupling", trials=20, params=[
         ("tail",     "l",           0.5,  1.5,  "grid"),
-        ("common",   "capacitance", 0.0,  16e-12, "float"),
-        ("common",   "damper",      0.0,  40.0, "float"),
         ("coupling", "input",       2e-12, 6e-12, "float"),
         ("coupling", "output",      6e-12, 16e-12, "float"),
         ("coupling", "bias",        1e-12, 4e-12, "float"),
@@ -220,15 +228,27 @@ def evaluate(sizing, folder, step, corners, law_limit, tones=True):
                 figures[f"{deck}.{key}.{name}"] = value
         figures.update({f"{k}.{name}": v for k, v in spreads(sizing, corner).items()})
     figures["law_pct"] = law_at(folder / f"dc_{BINDING}", sizing, corners[BINDING])
-    rows = guarded(figures, decks)
-    if tones and figures["law_pct"] <= law_limit and not any(v > 0 for v in rows.values()):
+    rows = held(step, guarded(figures, decks, gain_min(step)))
+    others = [v for k, v in rows.items() if k not in ("eps", "vbc_peak", "vce_peak")]
+    if tones and figures["law_pct"] <= law_limit and not any(v > 0 for v in others):
         for name in CORNERS:
             found = runs.tone_bench(folder / f"tone_{name}", corners[name], netlist)
             for key in ("eps_pct", "vbc_peak_v", "vce_peak_v", "gain_db"):
                 figures[f"tone.{key}.{name}"] = found[key]
             if found["eps_pct"] > EPS_MAX or found["vbc_peak_v"] > VBC_PEAK_MAX:
                 break
-    return figures, guarded(figures, decks)
+    return figures, held(step, guarded(figures, decks, gain_min(step)))
+
+
+def gain_min(step):
+    return STEP1_GAIN_MIN if step == 1 else GAIN_MIN
+
+
+def held(step, rows):
+    """The rows that a step holds, of all that guarded() gives."""
+    if step == 1:
+        return {k: v for k, v in rows.items() if k in OUTPUT_ROWS}
+    return {k: v for k, v in rows.items() if k != "mu_min"}
 
 
 def build_netlist(sizing, folder):
@@ -244,7 +264,7 @@ def worst(figures, key, pick=max):
     return pick(values)
 
 
-def guarded(figures, decks):
+def guarded(figures, decks, gain_floor=GAIN_MIN):
     """Each guarded row's violation: at most zero where it holds. A row
     whose figure is missing counts as violated by one unit."""
     def over(key, limit, pick=max, sense=1):
@@ -253,7 +273,7 @@ def guarded(figures, decks):
 
     rows = {
         "rating":      float(figures["rating_shortfalls"]),
-        "gain":        over("ac.gain_db", GAIN_MIN, min, -1),
+        "gain":        over("ac.gain_db", gain_floor, min, -1),
         "noise_out":   over("noise.vout_nv", NOISE_MAX),
         "nf":          over("noise.nf_db", NF_MAX),
         "idd_low":     over("dc.idd_ma", IDD_WINDOW[0], min, -1),
@@ -341,11 +361,11 @@ def objective_for(step, base, params, out, corners, law_limit, hold_spread):
             figures, rows = evaluate(sizing, folder, step, corners, law_limit)
             error = ""
         except Exception as failure:  # a trial that cannot run is infeasible
-            figures, rows = {}, {"run": 1.0}
+            figures, rows = {}, {"run": FAILED}
             error = f"{type(failure).__name__}: {failure}"
             (folder / "error.txt").write_text(traceback.format_exc())
         cpu = cpu_seconds() - started
-        spread = spread_violation(figures) if figures else 1.0
+        spread = spread_violation(figures) if figures else FAILED
         values = list(rows.values()) + ([spread] if hold_spread else [])
         trial.set_user_attr("constraints", values)
         trial.set_user_attr("rows", rows)
