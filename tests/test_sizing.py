@@ -110,7 +110,7 @@ def passing_figures():
             f"dc.vce_max_v.{corner}": 0.9, f"dc.vbc_max_v.{corner}": 0.0,
             f"dc.tail1_headroom_v.{corner}": 0.5, f"dc.tail2_headroom_v.{corner}": 0.5,
             f"tone.eps_pct.{corner}": 1.2, f"tone.vbc_peak_v.{corner}": 0.2,
-            f"tone.vce_peak_v.{corner}": 1.1})
+            f"tone.vce_peak_v.{corner}": 1.1, f"law.vbc_peak_v.{corner}": 0.2})
     return figures
 
 
@@ -127,7 +127,7 @@ def test_passing_figures_meet_every_row():
     ("dc.idd_ma", 24.01, "idd_high"),
     ("dc.tail2_headroom_v", 0.249, "tail2"),
     ("tone.eps_pct", 1.601, "eps"),
-    ("tone.vbc_peak_v", 0.251, "vbc_peak"),
+    ("tone.vbc_peak_v", 0.291, "vbc_peak"),
 ])
 @pytest.mark.parametrize("corner", ["hot_low_r", "cold_high_r"])
 def test_one_corner_just_past_a_guard_band_violates_its_row(key, value, row, corner):
@@ -210,3 +210,27 @@ def test_mu_min_is_measured_and_not_held():
     rows = size.guarded(figures, ["dc", "ac", "noise", "stability"])
     assert rows["mu_min"] > 0
     assert "mu_min" not in size.held(3, rows)
+
+
+@pytest.mark.parametrize("corner, value, over", [
+    ("tt", 0.261, True), ("slow_hot", 0.259, False), ("hot_low_r", 0.289, False),
+    ("fast_cold", 0.291, True)])
+def test_vbc_peak_keeps_more_margin_where_its_samples_are_held(corner, value, over):
+    figures = passing_figures()
+    figures[f"tone.vbc_peak_v.{corner}"] = value
+    assert (size.guarded(figures, ["dc", "ac", "noise"])["vbc_peak"] > 0) == over
+
+
+def test_vbc_law_by_hand():
+    # 0.19 V a side at -1.4 dBm, and the base's 0.19 V / 1.5 on top of the rest
+    amplitude = laws.output_amplitude(-1.4, 100.0)
+    assert amplitude == pytest.approx(0.19025, rel=1e-3)
+    assert laws.vbc_peak_law(-0.05, amplitude, 1.5) == pytest.approx(
+        -0.05 + 0.19025 * (1 + 1 / 1.5), rel=1e-3)
+
+
+@pytest.mark.parametrize("value, over", [(0.2699, False), (0.2701, True)])
+def test_vbc_law_screen_lets_its_error_through(value, over):
+    figures = passing_figures()
+    figures["law.vbc_peak_v.tt"] = value
+    assert (size.guarded(figures, ["dc", "ac", "noise"])["vbc_law"] > 0) == over

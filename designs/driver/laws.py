@@ -64,8 +64,7 @@ def signal_current(pout_dbm, load, rload):
     """Peak signal current a side of the output collectors that delivers
     pout_dbm into rload differential, with the collector load a side."""
     positive(load=load, rload=rload)
-    amplitude = math.sqrt(2 * rload * 1e-3 * 10 ** (pout_dbm / 10)) / 2
-    return amplitude * (1 / load + 2 / rload)
+    return output_amplitude(pout_dbm, rload) * (1 / load + 2 / rload)
 
 
 def eps_law_pct(current, peak, emitter_ohms, temp_c):
@@ -75,6 +74,21 @@ def eps_law_pct(current, peak, emitter_ohms, temp_c):
     positive(current=current, peak=peak, emitter_ohms=emitter_ohms)
     vt = thermal_voltage(temp_c)
     return 100 * vt / (vt + emitter_ohms * current) * (peak / current) ** 2 / 4
+
+
+def output_amplitude(pout_dbm, rload):
+    """Peak voltage a side of the output that delivers pout_dbm into rload
+    differential."""
+    positive(rload=rload)
+    return math.sqrt(2 * rload * 1e-3 * 10 ** (pout_dbm / 10)) / 2
+
+
+def vbc_peak_law(rest, amplitude, gain):
+    """Forward base-collector voltage of an output device at the peak of a
+    tone: its rest value, the collector's swing down and the base's swing
+    up, the collector's over the stage's gain."""
+    positive(amplitude=amplitude, gain=gain)
+    return rest + amplitude * (1 + 1 / gain)
 
 
 # ------------------------------------------------------------------------------

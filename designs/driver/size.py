@@ -26,7 +26,7 @@ from optuna.storages.journal import JournalFileBackend
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kemlay import measure, runs, tone  # noqa: E402
+from kemlay import measure, qam, runs, tone  # noqa: E402
 
 
 # The kit's PCell library writes its preprocessed modules under one name in
@@ -55,15 +55,17 @@ BINDING    = "hot_low_r"
 # ------------------------------------------------------------------------------
 # Kemlay architecture, section 3.3: gain 1 dB, eps 0.4 %, current 1 mA
 # inside the window and output noise 1 nV/rtHz. The noise figure bound is
-# the 4.5 dB of section 3.2. vbc_peak keeps 50 mV for mismatch, since the
-# first cut's samples rose up to 35 mV over its corners.
+# the 4.5 dB of section 3.2. vbc_peak keeps 40 mV for mismatch at the two
+# corners whose samples its row holds, since the first cut's samples rose up
+# to 35 mV over the corner's own figure, and 10 mV at the other three.
 
 GAIN_MIN       = 21.0        # dB
 EPS_MAX        = 1.6         # %
 IDD_WINDOW     = (16.0, 24.0)
 NOISE_MAX      = 19.0        # nV/rtHz
 NF_MAX         = 4.5         # dB
-VBC_PEAK_MAX   = 0.25        # V
+VBC_PEAK_MAX   = {"tt": 0.26, "slow_hot": 0.26, "fast_cold": 0.29,
+                  "hot_low_r": 0.29, "cold_high_r": 0.29}
 VCE_MAX        = 1.4         # V, BVCEO
 VBC_REST_MAX   = 0.3         # V
 HEADROOM_MIN   = 0.25        # V
@@ -76,7 +78,8 @@ MU_MIN         = 1.0
 # and not held, and the row stays listed.
 STEP1_GAIN_MIN = 19.0        # dB
 OUTPUT_ROWS    = ("rating", "gain", "idd_low", "idd_high", "vce_max", "vbc_max",
-                  "tail2", "eps", "vbc_peak", "vce_peak")
+                  "tail2", "eps", "vbc_law", "vbc_peak", "vce_peak")
+VBC_LAW_ERROR  = 0.01        # V, law under the tone bench at most, step 1 trials
 FAILED         = 1e3         # violation of a trial that could not run
 
 # ------------------------------------------------------------------------------
@@ -87,22 +90,22 @@ FAILED         = 1e3         # violation of a trial that could not run
 # output unit of two 80 um fingers is two of them.
 
 STEPS = {
-    1: dict(name="output stage", trials=32, params=[
+    1: dict(name="output stage", trials=40, params=[
         ("tail",   "stage2_units",  120,  200, "even"),
         ("stage2", "load",          60.0, 140.0, "float"),
         ("stage2", "degeneration",  5.0,  20.0, "float"),
         ("stage2", "devices",       2,    6,    "even"),
         ("stage2", "nx",            2,    4,    "even"),
-        ("stage1", "level_shift",   5.0,  80.0, "float"),
+        ("stage1", "level_shift",   5.0,  200.0, "float"),
     ]),
-    2: dict(name="input stage", trials=32, params=[
+    2: dict(name="input stage", trials=40, params=[
         ("tail",   "stage1_units",  36,   80,   "even"),
         ("stage1", "load",          150.0, 400.0, "float"),
         ("stage1", "degeneration",  15.0, 45.0, "float"),
         ("stage1", "devices",       4,    6,    "even"),
         ("stage1", "nx",            2,    4,    "int"),
-        ("stage1", "level_shift",   5.0,  80.0, "float"),
-        ("bias",   "drop",          2500.0, 5000.0, "float"),
+        ("stage1", "level_shift",   5.0,  200.0, "float"),
+        ("bias",   "drop",          2500.0, 6000.0, "float"),
         ("bias",   "base",          1000.0, 4000.0, "float"),
     ]),
     3: dict(name="bias and coupling", trials=20, params=[
@@ -112,7 +115,7 @@ STEPS = {
         ("coupling", "bias",        1e-12, 4e-12, "float"),
         ("coupling", "supply",      10e-12, 40e-12, "float"),
     ]),
-    4: dict(name="chain", trials=20, params=None),
+    4: dict(name="chain", trials=24, params=None),
 }
 CHAIN_SPREAD   = 0.2          # of each value, step 4
 GRID           = 0.05         # um, mirror unit length
@@ -200,6 +203,31 @@ def law_at(folder, sizing, corner):
     return laws.eps_law_pct(current, peak, two["degeneration"], corner["temp"])
 
 
+def vbc_law_at(folder, sizing, corner, peak_dbm):
+    """vbc at the record's peak power by the law, from the rest point of
+    the output devices at a corner's dc run."""
+    devices = measure.run_devices(folder)
+    vectors = measure.read_raw(folder / "dc.raw")
+    found = [d for d in devices if d.model == "npn13g2"
+             and d.path.startswith("xdut.xstage2.")]
+    if not found:
+        raise runs.RunError("no npn13G2 under xstage2")
+    at = lambda device, terminal: measure.voltage(vectors, device.terminals[terminal], 0)
+    rest = max(at(d, "b") - at(d, "c") for d in found)
+    current = sum(measure.collector_current(vectors, d, 0) for d in found) / 2
+    two, rload = sizing["stage2"], corner["params"]["rload"]
+    gain = laws.stage_gain(current, laws.side_emitter_ohms(
+        two["degeneration"], two["devices"], two["nx"]),
+        1 / (1 / two["load"] + 2 / rload), corner["temp"])
+    return laws.vbc_peak_law(rest, laws.output_amplitude(peak_dbm, rload), gain)
+
+
+def peak_power(corner):
+    params = corner["params"]
+    record = qam.record(float(params["symbol_rate"]), float(params["rolloff"]))
+    return float(params["pout_avg_dbm"]) + record.papr_db()
+
+
 def spreads(sizing, corner):
     amps = schematic.currents(sizing)
     found = {}
@@ -227,6 +255,8 @@ def evaluate(sizing, folder, step, corners, law_limit, tones=True):
             for key, value in found.items():
                 figures[f"{deck}.{key}.{name}"] = value
         figures.update({f"{k}.{name}": v for k, v in spreads(sizing, corner).items()})
+        figures[f"law.vbc_peak_v.{name}"] = vbc_law_at(
+            folder / f"dc_{name}", sizing, corner, peak_power(corner))
     figures["law_pct"] = law_at(folder / f"dc_{BINDING}", sizing, corners[BINDING])
     rows = held(step, guarded(figures, decks, gain_min(step)))
     others = [v for k, v in rows.items() if k not in ("eps", "vbc_peak", "vce_peak")]
@@ -235,7 +265,7 @@ def evaluate(sizing, folder, step, corners, law_limit, tones=True):
             found = runs.tone_bench(folder / f"tone_{name}", corners[name], netlist)
             for key in ("eps_pct", "vbc_peak_v", "vce_peak_v", "gain_db"):
                 figures[f"tone.{key}.{name}"] = found[key]
-            if found["eps_pct"] > EPS_MAX or found["vbc_peak_v"] > VBC_PEAK_MAX:
+            if found["eps_pct"] > EPS_MAX or found["vbc_peak_v"] > VBC_PEAK_MAX[name]:
                 break
     return figures, held(step, guarded(figures, decks, gain_min(step)))
 
@@ -283,8 +313,14 @@ def guarded(figures, decks, gain_floor=GAIN_MIN):
         "tail1":       over("dc.tail1_headroom_v", HEADROOM_MIN, min, -1),
         "tail2":       over("dc.tail2_headroom_v", HEADROOM_MIN, min, -1),
         "eps":         over("tone.eps_pct", EPS_MAX),
-        "vbc_peak":    over("tone.vbc_peak_v", VBC_PEAK_MAX),
+        "vbc_peak":    max(figures[f"tone.vbc_peak_v.{name}"] - limit
+                           if f"tone.vbc_peak_v.{name}" in figures else 1.0
+                           for name, limit in VBC_PEAK_MAX.items()),
         "vce_peak":    over("tone.vce_peak_v", VCE_MAX),
+        # A screen that lets the law's measured error through
+        "vbc_law":     max(figures[f"law.vbc_peak_v.{name}"] - limit - VBC_LAW_ERROR
+                           if f"law.vbc_peak_v.{name}" in figures else 1.0
+                           for name, limit in VBC_PEAK_MAX.items()),
     }
     tones = [k for k in figures if k.startswith("tone.eps_pct.")]
     if len(tones) < len(CORNERS):

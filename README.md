@@ -71,12 +71,19 @@ its packages. CONFIG=signoff/primitives.toml names a primitive bench instead,
 and SAMPLES=0 leaves the mismatch samples out. The command fails when the
 bench misses a row.
 
-Three studies run outside CI. `make cases` runs the review cases of
+Several studies run outside CI. `make cases` runs the review cases of
 benches/cases, `make timing` times one transient of the extracted output pair
 on the extracted tail mirror, and `make random SEED=1` draws parameter sets
 inside the manual's ranges and judges them by DRC and LVS.
 `make draw-timing` prints the CPU seconds that every sign-off set and the
 largest sets of the manual's ranges take to draw, check and write.
+
+`make sizing` sizes the driver stage by stage over the five corners with
+Optuna, once with its TPE sampler and once with random sampling on the same
+trial budget, and copies both records into designs/driver. It writes its
+result to build/sizing/sizing.toml, which replaces designs/driver/sizing.toml
+only by hand. CORES and RANDOM_CORES set the worker processes of each run.
+The driver sizing record in doc/ gives its steps and figures.
 
 ## 5. Sign-off
 
