@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import importlib.util
 import inspect
 import sys
 import tomllib
@@ -10,6 +11,10 @@ from pathlib import Path
 
 from kemlay import current, netlist, tech
 from kemlay.primitives import PRIMITIVES
+
+ROOT      = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "designs" / "driver" / "schematic.py"
+SIZING    = ROOT / "designs" / "driver" / "sizing.toml"
 
 # ------------------------------------------------------------------------------
 # Values
@@ -66,9 +71,54 @@ def draw(primitive, params, folder, command):
     return cell, current.summary(cell, findings)
 
 
-def load_sets(path):
+# ------------------------------------------------------------------------------
+# Parameter sets
+# ------------------------------------------------------------------------------
+# A set that names a part of the driver takes the geometry that the driver's
+# schematic script chooses for it, so that one code path sizes both.
+
+def driver_parts(sizing):
+    """The driver's schematic script and its parts by name, each a primitive
+    and the parameters that the sizing file gives it."""
+    spec = importlib.util.spec_from_file_location("driver_schematic", SCHEMATIC)
+    schematic = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(schematic)
+    try:
+        loaded = schematic.load(sizing)
+    except OSError as error:
+        raise ValueError(f"driver sizing {sizing}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"driver sizing {sizing}: {error}") from None
+    parts = {part: (primitive, params)
+             for _, part, primitive, params, _ in schematic.parts(loaded)}
+    return schematic, parts
+
+
+def driver_set(name, params, schematic, parts):
+    """A set's own keys added to those its driver part is drawn with."""
+    params = dict(params)
+    part = params.pop("driver")
+    if part not in parts:
+        raise ValueError(f"[{name}] names driver part {part!r}; the sizing "
+                         f"has {', '.join(sorted(parts))}")
+    primitive, wanted = parts[part]
+    if params["primitive"] != primitive:
+        raise ValueError(f"[{name}] is a {params['primitive']}, but driver "
+                         f"part {part} is a {primitive}")
+    _, chosen, _ = schematic.draw(part, primitive, wanted)
+    twice = sorted(set(chosen) & set(params))
+    if twice:
+        raise ValueError(f"[{name}] gives {', '.join(twice)}, which driver "
+                         f"part {part} sets")
+    return dict(params, **chosen)
+
+
+def load_sets(path, sizing=None):
+    """Every set of a file; sets that name a driver part read the driver's
+    sizing file, SIZING unless another is given."""
     with open(path, "rb") as handle:
         sets = tomllib.load(handle)
+    driver = None
     for name, params in sets.items():
         if "primitive" not in params:
             raise ValueError(f"{path}: [{name}] names no primitive")
@@ -76,6 +126,9 @@ def load_sets(path):
         for key, item in params.items():
             if item == "none":
                 params[key] = None
+        if "driver" in params:
+            driver = driver or driver_parts(sizing or SIZING)
+            sets[name] = driver_set(name, params, *driver)
     return sets
 
 

@@ -2,6 +2,8 @@
 # test_cli.py : the kemlay command line
 # ==============================================================================
 
+import tomllib
+
 import pytest
 
 from kemlay import cli
@@ -46,3 +48,84 @@ def test_sets_file_without_primitive_fails(tmp_path):
     path.write_text("[lonely]\nnx = 2\n")
     with pytest.raises(ValueError, match="names no primitive"):
         cli.load_sets(path)
+
+
+# ------------------------------------------------------------------------------
+# Sets that name a driver part
+# ------------------------------------------------------------------------------
+
+def sets_file(folder, text):
+    path = folder / "sets.toml"
+    path.write_text(text)
+    return path
+
+
+def sizing_copy(folder, old="", new=""):
+    text = cli.SIZING.read_text()
+    assert old in text
+    path = folder / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+TAIL = '[tail]\nprimitive = "bias_mirror"\ndriver = "driver_tail"\nring = "pn"\n'
+
+
+def test_set_takes_its_driver_part_and_keeps_its_own_keys(tmp_path):
+    with open(cli.SIZING, "rb") as handle:
+        tail = tomllib.load(handle)["tail"]
+    params = cli.load_sets(sets_file(tmp_path, TAIL))["tail"]
+    ratios = f"1:{tail['stage1_units']}:{tail['stage2_units']}:{tail['bias_units']}"
+    assert params == {"primitive": "bias_mirror", "ring": "pn", "ratios": ratios,
+                      "device": tail["device"], "w": tail["finger_w"],
+                      "output_w": tail["output_finger_w"], "l": tail["l"],
+                      "fingers": tail["fingers"], "current": tail["reference"]}
+
+
+def test_set_takes_the_geometry_the_driver_draws(tmp_path):
+    schematic, parts = cli.driver_parts(cli.SIZING)
+    _, chosen, _ = schematic.draw("driver_stage1", *parts["driver_stage1"])
+    path = sets_file(tmp_path, '[one]\nprimitive = "hbt_array"\n'
+                               'driver = "driver_stage1"\n')
+    assert cli.load_sets(path)["one"] == dict(chosen, primitive="hbt_array")
+    assert {"ballast_w", "ballast_l"} <= set(chosen)
+
+
+def test_set_follows_the_sizing_file(tmp_path):
+    sizing = sizing_copy(tmp_path, "stage1_units    = 52", "stage1_units    = 60")
+    params = cli.load_sets(sets_file(tmp_path, TAIL), sizing)["tail"]
+    assert params["ratios"].split(":")[:2] == ["1", "60"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[x]\nprimitive = "bias_mirror"\ndriver = "driver_nothing"\n',
+     "names driver part 'driver_nothing'"),
+    ('[x]\nprimitive = "hbt_array"\ndriver = "driver_tail"\n',
+     "driver part driver_tail is a bias_mirror"),
+    ('[x]\nprimitive = "hbt_array"\ndriver = "driver_stage1"\nnx = 2\n',
+     "gives nx, which driver part driver_stage1 sets"),
+])
+def test_bad_driver_sets_fail(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        cli.load_sets(sets_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, "No such file"),
+    ("[stage2]", "[stage2", "Expected"),
+    ("stage2_units    = 150", "", r"\[tail\] lacks \['stage2_units'\]"),
+])
+def test_bad_sizing_fails(tmp_path, old, new, message):
+    if old is None:
+        sizing = tmp_path / "sizing.toml"
+    else:
+        sizing = sizing_copy(tmp_path, old, new)
+    with pytest.raises(ValueError, match=message):
+        cli.load_sets(sets_file(tmp_path, TAIL), sizing)
+
+
+def test_bad_sizing_fails_the_build(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cli, "SIZING", tmp_path / "sizing.toml")
+    code = cli.main(["build", str(sets_file(tmp_path, TAIL)), "-o", str(tmp_path)])
+    assert code == 2
+    assert "driver sizing" in capsys.readouterr().err

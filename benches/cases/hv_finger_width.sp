@@ -1,7 +1,7 @@
 * ==============================================================================
 * hv_finger_width.sp : sg13_hv_nmos current per um against finger width
 * ==============================================================================
-* Why bias_mirror_tail keeps one finger width: the kit's model gives a wide
+* What wider output fingers cost a mirror: the kit's model gives a wide
 * finger less current per um than a narrow one at the same bias.
 .lib cornerMOShv.lib mos_tt
 .temp 27

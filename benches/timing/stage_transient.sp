@@ -19,11 +19,12 @@ Iref      vcc     ref     100u
 Rload_a   vcc     out_a   100
 Rload_b   vcc     out_b   100
 Rcopy     vcc     copy    100
+Rbias     vcc     bias    1k
 Vbase_a   base_a  0       dc 1.6 sin(1.6  0.05 2.4g)
 Vbase_b   base_b  0       dc 1.6 sin(1.6 -0.05 2.4g)
 
 Xstage    out_a base_a tail out_b base_b tail 0   hbt_array_output
-Xtail     ref copy tail 0                         bias_mirror_tail
+Xtail     ref copy tail bias 0                    bias_mirror_tail
 
 .control
 set num_threads=1
