@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -55,7 +56,16 @@ def pcell_library(kit=KIT):
                    root / "python" / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes each PCell module to one fixed name in the temp folder
+    # and deletes it after loading, so that processes loading it at once
+    # race. Each load gets a folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="kemlay_kit_") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise KitError(f"the kit's PCell library {LIBRARY} did not register")

@@ -2,6 +2,10 @@
 # test_tech.py : kit discovery and its failures
 # ==============================================================================
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from kemlay import tech
@@ -43,6 +47,20 @@ def test_pcell_library_loads():
     names = library.layout().pcell_names()
     for pcell in ("npn13G2", "nmos", "rppd"):
         assert pcell in names
+
+
+def test_pcell_library_loads_beside_another_load(tmp_path):
+    """The kit writes every module to one name in the temp folder, so a
+    folder on each such name stands for another process's load."""
+    modules = tech.klayout_root() / "python" / "sg13g2_pycell_lib" / "ihp"
+    for module in modules.glob("*.py"):
+        (tmp_path / f"{module.stem}_pre.py").mkdir()
+    load = "from kemlay import tech; print(len(tech.pcell_library().layout().pcell_names()))"
+    result = subprocess.run([sys.executable, "-c", load], capture_output=True,
+                            text=True, env=dict(os.environ, TMPDIR=str(tmp_path)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert int(result.stdout.split()[-1]) > 0
+    assert all(path.is_dir() for path in tmp_path.iterdir())
 
 
 def test_model_values_come_from_the_kit():
