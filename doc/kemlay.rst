@@ -122,11 +122,13 @@ is given in the next table. hbt_array_min has one device and no spread.
 
 .. include:: figures/hbt_current_spread.rst
 
-The driver's pairs carry their rows of their own. hbt_array_output is the
-output pair, four devices of nx = 3 a side at 8 mA a side with 37.0 ohm of
-ballast a device, and hbt_array_stage1 is the first stage, four devices of
-nx = 4 a side at 2 mA a side with 83.1 ohm a device. Their ballast drops of
-74 mV and 42 mV hold the kit's area mismatch less well than the other sets,
+The driver's pairs carry their rows of their own. hbt_array_stage1 is the
+first stage, drawn from the driver's sizing file as the driver's schematic
+draws it, so that it follows the sizing. hbt_array_output is the output
+pair, four devices of nx = 3 a side at 8 mA a side with 37.0 ohm of ballast
+a device. It keeps these sizes of its own, because the sizing's stage 2
+falls short of its current rating and the library refuses such a set. Their
+ballast drops hold the kit's area mismatch less well than the other sets,
 and both rows are missed, as the next tables show. The ballast is the
 driver's degeneration, which its sizing sets, so both misses stand in
 signoff/pending.
@@ -225,24 +227,28 @@ of each set is given in the next table.
 2.4 The driver's tail mirror
 ----------------------------
 
-bias_mirror_tail is the driver's tail: sg13_hv_nmos, 1:40:160 from 100 uA,
-giving 4 mA and 16 mA, in units of two 40 um fingers at l = 1 um. Its row is
+bias_mirror_tail is the driver's tail mirror, drawn from the driver's sizing
+file as the driver's schematic draws it, so that it follows the sizing. The
+datasheet Two-stage HBT driver, section 1.1, gives its units. Its row is
 given in the next table.
 
 .. include:: figures/mirror_ratio_error_tail.rst
 
-Every unit of the tail keeps one finger width. The plan's fallback for fewer
-transistors, output units of wider fingers at the reference's current
-density, does not hold in this kit. Its sg13_hv_nmos model gives two 160 um
-fingers 7.7 % less current than four times two 40 um fingers at the same
-bias, at tt and 27 C (benches/cases/hv_finger_width.sp, run by ``make
-cases``), so output_w of four times w sets the outputs 7.7 % low.
+The tail's output units have fingers twice the reference's width, and their
+counts are in reference units. The kit's sg13_hv_nmos model gives a wide
+finger less current per um than a narrow one at the same bias. An 80 um
+finger carries 4.5 % less than a 40 um one, and two 160 um fingers 7.7 %
+less than four times two 40 um fingers, at tt and 27 C
+(benches/cases/hv_finger_width.sp, run by ``make cases``). The ratio row
+holds each output against its count of reference units, so that loss
+stands in its figure, and the row is missed (signoff/pending).
 
 The cost of the tail in the driver's transients is given in the next table.
 ``make timing`` extracts the output pair and the tail with wire resistance as
 the sign-off does and runs one 48-cycle 2.4 GHz transient at 32 points a
 cycle, at tt, with one ngspice thread. The first row comes from that command
-on the tail drawn in runs with dummy fingers. The second comes from the same
+on the set's earlier tail, 1:40:160 in units of two 40 um fingers, drawn in
+runs with dummy fingers. The second comes from the same
 command on the tail drawn with a ring of dummy units at commit 09a9d95, and
 the third from one run of the same deck on the tail as first drawn, with
 output_w = 160 um. Each CPU time is a single run, and the machines ran
