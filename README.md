@@ -39,14 +39,16 @@ signed off at schematic level. Its datasheet is doc/driver.rst.
 The driver's sizes stand in designs/driver/sizing.toml, and
 designs/driver/schematic.py turns them into primitive parameters and writes
 the driver's schematic netlist, while designs/primitives/cells.toml lists the
-primitives' sign-off sets. `make build` draws every set's layout and netlist
-into build/, and `make netlists` copies the netlists into netlists/, where the
-sign-off holds them equal to the built ones. The benches are the ngspice decks
-of benches/ and the commands of kemlay.bench, kemlay.measure and kemlay.tone,
-which print the figures. The sign-off runs them on the extracted primitives
-and on the driver's schematic at the locked corners and judges each figure
-against its row, and `make doc` writes the figure tables of the manual and the
-datasheet from those runs.
+primitives' sign-off sets. A set whose key driver names a part of the driver,
+such as driver_tail, takes the parameters that schematic.py chooses for that
+part, so that it follows the sizing. `make build` draws every set's layout and
+netlist into build/, and `make netlists` copies the netlists into netlists/,
+where the sign-off holds them equal to the built ones. The benches are the
+ngspice decks of benches/ and the commands of kemlay.bench, kemlay.measure and
+kemlay.tone, which print the figures. The sign-off runs them on the extracted
+primitives and on the driver's schematic at the locked corners and judges each
+figure against its row, and `make doc` writes the figure tables of the manual
+and the datasheet from those runs.
 
 ## 4. Commands
 
