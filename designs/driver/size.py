@@ -8,11 +8,9 @@ import importlib.util
 import json
 import math
 import multiprocessing
-import os
 import resource
 import shutil
 import sys
-import tempfile
 import time
 import traceback
 import warnings
@@ -27,13 +25,6 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kemlay import measure, qam, runs, tone  # noqa: E402
-
-
-# The kit's PCell library writes its preprocessed modules under one name in
-# the temporary folder, so workers that start together race on that file.
-# Each process takes a temporary folder of its own before the kit loads.
-tempfile.tempdir = tempfile.mkdtemp(prefix=f"kemlay_size_{os.getpid()}_")
-os.environ["TMPDIR"] = tempfile.tempdir
 
 
 def load_module(name):
@@ -87,7 +78,9 @@ FAILED         = 1e3         # violation of a trial that could not run
 # ------------------------------------------------------------------------------
 # Free parameters of Kemlay architecture, section 3.3, as (section, key,
 # low, high, kind). Tail units are counted in reference units, and an
-# output unit of two 80 um fingers is two of them.
+# output unit of two 80 um fingers is two of them. Step 1 also moves the
+# level shift and the input bias drop, which set the output stage's base
+# level in place of the plan's ideal driver.
 
 STEPS = {
     1: dict(name="output stage", trials=40, params=[
@@ -97,6 +90,7 @@ STEPS = {
         ("stage2", "devices",       2,    6,    "even"),
         ("stage2", "nx",            2,    4,    "even"),
         ("stage1", "level_shift",   5.0,  200.0, "float"),
+        ("bias",   "drop",          2500.0, 6000.0, "float"),
     ]),
     2: dict(name="input stage", trials=40, params=[
         ("tail",   "stage1_units",  36,   80,   "even"),
