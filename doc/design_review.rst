@@ -245,8 +245,10 @@ the review's own.
        count and transient time in the library manual, section 2.4. The
        fallback does not hold in this kit: its sg13_hv_nmos model gives four
        times wider fingers 7.7 % less current per um at tt
-       (benches/cases/hv_finger_width.sp), so bias_mirror_tail keeps one
-       finger width.
+       (benches/cases/hv_finger_width.sp). bias_mirror_tail is the driver's
+       own tail, whose 80 um output fingers carry 4.5 % less current per um
+       than its 40 um reference, so its ratio row is missed by that
+       systematic error and stands in signoff/pending.
    * - C4
      - The kit's current figures hold at 105 C while the driver runs at
        125 C, and a 100 ohm load of one 4 um rppd at 8 mA runs at 1.7 times
@@ -282,9 +284,11 @@ are listed in the next table.
      - The sizing tries the common-mode levers of Kemlay architecture,
        section 3.1, in a case deck first and holds mu_min above 1 from its
        step 3.
-     - The row mu_min of signoff/driver.toml and
-       benches/cases/stability_tail_capacitance.sp. Not built yet: the
-       lever table of planned:driver_sizing.
+     - The row mu_min of signoff/driver.toml,
+       benches/cases/stability_tail_capacitance.sp, and
+       benches/cases/common_mode_levers.py, whose table in the driver
+       sizing record, section 1, shows no lever lifting the common mode
+       above 1. mu_min stays listed in signoff/pending.
    * - T2
      - npn13G2 current sources in place of the hv mirror pass BVCEO at rest
        and while IREF ramps.
@@ -297,7 +301,8 @@ are listed in the next table.
      - high
      - The sizing tries output arrays of differing current density as
        recorded attempts, and an uncaught fault stays listed.
-     - Not built yet: planned:fault:emitter_area_halved.
+     - The attempts of sizing step 1 in the driver sizing record, and the
+       emitter_area_halved entry of signoff/driver.toml.
    * - T4
      - The kit's HBT area mismatch does not shrink with Nx, so the driver's
        pairs spread 19.4 % and 19.8 %.
@@ -338,7 +343,8 @@ are listed in the next table.
      - high
      - The output count is free above its 0.7 ikf bound, and the sizing
        checks feasibility by the closed forms before step 1.
-     - Not built yet: the feasibility table of planned:driver_sizing.
+     - The feasibility table of the driver sizing record, section 2, and
+       the spread rows in signoff/pending.
    * - T9
      - The CI budget does not fit a busy machine.
      - high
@@ -350,15 +356,16 @@ are listed in the next table.
      - A series rppd in the tail costs headroom that is not there.
      - medium
      - The lever is an rppd in series with a cap_cmim as a shunt damper.
-     - Not built yet: the lever table of planned:driver_sizing.
+     - The lever table of the driver sizing record, section 1.
    * - T11
      - The tone confirmation barely gates the sizing.
      - medium
      - The tone runs only where the stage-2 law passes, and the sampled
        rows and qam only for the last candidates.
-     - Not built yet: the step times of planned:driver_sizing.
+     - The CPU minutes of each step in the driver sizing record, and
+       tests/test_sizing.py (test_law_against_the_tone_bench_at_hot_low_r).
    * - T12
      - The two fault attempts run at one current density.
      - low
      - The attempts differ in current a unit of Nx.
-     - Not built yet: planned:fault:emitter_area_halved.
+     - The attempts of sizing step 1 in the driver sizing record.

@@ -83,7 +83,7 @@ FAILED         = 1e3         # violation of a trial that could not run
 # level in place of the plan's ideal driver.
 
 STEPS = {
-    1: dict(name="output stage", trials=40, params=[
+    1: dict(name="output stage", trials=96, params=[
         ("tail",   "stage2_units",  120,  200, "even"),
         ("stage2", "load",          60.0, 140.0, "float"),
         ("stage2", "degeneration",  5.0,  20.0, "float"),
@@ -92,7 +92,7 @@ STEPS = {
         ("stage1", "level_shift",   5.0,  200.0, "float"),
         ("bias",   "drop",          2500.0, 6000.0, "float"),
     ]),
-    2: dict(name="input stage", trials=40, params=[
+    2: dict(name="input stage", trials=96, params=[
         ("tail",   "stage1_units",  36,   80,   "even"),
         ("stage1", "load",          150.0, 400.0, "float"),
         ("stage1", "degeneration",  15.0, 45.0, "float"),
@@ -102,14 +102,14 @@ STEPS = {
         ("bias",   "drop",          2500.0, 6000.0, "float"),
         ("bias",   "base",          1000.0, 4000.0, "float"),
     ]),
-    3: dict(name="bias and coupling", trials=20, params=[
+    3: dict(name="bias and coupling", trials=24, params=[
         ("tail",     "l",           0.5,  1.5,  "grid"),
         ("coupling", "input",       2e-12, 6e-12, "float"),
         ("coupling", "output",      6e-12, 16e-12, "float"),
         ("coupling", "bias",        1e-12, 4e-12, "float"),
         ("coupling", "supply",      10e-12, 40e-12, "float"),
     ]),
-    4: dict(name="chain", trials=24, params=None),
+    4: dict(name="chain", trials=48, params=None),
 }
 CHAIN_SPREAD   = 0.2          # of each value, step 4
 GRID           = 0.05         # um, mirror unit length
@@ -379,7 +379,7 @@ def sampler_for(kind, seed):
     if kind == "random":
         return optuna.samplers.RandomSampler(seed=seed)
     return optuna.samplers.TPESampler(seed=seed, constraints_func=constraints,
-                                      n_startup_trials=8, multivariate=True)
+                                      n_startup_trials=16, multivariate=True)
 
 
 def objective_for(step, base, params, out, corners, law_limit, hold_spread):
