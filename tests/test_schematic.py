@@ -95,8 +95,11 @@ def test_only_the_output_stage_falls_short(written):
 # ------------------------------------------------------------------------------
 
 def test_currents_follow_the_units():
-    amps = schematic.currents(schematic.load(SIZING))
-    assert amps["stage1"] == pytest.approx(5.2e-3)
+    sizing = schematic.load(SIZING)
+    tail = dict(sizing["tail"], reference=100e-6, stage1_units=50,
+                stage2_units=150, bias_units=2)
+    amps = schematic.currents(dict(sizing, tail=tail))
+    assert amps["stage1"] == pytest.approx(5.0e-3)
     assert amps["stage2"] == pytest.approx(15.0e-3)
     assert amps["bias"] == pytest.approx(0.2e-3)
 

@@ -80,17 +80,23 @@ FAILED         = 1e3         # violation of a trial that could not run
 # low, high, kind). Tail units are counted in reference units, and an
 # output unit of two 80 um fingers is two of them. Step 1 also moves the
 # level shift and the input bias drop, which set the output stage's base
-# level in place of the plan's ideal driver.
+# level in place of the plan's ideal driver. Its ranges are those where the
+# eps law and the vbc law can hold together at hot_low_r: eps under 1.6 %
+# needs about 9 mA a side, a load near 100 ohm and 6 ohm of degeneration or
+# more, and vbc at the peak then needs the output bases level with their
+# collectors, about 80 ohm of level shift on the first cut's stage 1 (driver
+# sizing record, section 2). A first run over wider ranges met neither law
+# with the other in 96 trials.
 
 STEPS = {
     1: dict(name="output stage", trials=96, params=[
-        ("tail",   "stage2_units",  120,  200, "even"),
-        ("stage2", "load",          60.0, 140.0, "float"),
-        ("stage2", "degeneration",  5.0,  20.0, "float"),
-        ("stage2", "devices",       2,    6,    "even"),
+        ("tail",   "stage2_units",  160,  200,  "even"),
+        ("stage2", "load",          80.0, 130.0, "float"),
+        ("stage2", "degeneration",  5.0,  12.0, "float"),
+        ("stage2", "devices",       4,    6,    "even"),
         ("stage2", "nx",            2,    4,    "even"),
-        ("stage1", "level_shift",   5.0,  200.0, "float"),
-        ("bias",   "drop",          2500.0, 6000.0, "float"),
+        ("stage1", "level_shift",   30.0, 140.0, "float"),
+        ("bias",   "drop",          3000.0, 5500.0, "float"),
     ]),
     2: dict(name="input stage", trials=96, params=[
         ("tail",   "stage1_units",  36,   80,   "even"),
@@ -453,6 +459,11 @@ def run_step(step, base, params, out, kind, seed, cores, law_limit, hold_spread)
     optuna.create_study(study_name=name, storage=storage, direction="minimize",
                         load_if_exists=True)
     trials = STEPS[step]["trials"]
+    study = optuna.load_study(study_name=name, storage=storage)
+    done = [t for t in study.get_trials(deepcopy=False)
+            if t.state == optuna.trial.TrialState.COMPLETE]
+    if len(done) >= trials:
+        return done
     arguments = [(step, base, params, out, kind, seed + worker_index,
                   storage_path, trials, law_limit, hold_spread)
                  for worker_index in range(cores)]
@@ -602,14 +613,14 @@ def attempts(sizing, out, corners, cores, units=(4, 8, 12)):
             folder.mkdir(parents=True, exist_ok=True)
             try:
                 shortfalls = len(build_netlist(case, folder))
-            except schematic.SizingError:
-                # Refused by the rating: drawn for what a device may carry
+            except (schematic.SizingError, ValueError):
+                # Refused by the rating or the ballast's geometry: drawn for what a device may carry
                 two = case["stage2"]
                 rated = laws.NPN_RATED_UNIT * two["nx"] * two["devices"]
                 try:
                     shortfalls = f"drawn for {rated * 1e3:.3g} mA a side, " \
                         f"{len(build_drawn_for(case, folder, rated))} parts short"
-                except schematic.SizingError as error:
+                except (schematic.SizingError, ValueError) as error:
                     refused[(label, kind)] = str(error)
                     continue
             for name in ("tt", BINDING):
@@ -668,15 +679,17 @@ def main(argv=None):
     parser.add_argument("--start", default=str(ROOT / "designs/driver/sizing.toml"))
     parser.add_argument("--out", required=True)
     parser.add_argument("--write", help="sizing file to write the result to")
+    parser.add_argument("--resume", action="store_true", help="keep the run "
+                        "folder and its journal, and run only the trials missing")
     parser.add_argument("--trials", type=int, help="trials of every step, in place "
                         "of each step's own count")
     args = parser.parse_args(argv)
     command = "python3 designs/driver/size.py " + " ".join(
         sys.argv[1:] if argv is None else argv)
     out = Path(args.out).resolve()
-    if out.exists():
+    if out.exists() and not args.resume:
         shutil.rmtree(out)
-    out.mkdir(parents=True)
+    out.mkdir(parents=True, exist_ok=True)
     runs.spice_init(out / "spiceinit")
     corners = runs.corners()
     base = schematic.load(args.start)
