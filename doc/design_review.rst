@@ -39,9 +39,10 @@ The findings are listed in the next table.
        (tone bench with its lead-in hold, the copy's netlist through
        ``signoff sim``). Halving the array lowers eps at tt and raises it by
        at most 0.06 points at the hot corners, so the first cut would not
-       catch the fault. Not
-       built yet: planned:fault:emitter_area_halved, which comes with the
-       sizing.
+       catch the fault. The entry emitter_area_halved of
+       signoff/driver.toml is built with the sizing, and the sized driver
+       does not catch it either, as its row in signoff/pending and the
+       driver sizing record, section 4, give.
    * - DR2
      - Direct coupling leaves the stage-2 base-collector junction forward
        biased at the record's peaks, and one mismatch sample saturates it.
@@ -56,10 +57,10 @@ The findings are listed in the next table.
        the rest point at five corners and ten samples on the schematic (the
        driver datasheet, section 4). The rows vbc_peak, with ten samples at
        tt and at slow_hot, and vbc_peak_corners hold the junction at the
-       record's peak power from the tone bench. The first cut misses both,
-       0.359 V at slow_hot sample 3 and 0.301 V to 0.324 V at the corners
-       (the driver datasheet, section 4). Not built yet:
-       planned:driver_sizing.
+       record's peak power from the tone bench. The sized driver meets
+       vbc_peak_corners, 0.274 V at slow_hot, and misses vbc_peak on 12 of
+       its 20 samples, 0.382 V at slow_hot sample 9, which stays listed (the
+       driver datasheet, section 4, and the driver sizing record).
    * - DR3
      - Compression and gain are worst at 125 C with low-resistance passives
        and a slow HBT, a corner outside the first set.
@@ -78,8 +79,9 @@ The findings are listed in the next table.
        of 4.5 dB, and noise_out and nf as sizing constraints from step 2.
      - Built: the noise bench with its attenuator comparison,
        tests/test_driver.py (test_noise_of_an_attenuator_in_closed_form), and
-       the rows noise_out and nf on the schematic. Not built yet:
-       planned:driver_sizing.
+       the rows noise_out and nf on the schematic, and the guarded rows of
+       designs/driver/size.py from its step 2 (the driver sizing record,
+       section 3).
    * - DR5
      - Transients with an extracted mirror of many fingers overrun the CI
        budget on two cores.

@@ -4,14 +4,15 @@ Two-stage HBT driver
 
 The driver is a two-stage inductorless differential class-A amplifier for a
 64-QAM transmit path, built only from Kemlay primitives. This datasheet
-describes its first cut (Kemlay architecture, section 3.2) at schematic
+describes it as sized stage by stage over the five corners (Kemlay
+architecture, section 3.3, and the driver sizing record) at schematic
 level. The layout is not built yet, so no figure here includes extraction.
 
 The netlist netlists/driver/driver.spice is written by
 designs/driver/schematic.py from designs/driver/sizing.toml alone. ``make
 build`` writes it again into build/driver, and the sign-off holds the
 committed copy to it. The figures of sections 3 to 6 come from one run of
-``signoff run signoff/driver.toml`` on that netlist at commit 3d724af, at the
+``signoff run signoff/driver.toml`` on that netlist at commit 549ceec, at the
 five corners of the specification and with ten fixed-seed mismatch samples
 where a row asks for them. The corner table and the plots are written by
 ``make doc`` from that run.
@@ -23,7 +24,7 @@ where a row asks for them. The corner table and the plots are written by
 -----------
 
 Two emitter-coupled pairs stand in cascade. The input reaches the stage-1
-bases through coupling capacitors. Stage 1 is an hbt_array pair of four
+bases through coupling capacitors. Stage 1 is an hbt_array pair of six
 npn13G2 a side, each with its own rppd ballast, so that the parallel ballast
 of a side is its degeneration. Its rppd loads hang from a level-shift
 resistor that carries the whole stage-1 current from VCC and lowers both
@@ -32,13 +33,13 @@ directly. Stage 2 is a second hbt_array pair with rppd loads from VCC, and
 its collectors drive the 50 ohm loads through coupling capacitors.
 
 Both tails and the input bias come from one bias_mirror of sg13_hv_nmos,
-fed by IREF into a reference unit of two 40 um fingers, 80/1 um. Its output
-units have two 80 um fingers each, twice the reference's width, which halves
-the MOS count of the transient benches (Kemlay architecture, section 5).
-Counted in reference units, the outputs hold 52 for stage 1, 150 for stage 2
-and 2 for the input bias. An 80 um finger carries 4.5 % less current per um
-than a 40 um one at tt (benches/cases/hv_finger_width.sp), so the counts
-keep the first cut's 5.0 mA and 14.4 mA. The bias copy
+fed by IREF into a reference unit of two 52 um fingers, 104/1.3 um. Its
+output units have two 104 um fingers each, twice the reference's width,
+which halves the MOS count of the transient benches (Kemlay architecture,
+section 5). Counted in reference units, the outputs hold 42 for stage 1, 194
+for stage 2 and 2 for the input bias. A finger twice as wide carries about
+4.5 % less current per um at tt (benches/cases/hv_finger_width.sp), which
+the sizing's counts include. The bias copy
 pulls its current through a resistor from VCC, so that the input common mode
 sits a drop below VCC proportional to IREF, decoupled to VSS and fed to each
 base through a bias resistor (review of the changed plan, C1). A capacitor
@@ -56,11 +57,8 @@ stage's degeneration times its devices a side.
 
 .. include:: figures/driver_parts.rst
 
-The output stage's array falls short of its current rating. Its 1.875 mA a
-device, the 150 reference units over eight devices, exceeds the 1.749 mA
-that the ten collector contacts of an Nx=2 npn13G2 carry at 125 C, by 7 %.
-The netlist is written all the same, and the miss stands in signoff/pending
-under current:driver_stage2 for the sizing to close.
+Every part meets its current rating. The output stage's six Nx=4 devices a
+side carry about 1.6 mA each.
 
 2. Ports
 ========
@@ -89,10 +87,10 @@ corner without mismatch are given in the next table.
 
 .. include:: figures/driver_corners.rst
 
-With ten mismatch samples at tt, the transducer gain spans 24.50 dB to
-24.71 dB and the supply current 19.36 mA to 19.77 mA. Against the
-specification's binding rows, the schematic meets gain, idd, noise_out, nf
-and evm at every corner, and eps at every corner but hot_low_r (section 6).
+With ten mismatch samples at tt, the transducer gain spans 24.37 dB to
+24.71 dB and the supply current 22.94 mA to 23.32 mA. Against the
+specification's binding rows, the schematic meets gain, idd, noise_out, nf,
+evm and eps at every corner (section 6).
 The stretch rows for the -3 dB bandwidth and for the index at 0 dBm are
 missed at every corner, and the stretch noise figure of 4 dB is met.
 
@@ -122,18 +120,18 @@ rest. That disagreement with the specification is listed in signoff/pending
 under kit:sg13_hv_nmos_vdb_max.
 
 The dc bench holds the rest point at five corners with ten samples at each.
-Over those 50 runs the largest Vce is 0.929 V at fast_cold sample 3 and the
-largest forward base-collector voltage 0.075 V at cold_high_r sample 7. The
-least headroom above saturation is 0.586 V for the stage-1 tail and 0.504 V
-for the stage-2 tail, at slow_hot samples 6 and 9.
+Over those 50 runs the largest Vce is 0.995 V at cold_high_r sample 9 and the
+largest forward base-collector voltage 0.194 V at cold_high_r sample 8. The
+least headroom above saturation is 0.603 V for the stage-1 tail and 0.384 V
+for the stage-2 tail, at slow_hot samples 3 and 8.
 
 At the drive that delivers the QAM record's peak envelope power, -1.40 dBm,
-the tone bench holds every HBT carrying current to BVCEO, with 1.126 V at
-fast_cold. The stage-2 base-collector junction is forward biased there by
-more than the 0.3 V of the row vbc_peak at every corner, and by 0.314 V to
-0.359 V on the ten samples at tt and at slow_hot, the most at slow_hot
-sample 3. Direct coupling sets that junction (design review, DR2), and the
-miss is listed in signoff/pending for the sizing.
+the tone bench holds every HBT carrying current to BVCEO, with 1.106 V at
+cold_high_r. The stage-2 base-collector junction is forward biased there by
+0.264 V to 0.274 V at the five corners, inside the 0.3 V of the row, but by
+0.276 V to 0.382 V on the ten samples at tt and at slow_hot, the most at
+slow_hot sample 9, 12 of them over. Direct coupling sets that junction
+(design review, DR2), and the miss is listed in signoff/pending.
 
 The power_up bench sweeps IREF from 1 uA to 100 uA in steps of 1 uA at the
 corner's supply and again at 2.625 V. It runs IREF = 0 on its own, at the
@@ -143,7 +141,7 @@ Every figure stays inside its rating at every corner. With the input
 bias proportional to IREF, the largest Vce while carrying current is that of
 the full IREF, as the corner table shows. With IREF off the largest voltage
 on an sg13_hv_nmos and on a cap_cmim is the whole 2.625 V, and no junction
-of an npn13G2 is reverse biased by more than 0.2 uV.
+of an npn13G2 is reverse biased by more than 0.5 uV.
 
 5. Stability
 ============
@@ -160,9 +158,10 @@ and gives the stage-1 bases a negative input resistance. The case deck
 benches/cases/stability_tail_capacitance.sp (``make cases``) shows it. On
 ideal tail sources the common mode holds 1.31 at tt, and with the 2.12 pF
 that the stage-1 tail output shows at 100 MHz it falls to -2.94, in a run of
-the deck at commit 3d724af. The row
-mu_min is listed in signoff/pending with its figures, for the sizing to
-close.
+the deck at commit 3d724af. None of
+the common-mode levers of Kemlay architecture, section 3.1, lifts the
+factor above 1 (driver sizing record, section 1), and the row mu_min is
+listed in signoff/pending with its figures.
 
 6. Compression and EVM
 ======================
@@ -171,17 +170,17 @@ The compression index is eps = abs(H - Hhat) / abs(H) of the second
 reference, "A computationally efficient approach for the design of RF power
 amplifiers", section "Power amplifier design", with H the small-signal gain
 and Hhat the first-harmonic gain at the drive that delivers -5 dBm. The
-first cut meets the row eps on its ten samples at tt, 1.626 % to 1.727 %, and
-at four corners. At hot_low_r it gives 2.289 %, against the 2.27 % that the
-plan's study found there (Kemlay architecture, section 3.2). The compression
-is AM/AM, with the phase within 0.13 degree at every corner. At 0 dBm the
-index is 5.29 % to 9.61 %, over the 5 % of the stretch row.
+sized driver meets the row eps on its ten samples at tt, 1.015 % to
+1.099 %, and at every corner, the most 1.560 % at hot_low_r, where the first
+cut gave 2.289 %. The compression is AM/AM, with the phase within 0.06 degree
+at every corner. At 0 dBm the index is 2.82 % to 5.90 %, over the 5 % of the
+stretch row at hot_low_r alone.
 
 The qam bench measures the gain at 12 drive levels and passes the record
-through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.364 %
-to 0.660 %, the most at hot_low_r, inside the row's 1.0 %. The record's peak
-lies 6.60 dB above its mean, and there the gain has fallen by 0.28 dB to
-0.49 dB. The curves and the constellation at tt are shown below.
+through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.219 %
+to 0.444 %, the most at hot_low_r, inside the row's 1.0 %. The record's peak
+lies 6.60 dB above its mean, and there the gain has fallen by 0.16 dB to
+0.33 dB. The curves and the constellation at tt are shown below.
 
 .. image:: pictures/driver_am_am.png
 
@@ -191,14 +190,15 @@ lies 6.60 dB above its mean, and there the gain has fallen by 0.28 dB to
 
 The EVM of the curves is compared with a transistor-level transient of the
 modulated carrier on the schematic at tt, on a record of 16 symbols with a
-filter span of 6 symbols, at a drive whose peak reaches 0.078 V of source
+filter span of 6 symbols, at a drive whose peak reaches 0.098 V of source
 (tests/test_tone.py, test_evm_of_the_transient_agrees_with_the_curves). Both
 paths are demodulated by the same code, the model being fed with the
 transient's own source envelope, and the transient's group delay is taken
 out by the receiver's timing before the one gain correction. In a run of
 that test with the curves' transients held at IREF in their lead-in
-(section 7), the transient gave 3.157 % and the curves 3.230 %, and the two
-sets of symbols lie 0.132 % apart, a twenty-fourth of the EVM. The test
+(section 7) on the sized driver, the transient gave 3.267 % and the curves
+3.330 %, and the two sets of symbols lie 0.221 % apart, a fifteenth of the
+EVM. The test
 holds them within 10 % of each other and within a quarter of the EVM symbol
 by symbol. That bound catches a factor of two in either figure, while
 leaving room for the memory of the bias network and of IREF, which the
@@ -225,8 +225,8 @@ writes from the module.
 .. include:: figures/tone_settings.rst
 
 The slow component of a tone transient is the tail mirror's reference
-node, IREF. It carries about 97 pF of gates on the 0.93 kohm of the reference
-unit, a time constant of 90 ns, as an .ac run of that node at tt shows with
+node, IREF. On the first cut it carried about 97 pF of gates on the
+0.93 kohm of the reference unit, a time constant of 90 ns, as an .ac run of that node at tt shows with
 its pole at 1.77 MHz. When the drive sets in, the mean of the stage-2 tail
 rises by about 1.7 mV at tt, and 7.2 % of a step there reaches IREF through
 the gate-drain capacitance of the tail units. Left alone, IREF still stood

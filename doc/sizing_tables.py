@@ -39,12 +39,19 @@ def read(path):
     return record
 
 
-def shown(value, form="{:.4g}"):
+def shown(value, form="{:.4g}", missing="not run"):
     if value is None:
-        return "not run"
+        return missing
     if isinstance(value, str):
         return value
     return form.format(value)
+
+
+def drawn(entry, kind, corner):
+    """An attempt's eps, or why its array could not be drawn."""
+    if f"{kind}_refused" in entry:
+        return "not drawable"
+    return shown(entry.get(f"{kind}_{corner}_eps_pct"), "{:.3f}")
 
 
 def table(header, rows):
@@ -104,11 +111,9 @@ def attempts(record):
     rows = []
     for label, entry in record.get("attempts", {}).items():
         two = entry["stage2"]
-        rows.append([label, f"{two['devices']} x Nx={two['nx']}",
-                     shown(entry.get("full_tt_eps_pct", entry.get("full_refused")), "{:.3f}"),
-                     shown(entry.get("full_hot_low_r_eps_pct"), "{:.3f}"),
-                     shown(entry.get("halved_tt_eps_pct", entry.get("halved_refused")), "{:.3f}"),
-                     shown(entry.get("halved_hot_low_r_eps_pct"), "{:.3f}")])
+        rows.append([label.replace("_", " "), f"{two['devices']} x Nx={two['nx']}",
+                     drawn(entry, "full", "tt"), drawn(entry, "full", "hot_low_r"),
+                     drawn(entry, "halved", "tt"), drawn(entry, "halved", "hot_low_r")])
     return table(["Attempt", "Output array a side", "eps tt %", "eps hot_low_r %",
                   "halved tt %", "halved hot_low_r %"], rows)
 
@@ -117,12 +122,12 @@ def comparison(tpe, random):
     rows = []
     for n in sorted(tpe["steps"], key=int):
         a, b = tpe["steps"][n], random["steps"].get(n)
-        rows.append([n, str(a["trials"]), shown(a["first_feasible_trial"]),
-                     shown(None if b is None else b["first_feasible_trial"]),
+        rows.append([n, str(a["trials"]), shown(a["first_feasible_trial"], missing="none"),
+                     shown(None if b is None else b["first_feasible_trial"], missing="none"),
                      shown(a["figures"].get("noise_max_nv"), "{:.2f}"),
                      shown(None if b is None else b["figures"].get("noise_max_nv"), "{:.2f}")])
     return table(["Step", "Trials", "First feasible, TPE", "First feasible, random",
-                  "Best noise TPE", "Best noise random"], rows)
+                  "Noise of best trial, TPE", "Noise of best trial, random"], rows)
 
 
 def main(argv=None):

@@ -20,7 +20,6 @@ LIMITS    = ROOT / "signoff" / "driver.limits.toml"
 DECKS     = ROOT / "benches" / "driver"
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED   = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\s*$", re.I)
-FAULTS    = ("simulation(s) aborted", "timestep too small", "no such vector")
 DECK_RUNS = ("dc", "power_up", "ac", "noise", "stability")
 
 
@@ -123,12 +122,10 @@ def deck(name, folder, corner, netlist, sample=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    faults = [line for line in log.splitlines()
-              if line.lower().lstrip().startswith("error")
-              or any(words in line.lower() for words in FAULTS)]
+    faults = tone.failures(log)
     if result.returncode != 0 or faults:
         raise RunError(f"{name} at {corner['name']}: ngspice exit {result.returncode}"
-                       + (f", {faults[0].strip()}" if faults else ""))
+                       + (f", {faults[0]}" if faults else ""))
     figures = printed(log)
     if name == "noise":
         figures.update(measure.noise_figures(folder, float(corner["temp"]),

@@ -106,14 +106,19 @@ def run_deck(bench, name, template, **fields):
                             env=environment, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (bench.folder / f"{name}.log").write_text(log)
-    # A singular matrix is only a warning, on the way to gmin stepping
-    faults = [line for line in log.splitlines()
-              if line.lower().lstrip().startswith("error")
-              or any(words in line.lower() for words in FAULTS)]
+    faults = failures(log)
     if result.returncode != 0 or faults:
         raise ToneError(f"{deck.name}: ngspice exit {result.returncode}"
-                        + (f", {faults[0].strip()}" if faults else ""))
+                        + (f", {faults[0]}" if faults else ""))
     return log
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run. A singular matrix is only
+    a warning, on the way to gmin stepping."""
+    return [line.strip() for line in log.splitlines()
+            if line.lower().lstrip().startswith("error")
+            or any(words in line.lower() for words in FAULTS)]
 
 
 def on_grid(vectors, name, grid):

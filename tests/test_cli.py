@@ -2,6 +2,7 @@
 # test_cli.py : the kemlay command line
 # ==============================================================================
 
+import re
 import tomllib
 
 import pytest
@@ -61,10 +62,11 @@ def sets_file(folder, text):
 
 
 def sizing_copy(folder, old="", new=""):
+    """The sizing file with the first match of the pattern old replaced."""
     text = cli.SIZING.read_text()
-    assert old in text
+    assert re.search(old, text, re.M)
     path = folder / "sizing.toml"
-    path.write_text(text.replace(old, new))
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
     return path
 
 
@@ -92,7 +94,7 @@ def test_set_takes_the_geometry_the_driver_draws(tmp_path):
 
 
 def test_set_follows_the_sizing_file(tmp_path):
-    sizing = sizing_copy(tmp_path, "stage1_units    = 52", "stage1_units    = 60")
+    sizing = sizing_copy(tmp_path, r"^stage1_units .*$", "stage1_units    = 60")
     params = cli.load_sets(sets_file(tmp_path, TAIL), sizing)["tail"]
     assert params["ratios"].split(":")[:2] == ["1", "60"]
 
@@ -112,8 +114,8 @@ def test_bad_driver_sets_fail(tmp_path, text, message):
 
 @pytest.mark.parametrize("old, new, message", [
     (None, None, "No such file"),
-    ("[stage2]", "[stage2", "Expected"),
-    ("stage2_units    = 150", "", r"\[tail\] lacks \['stage2_units'\]"),
+    (r"^\[stage2\]", "[stage2", "Expected"),
+    (r"^stage2_units .*$", "", r"\[tail\] lacks \['stage2_units'\]"),
 ])
 def test_bad_sizing_fails(tmp_path, old, new, message):
     if old is None:

@@ -69,25 +69,19 @@ def test_tails_follow_the_mirror_units(written):
     folder, _ = written
     text = (folder / "driver.spice").read_text()
     counts = {k: len(re.findall(rf"^XMOUT{k}_\d+ ", text, re.M)) for k in (1, 2, 3)}
-    # Output units are twice the reference's width, 26, 75 and 1 of them
-    assert counts == {1: 26, 2: 75, 3: 1}
+    tail = schematic.load(SIZING)["tail"]
+    # Output units are twice the reference's width, so half as many
+    assert counts == {1: tail["stage1_units"] // 2, 2: tail["stage2_units"] // 2,
+                      3: tail["bias_units"] // 2}
 
 
 # ------------------------------------------------------------------------------
 # Current rating of the parts
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss current:driver_stage2 of signoff/"
-                   "pending: 1.875 mA a device on the 10 collector contacts of an Nx=2 "
-                   "npn13G2, rated 1.749 mA at 125 C")
 def test_every_part_meets_its_current_rating(written):
     _, shortfalls = written
     assert shortfalls == []
-
-
-def test_only_the_output_stage_falls_short(written):
-    _, shortfalls = written
-    assert shortfalls == ["driver_stage2"]
 
 
 # ------------------------------------------------------------------------------
@@ -106,10 +100,10 @@ def test_currents_follow_the_units():
 
 @pytest.mark.parametrize("edit", [
     lambda t: t.replace("[coupling]", "[couplings]"),
-    lambda t: t.replace("load            = 100.5", "loads           = 100.5"),
-    lambda t: t.replace("nx              = 2\n", ""),
+    lambda t: t.replace("load            =", "loads           =", 1),
+    lambda t: t.replace("nx              =", "# nx            =", 1),
     lambda t: t + "\n[extra]\nvalue = 1\n",
-    lambda t: t.replace("= 9.3", "= "),
+    lambda t: re.sub(r"^(degeneration *= ).*$", r"\1", t, count=1, flags=re.M),
 ])
 def test_garbled_sizing_is_refused(tmp_path, edit):
     path = tmp_path / "sizing.toml"
@@ -206,7 +200,7 @@ def test_a_missing_or_garbled_specification_fails(tmp_path, text):
 
 def test_a_reference_off_the_locked_iref_is_caught(tmp_path):
     path = tmp_path / "sizing.toml"
-    path.write_text(SIZING.read_text().replace("reference       = 100e-6",
-                                               "reference       = 101e-6"))
+    path.write_text(re.sub(r"^reference .*$", "reference       = 101e-6",
+                           SIZING.read_text(), count=1, flags=re.M))
     assert sizing_reference(path) != locked_irefs(LIMITS)["tt"]
 

@@ -365,11 +365,11 @@ def test_driver_index_floor_at_low_drive(tmp_path, monkeypatch):
 # symbols, on the driver schematic at tt. Both paths use the same record,
 # filter and demodulation, and the model takes the source's own envelope,
 # so the short span's ISI and the source's realisation cancel. The scale
-# puts the record's peak at 0.078 V of source, where the curves give about
-# 3 % of EVM, well above the floors of either path.
+# puts the record's peak at 0.098 V of source, where the curves of the sized
+# driver give about 3 % of EVM, well above the floors of either path.
 
-CROSS_TOP   = 0.10     # V, highest level of the curves
-CROSS_SCALE = 0.139    # of the record, about 3 % of EVM on the curves
+CROSS_TOP   = 0.12     # V, highest level of the curves
+CROSS_SCALE = 0.175    # of the record, about 3 % of EVM on the curves
 
 
 def test_evm_of_the_transient_agrees_with_the_curves(tmp_path, monkeypatch):

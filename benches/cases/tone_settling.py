@@ -8,56 +8,16 @@
 # SETTLED cycles without the hold, which settle the tail mirror's 90 ns
 # reference node. Header and start-up file as signoff writes them.
 
-import os
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kemlay import tone
+from kemlay import runs, tone
 
 ROOT     = Path(__file__).resolve().parent.parent.parent
-LIMITS   = ROOT / "signoff" / "driver.limits.toml"
 NETLIST  = ROOT / "netlists" / "driver" / "driver.spice"
 CORNERS  = ("tt", "hot_low_r")
-
-
-# ------------------------------------------------------------------------------
-# Run folders
-# ------------------------------------------------------------------------------
-
-def corner_of(name):
-    with open(LIMITS, "rb") as handle:
-        corners = {c["name"]: c for c in tomllib.load(handle)["corner"]}
-    if name not in corners:
-        raise SystemExit(f"tone_settling.py: no corner {name} in the limits")
-    return corners[name]
-
-
-def header(corner):
-    """Models, temperature and parameters of one corner, seed 1."""
-    models = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
-    process = corner["process"]
-    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}",
-                "RES": f"res_{corner.get('res', 'typ')}",
-                "CAP": f"cap_{corner.get('cap', 'typ')}",
-                "HBT": f"hbt_{corner.get('hbt', 'typ')}",
-                "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
-    lines = [f".lib {models}/corner{name}.lib {section}"
-             for name, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib", ".option seed=1",
-              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner["params"].items()]
-    return "\n".join(lines) + "\n"
-
-
-def spice_init(folder):
-    """One thread and the kit's compiled models, as signoff starts ngspice."""
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -65,10 +25,10 @@ def spice_init(folder):
 # ------------------------------------------------------------------------------
 
 def compare(name, out):
-    corner = corner_of(name)
+    corner = runs.corners()[name]
     folder = out / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner))
+    (folder / "header.spice").write_text(runs.header(corner))
     shutil.copy(NETLIST, folder / "cells.spice")
     params = corner["params"]
     bench = tone.Bench(folder, folder / "header.spice", folder / "cells.spice",
@@ -97,9 +57,7 @@ def main(argv):
         return 2
     out = Path(argv[0]).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    spice_init(out)
-    os.environ["SPICE_USERINIT_DIR"] = str(out)
-    os.environ["PDK"] = "ihp-sg13g2"
+    runs.spice_init(out)
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(compare, name, out) for name in CORNERS]
         figures = [run.result() for run in runs]
