@@ -122,15 +122,14 @@ is given in the next table. hbt_array_min has one device and no spread.
 
 .. include:: figures/hbt_current_spread.rst
 
-The driver's pairs carry their rows of their own. hbt_array_stage1 is the
-first stage, drawn from the driver's sizing file as the driver's schematic
-draws it, so that it follows the sizing. hbt_array_output is the output
-pair, four devices of nx = 3 a side at 8 mA a side with 37.0 ohm of ballast
-a device. It keeps these sizes of its own, because the sizing's stage 2
-falls short of its current rating and the library refuses such a set. Their
-ballast drops hold the kit's area mismatch less well than the other sets,
-and both rows are missed, as the next tables show. The ballast is the
-driver's degeneration, which its sizing sets, so both misses stand in
+The driver's pairs carry their rows of their own. hbt_array_stage1 and
+hbt_array_output are the first and the output stage, drawn from the
+driver's sizing file as the driver's schematic draws them, so that they
+follow the sizing. Their ballast drops hold the kit's area mismatch less
+well than the other sets, and both rows are missed, as the next tables
+show. The ballast is the driver's degeneration, and the closed forms of the
+driver sizing record, section 2, show that the ballast these rows need
+costs more gain than the driver has, so both misses stand in
 signoff/pending.
 
 .. include:: figures/hbt_output_spread.rst

@@ -15,8 +15,8 @@ hbt_array_offgrid_2            71  C              1.7 mA               100 %
 hbt_array_offgrid_3           465  RA1            0.699 mA             100 %
 hbt_array_offgrid_4           232  R1             0.175 mA             100 %
 hbt_array_offgrid_5           209  CA             2.55 mA              100 %
-hbt_array_output              145  EA             4.08 mA              100 %
-hbt_array_stage1              141  EA             1.02 mA              100 %
+hbt_array_output              209  CA             4.85 mA              100 %
+hbt_array_stage1              205  EA             1.07 mA              100 %
 bias_mirror_1_4                34  OUT1           0.2 mA                86 %
 bias_mirror_1_10_40            48  OUT2           4 mA                 100 %
 bias_mirror_pn                 35  OUT1           0.2 mA                86 %
@@ -25,7 +25,7 @@ bias_mirror_contbar_2          97  OUT2           0.275 mA              39 %
 bias_mirror_contbar_3          50  OUT1           0.15 mA               21 %
 bias_mirror_riser_1            46  OUT2           0.0129 mA              6 %
 bias_mirror_riser_2            75  OUT3           1.36 mA              100 %
-bias_mirror_tail               48  OUT2           16 mA                100 %
+bias_mirror_tail               54  OUT2           9.8 mA               100 %
 resistor_array_min             12  R1_1           0.1 mA                57 %
 resistor_array_large           82  A              0.2 mA                29 %
 resistor_array_pair            81  A1             0.2 mA                29 %

@@ -3,27 +3,27 @@
 ==========================================  ===========  ===========  ===========  ===========  ===========  ========
 Figure                                      tt           slow_hot     fast_cold    hot_low_r    cold_high_r  Unit
 ==========================================  ===========  ===========  ===========  ===========  ===========  ========
-Transducer gain at f0                       24.7         22.79        26.15        22.05        26.76        dB
--3 dB bandwidth                             6.487        5.808        7.356        6.42         6.59         GHz
-Supply current                              19.73        19.64        20.03        19.87        19.74        mA
-Output noise at f0                          15.58        15.07        15.67        13.75        16.98        nV/rtHz
-Noise figure at f0                          2.965        3.354        2.659        3.29         2.754        dB
-Least mu, differential                      1.304        1.369        1.24         1.244        1.364        -
-Least mu, common mode                       -2.707       -2.403       -3.086       -2.942       -2.492       -
-Largest Vce at rest                         0.856        0.7894       0.8991       0.7981       0.8904       V
-Largest forward Vbc at rest                 0.04514      0.01914      0.05882      0.01114      0.05831      V
-Stage-1 tail above saturation               0.8113       0.6046       0.9774       0.7454       0.8518       V
-Stage-2 tail above saturation               0.6839       0.5081       0.8536       0.6403       0.7267       V
-Largest Vce carrying current, power-up      0.8561       0.7898       0.8991       0.7988       0.8904       V
+Transducer gain at f0                       24.68        22.23        26.52        22.23        26.45        dB
+-3 dB bandwidth                             4.051        3.889        4.282        4.053        4.067        GHz
+Supply current                              23.14        23.05        23.42        23.31        23.1         mA
+Output noise at f0                          16.18        14.73        17.03        14.52        17.19        nV/rtHz
+Noise figure at f0                          3.322        3.723        3.02         3.596        3.17         dB
+Least mu, differential                      1.415        1.461        1.36         1.41         1.332        -
+Least mu, common mode                       -2.417       -2.101       -2.609       -2.332       -2.31        -
+Largest Vce at rest                         0.8291       0.7583       0.8781       0.7614       0.874        V
+Largest forward Vbc at rest                 0.159        0.1388       0.1565       0.1233       0.1768       V
+Stage-1 tail above saturation               0.8046       0.6153       0.9675       0.7602       0.8349       V
+Stage-2 tail above saturation               0.5841       0.3982       0.7616       0.5595       0.6077       V
+Largest Vce carrying current, power-up      0.8291       0.7583       0.8781       0.7614       0.874        V
 Largest sg13_hv_nmos voltage, power-up      2.617        2.616        2.618        2.618        2.616        V
-Compression index at -5 dBm                 1.635        1.93         1.506        2.289        1.243        %
-Gain change at -5 dBm                       -0.1431      -0.1682      -0.1316      -0.2007      -0.1086      dB
-Phase change at -5 dBm                      0.02832      -0.1232      0.04385      -0.09284     0.03203      deg
-Small-signal gain, transient                24.7         22.78        26.15        22.05        26.76        dB
-Largest forward Vbc at the record's peak    0.3141       0.3244       0.3009       0.3164       0.3092       V
-Largest Vce at the record's peak            1.083        1.018        1.126        1.02         1.124        V
-Compression index at 0 dBm                  6.943        7.834        6.616        9.613        5.292        %
-EVM at -8 dBm average                       0.4749       0.5568       0.4412       0.6599       0.3639       %
-AM/AM at the record's peak                  -0.361       -0.4138      -0.338       -0.4938      -0.2778      dB
-AM/PM at the record's peak                  0.07669      -0.2693      0.1209       -0.2011      0.08696      deg
+Compression index at -5 dBm                 1.042        1.332        0.9355       1.56         0.7593       %
+Gain change at -5 dBm                       -0.09082     -0.1162      -0.08121     -0.1364      -0.06594     dB
+Phase change at -5 dBm                      0.03472      -0.0532      0.05483      -0.03118     0.03872      deg
+Small-signal gain, transient                24.66        22.21        26.51        22.21        26.44        dB
+Largest forward Vbc at the record's peak    0.2715       0.2738       0.2644       0.2696       0.2694       V
+Largest Vce at the record's peak            1.056        0.9861       1.105        0.9831       1.106        V
+Compression index at 0 dBm                  3.836        4.946        3.539        5.905        2.818        %
+EVM at -8 dBm average                       0.2975       0.3802       0.2698       0.4435       0.2192       %
+AM/AM at the record's peak                  -0.2201      -0.2824      -0.2001      -0.3299      -0.1616      dB
+AM/PM at the record's peak                  0.08882      -0.1554      0.1406       -0.1005      0.09898      deg
 ==========================================  ===========  ===========  ===========  ===========  ===========  ========

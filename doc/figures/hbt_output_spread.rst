@@ -5,5 +5,5 @@ Worst figures of bench spread_output in ``signoff run signoff/primitives.toml``.
 =====================  ========  ======================
 Set                    Worst     Where
 =====================  ========  ======================
-hbt_array_output         19.4 %  hot_low_r sample 5
+hbt_array_output         19.3 %  hot_low_r sample 10
 =====================  ========  ======================

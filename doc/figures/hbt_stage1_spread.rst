@@ -5,5 +5,5 @@ Worst figures of bench spread_stage1 in ``signoff run signoff/primitives.toml``.
 =====================  ========  ======================
 Set                    Worst     Where
 =====================  ========  ======================
-hbt_array_stage1         19.8 %  hot_low_r sample 8
+hbt_array_stage1         18.6 %  hot_low_r sample 9
 =====================  ========  ======================

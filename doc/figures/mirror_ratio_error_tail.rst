@@ -5,5 +5,5 @@ Worst figures of bench mirror_tail in ``signoff run signoff/primitives.toml``.
 =====================  ========  ======================
 Set                    Worst     Where
 =====================  ========  ======================
-bias_mirror_tail         2.65 %  cold_high_r sample 4
+bias_mirror_tail         6.29 %  cold_high_r sample 9
 =====================  ========  ======================
