@@ -3,10 +3,13 @@ Driver sizing
 =============
 
 This record follows the sizing of the two-stage HBT driver from its first
-cut (Kemlay architecture, section 3.2) at schematic level. Each variant is
-the committed sizing with one section changed, written to a netlist by
-designs/driver/schematic.py and simulated by ``signoff sim`` with the
-driver's own benches, at one corner a run and without mismatch samples.
+cut (Kemlay architecture, section 3.2) at schematic level, first the
+common-mode levers tried on the first cut, then the closed forms, the four
+steps of the sizing script and the output arrays it tried. The lever
+variants of section 1 are the first cut's sizing with one section changed,
+written to a netlist by designs/driver/schematic.py and simulated by
+``signoff sim`` with the driver's own benches, at one corner a run and
+without mismatch samples.
 
 1. Common-mode levers
 =====================
