@@ -157,7 +157,12 @@ the bench at that point (tests/test_sizing.py). The peak base-collector
 voltage of the output devices is screened the same way, by their rest
 voltage plus the collector's swing at the record's peak and the base's
 swing, the collector's over the stage gain. On the step-1 trials of a first
-run that law stood within 10 mV of the tone bench, or above it.
+run that law stood within 10 mV of the tone bench, or above it. Both laws
+hold stage 2 alone, so they read low where stage 1 compresses as well. On
+the sized driver the eps law gave 1.385 % at hot_low_r against the bench's
+1.560 %. Where the bench reads above the law, the screen lets trials
+through to the tone run that the bench then refuses, which costs CPU time
+and no design.
 
 3. Steps
 ========
