@@ -77,12 +77,18 @@ def draw(primitive, params, folder, command):
 # A set that names a part of the driver takes the geometry that the driver's
 # schematic script chooses for it, so that one code path sizes both.
 
-def driver_parts(sizing):
-    """The driver's schematic script and its parts by name, each a primitive
-    and the parameters that the sizing file gives it."""
+def driver_schematic():
+    """The driver's schematic script as a module."""
     spec = importlib.util.spec_from_file_location("driver_schematic", SCHEMATIC)
     schematic = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(schematic)
+    return schematic
+
+
+def driver_parts(sizing):
+    """The driver's schematic script and its parts by name, each a primitive
+    and the parameters that the sizing file gives it."""
+    schematic = driver_schematic()
     try:
         loaded = schematic.load(sizing)
     except OSError as error:

@@ -24,19 +24,13 @@ from optuna.storages.journal import JournalFileBackend
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kemlay import measure, qam, runs, tone  # noqa: E402
+from kemlay import cli, measure, qam, runs, tone  # noqa: E402
 
-
-def load_module(name):
-    spec = importlib.util.spec_from_file_location(
-        f"driver_{name}", Path(__file__).resolve().parent / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-schematic = load_module("schematic")
-laws = load_module("laws")
+schematic = cli.driver_schematic()
+spec = importlib.util.spec_from_file_location(
+    "driver_laws", Path(__file__).resolve().parent / "laws.py")
+laws = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(laws)
 
 CORNERS    = ("hot_low_r", "slow_hot", "tt", "fast_cold", "cold_high_r")
 BINDING    = "hot_low_r"
@@ -145,16 +139,10 @@ def suggest(trial, params, base):
 
 
 def tidy(sizing):
-    """Finger widths follow l at the first cut's W/L, and a capacitance
-    too small to draw is no network."""
+    """Finger widths follow l at the first cut's W/L."""
     tail = sizing["tail"]
     tail["finger_w"] = round(40.0 * tail["l"], 3)
     tail["output_finger_w"] = round(80.0 * tail["l"], 3)
-    common = sizing["common"]
-    if common["capacitance"] < 0.5e-12:
-        common["capacitance"], common["damper"] = 0.0, 0.0
-    elif common["damper"] < 2.0:
-        common["damper"] = 0.0
     return sizing
 
 
@@ -183,21 +171,23 @@ def chain_params(best):
 # Evaluation of a trial
 # ------------------------------------------------------------------------------
 
-def side_current(folder, stage):
-    """Collector current a side of a stage at the dc run's operating point."""
+def output_stage(folder):
+    """The output devices, their vectors at the dc run's operating point,
+    and their collector current a side."""
     devices = measure.run_devices(folder)
     vectors = measure.read_raw(folder / "dc.raw")
     found = [d for d in devices if d.model == "npn13g2"
-             and d.path.startswith(f"xdut.{stage}.")]
+             and d.path.startswith("xdut.xstage2.")]
     if not found:
-        raise runs.RunError(f"no npn13G2 under {stage}")
-    return sum(measure.collector_current(vectors, d, 0) for d in found) / 2
+        raise runs.RunError("no npn13G2 under xstage2")
+    current = sum(measure.collector_current(vectors, d, 0) for d in found) / 2
+    return found, vectors, current
 
 
 def law_at(folder, sizing, corner):
     """eps of stage 2 by the law, at a corner's dc operating point."""
     two = sizing["stage2"]
-    current = side_current(folder, "xstage2")
+    _, _, current = output_stage(folder)
     params = corner["params"]
     peak = laws.signal_current(params["pout_tone_dbm"], two["load"], params["rload"])
     return laws.eps_law_pct(current, peak, two["degeneration"], corner["temp"])
@@ -206,15 +196,9 @@ def law_at(folder, sizing, corner):
 def vbc_law_at(folder, sizing, corner, peak_dbm):
     """vbc at the record's peak power by the law, from the rest point of
     the output devices at a corner's dc run."""
-    devices = measure.run_devices(folder)
-    vectors = measure.read_raw(folder / "dc.raw")
-    found = [d for d in devices if d.model == "npn13g2"
-             and d.path.startswith("xdut.xstage2.")]
-    if not found:
-        raise runs.RunError("no npn13G2 under xstage2")
+    found, vectors, current = output_stage(folder)
     at = lambda device, terminal: measure.voltage(vectors, device.terminals[terminal], 0)
     rest = max(at(d, "b") - at(d, "c") for d in found)
-    current = sum(measure.collector_current(vectors, d, 0) for d in found) / 2
     two, rload = sizing["stage2"], corner["params"]["rload"]
     gain = laws.stage_gain(current, laws.side_emitter_ohms(
         two["degeneration"], two["devices"], two["nx"]),
@@ -239,7 +223,7 @@ def spreads(sizing, corner):
     return found
 
 
-def evaluate(sizing, folder, step, corners, law_limit, tones=True):
+def evaluate(sizing, folder, step, corners, law_limit):
     """Figures of a sizing at the five corners and its guarded rows."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.json").write_text(json.dumps(sizing, indent=1))
@@ -260,7 +244,7 @@ def evaluate(sizing, folder, step, corners, law_limit, tones=True):
     figures["law_pct"] = law_at(folder / f"dc_{BINDING}", sizing, corners[BINDING])
     rows = held(step, guarded(figures, decks, gain_min(step)))
     others = [v for k, v in rows.items() if k not in ("eps", "vbc_peak", "vce_peak")]
-    if tones and figures["law_pct"] <= law_limit and not any(v > 0 for v in others):
+    if figures["law_pct"] <= law_limit and not any(v > 0 for v in others):
         for name in CORNERS:
             found = runs.tone_bench(folder / f"tone_{name}", corners[name], netlist)
             for key in ("eps_pct", "vbc_peak_v", "vce_peak_v", "gain_db"):
