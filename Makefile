@@ -30,6 +30,7 @@ build: | $(VENV)/installed
 	rm -rf $(BUILD) $(DRIVER)
 	$(PYTHON) -m kemlay.cli build designs/primitives/cells.toml -o $(BUILD)
 	$(PYTHON) designs/driver/schematic.py designs/driver/sizing.toml -o $(DRIVER)
+	$(PYTHON) designs/driver/layout.py designs/driver/sizing.toml -o $(DRIVER)
 
 # Committed schematic netlists, held equal to the built ones by [[rebuilt]]
 netlists: build

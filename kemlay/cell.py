@@ -51,6 +51,17 @@ class Device:
 
 
 @dataclass
+class Instance:
+    """A Kemlay cell placed in a larger one, its ports in the larger
+    cell's coordinates."""
+    label:  str
+    cell:   object
+    trans:  db.DTrans
+    box:    db.DBox
+    ports:  dict
+
+
+@dataclass
 class Placed:
     """A PCell instance with its terminals in the cell's coordinates."""
     instance:   db.Instance
@@ -161,6 +172,31 @@ class Cell:
             raise tech.KitError(f"{tech.LIBRARY} has no PCell {pcell}")
         instance = self.top.insert(db.DCellInstArray(variant.cell_index(), trans))
         return instance
+
+    def place(self, label, child, rotation, x, y):
+        """A finished cell copied in with its lower left at (x, y) after the
+        rotation, one of db.DTrans.R0 to db.DTrans.R270; its ports and rated
+        conductors join this cell's, named under the label."""
+        child.check_ports()
+        turned = child.bbox().transformed(rotation)
+        trans = db.DTrans(db.DVector(tech.snap(x - turned.left),
+                                     tech.snap(y - turned.bottom))) * rotation
+        copy = self.layout.create_cell(child.name)
+        copy.copy_tree(child.top)
+        self.top.insert(db.DCellInstArray(copy.cell_index(), trans))
+        swap = rotation.rot % 2 == 1
+        for conductor in child.conductors:
+            flow = conductor.flow
+            if swap and flow is not None:
+                flow = {"x": "y", "y": "x"}[flow]
+            self.conductors.append(Conductor(f"{label} {conductor.name}",
+                                             conductor.layers,
+                                             conductor.box.transformed(trans),
+                                             conductor.current, flow))
+        ports = {name: Port(name, port.metal, port.box.transformed(trans),
+                            port.side, port.pin.transformed(trans))
+                 for name, port in child.ports.items()}
+        return Instance(label, child, trans, child.bbox().transformed(trans), ports)
 
     def shapes_of(self, instance, layer):
         """Boxes of one layer of a placed PCell, in the cell's coordinates."""
