@@ -92,7 +92,7 @@ doc: | $(VENV)/installed $(VENV)/doc-installed
 	$(PYTHON) -m kemlay.datasheet tone doc/figures
 	$(PYTHON) -m kemlay.report build/signoff/primitives/spec $(BUILD)/current.txt doc/figures
 	$(PYTHON) -m kemlay.datasheet build/signoff/driver/spec $(DRIVER)/current.txt doc/figures
-	$(PYTHON) doc/pictures.py $(BUILD) doc/pictures
+	$(PYTHON) doc/pictures.py build doc/pictures
 	$(PYTHON) doc/driver_plots.py build/signoff/driver/spec/qam/tt doc/pictures
 	$(PYTHON) doc/sizing_tables.py designs/driver/sizing_record.json \
 	    designs/driver/sizing_random_record.json doc/figures
@@ -130,7 +130,8 @@ cases:
 # ------------------------------------------------------------------------------
 
 # One 48-cycle transient of the output pair on the tail mirror, both as the
-# sign-off extracts them with wire resistance
+# sign-off extracts them with wire resistance, and one of the whole driver
+# as its sign-off extracts it
 timing: build
 	signoff extract signoff/primitives.toml hbt_array_output bias_mirror_tail
 	mkdir -p build/timing
@@ -141,6 +142,13 @@ timing: build
 	    ngspice -b stage_transient.sp > stage_transient.log 2> time.txt
 	grep -E '^swing' build/timing/stage_transient.log
 	tail -n 1 build/timing/time.txt
+	signoff extract signoff/driver.toml driver
+	cp benches/timing/driver_transient.sp build/timing/
+	grep -c '^X' build/extracted/driver.spice
+	cd build/timing && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 /usr/bin/time -f 'cpu_seconds = %U' \
+	    ngspice -b driver_transient.sp > driver_transient.log 2> driver_time.txt
+	grep -E '^swing' build/timing/driver_transient.log
+	tail -n 1 build/timing/driver_time.txt
 
 # CPU seconds to draw, current-check and write every sign-off set and the
 # largest sets of the manual's ranges; a benchmark, never a gate

@@ -1,5 +1,5 @@
 # ==============================================================================
-# pictures.py : PNG views of built primitive layouts for the manual
+# pictures.py : PNG views of built layouts for the manual
 # ==============================================================================
 
 import os
@@ -8,12 +8,14 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-SETS   = ["hbt_array_pair", "bias_mirror_1_4", "resistor_array_pair",
-          "capacitor_array_pair"]
-SIZE   = (900, 600)
+SETS   = ["primitives/hbt_array_pair", "primitives/bias_mirror_1_4",
+          "primitives/resistor_array_pair", "primitives/capacitor_array_pair",
+          "driver/driver"]
+SIZE   = {"driver/driver": (1000, 1000)}
+PLAIN  = (900, 600)
 
 
-def draw(gds, png):
+def draw(gds, png, size=PLAIN):
     properties = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech"
                   / "klayout" / "tech" / "sg13g2.lyp")
     view = lay.LayoutView()
@@ -21,7 +23,7 @@ def draw(gds, png):
     view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), *SIZE)
+    view.save_image(str(png), *size)
 
 
 def main(argv=None):
@@ -36,7 +38,7 @@ def main(argv=None):
         if not gds.exists():
             print(f"pictures: {gds} is not built; run make build", file=sys.stderr)
             return 1
-        draw(gds, out / f"{name}.png")
+        draw(gds, out / f"{Path(name).name}.png", SIZE.get(name, PLAIN))
     return 0
 
 

@@ -97,7 +97,8 @@ def drawn_parts(sizing):
 def layout(sizing):
     cells, nets, amps = drawn_parts(sizing)
     if "Xcommon" in cells or "Xdamper" in cells:
-        raise LayoutError("the layout places no [common] network yet")
+        # No lever of the driver sizing record, section 1, was kept
+        raise LayoutError("the layout has no place for a [common] network")
     tail1, tail2, bias = amps["stage1"], amps["stage2"], amps["bias"]
     base = sizing["bias"]["base_current"]
     driver = Cell("driver", schematic.PORTS)
