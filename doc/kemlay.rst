@@ -163,8 +163,7 @@ and a Metal4 spine tie to REF at one point only, so that no drop of the
 reference current lies between two gates. Dummy gates end in poly heads
 below their run, contacted to the row bus. The units are named M<net>_<n>
 and the dummies MDUMMY_<n> in the netlist, counted along the rows from the
-lower left, and the driver's benches find the tail's first units by these
-names.
+lower left.
 
 .. image:: pictures/bias_mirror_1_4.png
 

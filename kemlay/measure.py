@@ -296,45 +296,104 @@ def rest_figures(devices, vectors):
 # ------------------------------------------------------------------------------
 # Tail headroom
 # ------------------------------------------------------------------------------
+# The deck's show prints three devices a block, each name cut to 21
+# characters. A model card inside a kit subcircuit is named by the instance
+# path and a colon, so the model line carries one character of the path more
+# than the device line, which tells xmout1_1 from xmout1_10 on the schematic.
 
-SHOW = re.compile(r"^\s*device\s+(.+?)\s*$")
-VDSS = re.compile(r"^\s*vdss\s+(\S+)\s*$")
+SHOW_ROW     = re.compile(r"^\s*(device|model|vdss)\s+(.+?)\s*$")
+NO_PARAMETER = "?????????"     # printed for a device without vdss, as rppd
+GROUND       = ("0", "gnd")
 
 
 def saturation_voltages(log):
-    """vdss of each device that the deck's show lines printed."""
-    found, device = {}, None
+    """(device, model, vdss) of each column of the deck's show, the two
+    names as ngspice cut them."""
+    columns, names, models = [], None, None
     for line in log.splitlines():
-        match = SHOW.match(line)
-        if match:
-            names = match.group(1).split()
-            device = names[0].lower() if len(names) == 1 else None
+        match = SHOW_ROW.match(line)
+        if not match:
             continue
-        match = VDSS.match(line)
-        if match and device:
+        kind, words = match.group(1), match.group(2).split()
+        if kind == "device":
+            if names is not None:
+                raise MeasureError(f"no vdss line for devices {' '.join(names)}")
+            names, models = [w.lower() for w in words], None
+            continue
+        if names is None:
+            raise MeasureError(f"{kind} line with no device line before it: {line!r}")
+        if len(words) != len(names):
+            raise MeasureError(f"{len(words)} values on the {kind} line of "
+                               f"{len(names)} devices: {line!r}")
+        if kind == "model":
+            if models is not None:
+                raise MeasureError(f"two model lines for devices {' '.join(names)}")
+            models = [w.lower() for w in words]
+            continue
+        if models is None:
+            raise MeasureError(f"no model line for devices {' '.join(names)}")
+        for name, model, text in zip(names, models, words):
+            if text == NO_PARAMETER:
+                continue
             try:
-                found[device] = float(match.group(1))
+                columns.append((name, model, float(text)))
             except ValueError:
-                raise MeasureError(f"unreadable vdss of {device}: {line!r}") from None
-            device = None
+                raise MeasureError(f"unreadable vdss of {name}: {line!r}") from None
+        names = None
+    if names is not None:
+        raise MeasureError(f"no vdss line for devices {' '.join(names)}")
+    if not columns:
+        raise MeasureError("the run printed no vdss")
+    return columns
+
+
+def agree(printed, full):
+    """Whether a cut name and a full one match over the shorter's length."""
+    return full.startswith(printed) or printed.startswith(full)
+
+
+def unit_saturation(columns, devices):
+    """vdss of each device path, each column matched to one device."""
+    found = {}
+    for name, model, value in columns:
+        matching = [d for d in devices if agree(name, f"n.{d.path}.")
+                    and agree(model, f"{d.path}:")]
+        if len(matching) != 1:
+            raise MeasureError(f"vdss of {name} ({model}) names "
+                               f"{len(matching)} devices of the run")
+        path = matching[0].path
+        if path in found:
+            raise MeasureError(f"the run printed two vdss of {path}")
+        found[path] = value
     return found
 
 
+def ends(device):
+    """Drain and source nodes in order, ground as 0."""
+    return sorted("0" if device.terminals[t] in GROUND else device.terminals[t]
+                  for t in ("d", "s"))
+
+
 def headroom(vectors, devices, saturation, output):
-    """Drain to source voltage above saturation of a mirror output's device."""
-    wanted = [d for d in devices if d.path.endswith(f".xmout{output}_1")]
-    if len(wanted) != 1:
-        raise MeasureError(f"{len(wanted)} first units of mirror output {output}")
-    device = wanted[0]
-    # ngspice's show cuts a long device name, so the name printed is a prefix
-    full = f"n.{device.path}.n{device.model}"
-    keys = [k for k in saturation if full.startswith(k)]
-    if len(keys) != 1:
-        raise MeasureError(f"the run printed {len(keys)} vdss of {device.path}")
-    key = keys[0]
-    vds = voltage(vectors, device.terminals["d"], 0) \
-        - voltage(vectors, device.terminals["s"], 0)
-    return vds - saturation[key]
+    """Drain to source voltage above saturation of a mirror output.
+
+    This is the least over every unit of the output, where the schematic
+    run used the output's first unit before. The extractor writes a finger's
+    drain and source in either order, so a unit between the tail net and
+    ground counts both ways round. PSP is symmetric and prints vdss of the
+    side that acts as drain, the same for both orders on the extracted tail
+    at tt."""
+    tail = f"xdut.tail{output}"
+    units = [d for d in devices if d.model == "sg13_hv_nmos"
+             and ends(d) == sorted([tail, "0"])]
+    if not units:
+        raise MeasureError(f"no sg13_hv_nmos from {tail} to ground")
+    missing = [d.path for d in units if d.path not in saturation]
+    if missing:
+        raise MeasureError(f"the run printed no vdss of {len(missing)} units of "
+                           f"{tail}, {missing[0]} the first")
+    vds = voltage(vectors, tail, 0)
+    return min(vds - saturation[d.path] for d in units)
 
 
 # ------------------------------------------------------------------------------
@@ -458,7 +517,7 @@ def dc_figures(run):
     vectors = read_raw(run / "dc.raw")
     log = (run / "run.log").read_text(errors="replace") \
         if (run / "run.log").is_file() else ""
-    saturation = saturation_voltages(log)
+    saturation = unit_saturation(saturation_voltages(log), devices)
     figures = rest_figures(devices, vectors)
     figures["tail1_headroom_v"] = headroom(vectors, devices, saturation, 1)
     figures["tail2_headroom_v"] = headroom(vectors, devices, saturation, 2)

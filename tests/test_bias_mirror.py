@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from kemlay import current, devices, netlist, tech
+from kemlay import current, devices, measure, netlist, tech
 from kemlay.primitives import bias_mirror
 from kemlay.pattern import exact_in_grid
 from kemlay.primitives.bias_mirror import (arrange, check, chunks, l_most, reach,
@@ -310,14 +310,16 @@ def test_gate_contacts_of_an_off_grid_centre_stay_square():
     assert re.search(r"l=0\.385u", netlist.subcircuit(cell))
 
 
-def test_driver_tail_holds_the_units_its_benches_probe():
-    """benches/driver/dc.sp and kemlay.measure read MOUT1_1 and MOUT2_1."""
+def test_driver_tail_outputs_are_the_nets_its_headroom_reads():
+    """kemlay.measure takes every sg13_hv_nmos from xdut.tail1 or xdut.tail2
+    to ground as a unit of the tail's outputs."""
     from tests.conftest import ROOT
     text = (ROOT / "netlists" / "driver" / "driver.spice").read_text()
     tail = text[text.index(".subckt driver_tail"):text.index(".ends driver_tail")]
     names = [line.split()[0] for line in tail.splitlines() if line.startswith("X")]
-    for net in ("OUT1", "OUT2"):
-        ours = [n for n in names if n.startswith(f"XM{net}_")]
-        assert ours[0] == f"XM{net}_1"
-    dc = (ROOT / "benches" / "driver" / "dc.sp").read_text()
-    assert "xtail.xmout1_1." in dc and "xtail.xmout2_1." in dc
+    found = measure.flatten(text + "Xdut inp inn outp outn iref vcc 0 driver\n")
+    for output in (1, 2):
+        ours = [n.lower() for n in names if n.startswith(f"XMOUT{output}_")]
+        units = [d.path for d in found if d.model == "sg13_hv_nmos"
+                 and measure.ends(d) == sorted([f"xdut.tail{output}", "0"])]
+        assert ours and sorted(units) == sorted(f"xdut.xtail.{n}" for n in ours)

@@ -378,18 +378,20 @@ def test_rest_figures_without_a_carrying_hbt_fail():
 # ------------------------------------------------------------------------------
 # Tail headroom
 # ------------------------------------------------------------------------------
+# Blocks as ngspice's show prints them, names cut to 21 characters. The
+# first block holds xmout1_1 and xmout1_10, whose device names print alike.
 
 SHOW_LOG = """\
 idd_ma = 1.9820258458e+01
  PSP103VA: A simulator independent device loaded with OSDI
-     device n.xdut.xtail.xmout1_1
-      model xdut.xtail.xmout1_1:s
-       vdss              0.17046
+     device n.xdut.xtail.xmout1_1 n.xdut.xtail.xmdummy_ n.xdut.xtail.xmout1_1
+      model xdut.xtail.xmout1_10: xdut.xtail.xmdummy_1: xdut.xtail.xmout1_1:s
+       vdss                  0.19              0.101183                  0.17
 
- PSP103VA: A simulator independent device loaded with OSDI
-     device      n.xdut.xa.xm1      n.xdut.xa.xm2      n.xdut.xa.xm3
-      model    xdut.xa.xm1:s      xdut.xa.xm2:s      xdut.xa.xm3:s
-       vdss              0.11              0.12              0.13
+ r3_cmc: A simulator independent device loaded with OSDI
+     device n.xdut.xload1.xr1_1.n n.xdut.xload1.xr2_1.n
+      model xdut.xload1.xr1_1:res xdut.xload1.xr2_1:res
+       vdss             ?????????             ?????????
 
  PSP103VA: A simulator independent device loaded with OSDI
      device n.xdut.xtail.xmout2_1
@@ -397,48 +399,121 @@ idd_ma = 1.9820258458e+01
        vdss              0.170913
 """
 
+SHOW_COLUMNS = [
+    ("n.xdut.xtail.xmout1_1", "xdut.xtail.xmout1_10:", 0.19),
+    ("n.xdut.xtail.xmdummy_", "xdut.xtail.xmdummy_1:", 0.101183),
+    ("n.xdut.xtail.xmout1_1", "xdut.xtail.xmout1_1:s", 0.17),
+    ("n.xdut.xtail.xmout2_1", "xdut.xtail.xmout2_1:s", 0.170913),
+]
 
-def tail(*names):
-    """Mirror output devices, drain at 0.6 V and source at ground."""
-    devices = [measure.Device(f"xdut.{name}", "sg13_hv_nmos",
-                              {"d": "drain", "g": "gate", "s": "0", "b": "0"})
-               for name in names]
-    return devices, {"v(drain)": [0.6], "v(gate)": [0.9]}
-
-
-def test_single_device_blocks_are_read_and_others_ignored():
-    assert measure.saturation_voltages(SHOW_LOG) == {
-        "n.xdut.xtail.xmout1_1": 0.17046, "n.xdut.xtail.xmout2_1": 0.170913}
+TAIL_VOLTS = {"v(xdut.tail1)": [0.6], "v(xdut.tail2)": [0.5], "v(xdut.ref)": [0.9]}
 
 
-def test_unreadable_vdss_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.saturation_voltages(SHOW_LOG.replace("0.17046", "0.17o46"))
+def unit(path, drain, source="0"):
+    """An sg13_hv_nmos from drain to source, gate on the mirror's reference."""
+    return measure.Device(f"xdut.{path}", "sg13_hv_nmos",
+                          {"d": drain, "g": "xdut.ref", "s": source, "b": "0"})
 
 
-def test_headroom_by_truncated_name():
-    devices, vectors = tail("xtail.xmout1_1", "xtail.xmout2_1")
-    saturation = measure.saturation_voltages(SHOW_LOG)
-    assert measure.headroom(vectors, devices, saturation, 1) == pytest.approx(0.42954)
-    assert measure.headroom(vectors, devices, saturation, 2) == pytest.approx(0.429087)
+def schematic_tail():
+    return [unit("xtail.xmout1_1", "xdut.tail1"), unit("xtail.xmout1_10", "xdut.tail1"),
+            unit("xtail.xmdummy_1", "0"), unit("xtail.xmout2_1", "xdut.tail2")]
 
 
-@pytest.mark.parametrize("saturation", [
-    {},
-    {"n.xdut.xtail.xmout2_1": 0.17},
-    {"n.xdut.xtail.xmout1_10": 0.17},
-    {"n.xdut.xtail.xmout1_1": 0.17, "n.xdut.xtail.xmout1_1.nsg13_hv": 0.17},
+def test_columns_of_each_block_are_read_and_resistors_left():
+    assert measure.saturation_voltages(SHOW_LOG) == SHOW_COLUMNS
+
+
+@pytest.mark.parametrize("old, new", [
+    ("       vdss                  0.19              0.101183                  0.17\n", ""),
+    ("0.101183                  0.17", "0.101183"),
+    ("0.101183", "0.1o1183"),
+    ("0.170913", "---------"),
+    ("0.170913", "<<NAN, error = 1>>"),
+    ("      model xdut.xtail.xmout2_1:s\n", ""),
+    ("     device n.xdut.xtail.xmout2_1\n", ""),
+    ("       vdss              0.170913\n", ""),
 ])
-def test_headroom_with_no_or_two_vdss_fails(saturation):
-    devices, vectors = tail("xtail.xmout1_1")
+def test_missing_or_garbled_show_lines_fail(old, new):
+    assert old in SHOW_LOG
     with pytest.raises(measure.MeasureError):
-        measure.headroom(vectors, devices, saturation, 1)
+        measure.saturation_voltages(SHOW_LOG.replace(old, new))
 
 
-def test_headroom_of_two_first_units_fails():
-    devices, vectors = tail("xtail.xmout1_1", "xother.xmout1_1")
+def test_a_log_without_vdss_fails():
+    with pytest.raises(measure.MeasureError, match="no vdss"):
+        measure.saturation_voltages("idd_ma = 1.98e+01\n")
+
+
+def test_the_model_line_tells_units_of_like_device_names_apart():
+    saturation = measure.unit_saturation(SHOW_COLUMNS, schematic_tail())
+    assert saturation == {"xdut.xtail.xmout1_10": 0.19, "xdut.xtail.xmdummy_1": 0.101183,
+                          "xdut.xtail.xmout1_1": 0.17, "xdut.xtail.xmout2_1": 0.170913}
+
+
+def test_flat_names_are_read_whole_or_cut():
+    columns = [("n.xdut.x3.nsg13_hv_nm", "xdut.x3:sg13g2_hv_nmo", 0.18),
+               ("n.xdut.x325.nsg13_hv_", "xdut.x325:sg13g2_hv_n", 0.17)]
+    devices = [unit("x3", "xdut.tail1"), unit("x32", "xdut.tail1"),
+               unit("x325", "0", "xdut.tail1")]
+    assert measure.unit_saturation(columns, devices) == {"xdut.x3": 0.18, "xdut.x325": 0.17}
+
+
+@pytest.mark.parametrize("columns", [
+    [("n.xdut.xtail.xmout3_1", "xdut.xtail.xmout3_1:s", 0.17)],
+    [("n.xdut.xtail.xmout2_1", "xdut.xtail.xmout2_100", 0.17)],
+    [("n.xdut.xtail.xmout2_1", "xdut.xtail.xmout2_1:s", 0.17),
+     ("n.xdut.xtail.xmout2_1", "xdut.xtail.xmout2_1:s", 0.18)],
+])
+def test_a_column_of_no_device_two_devices_or_a_device_twice_fails(columns):
+    devices = [unit("xtail.xmout2_1", "xdut.tail2"), unit("xtail.xmout2_100", "xdut.tail2"),
+               unit("xtail.xmout2_1000", "xdut.tail2")]
     with pytest.raises(measure.MeasureError):
-        measure.headroom(vectors, devices, {"n.xdut.xtail.xmout1_1": 0.17}, 1)
+        measure.unit_saturation(columns, devices)
+
+
+def test_headroom_of_the_schematic_log():
+    devices = schematic_tail()
+    saturation = measure.unit_saturation(measure.saturation_voltages(SHOW_LOG), devices)
+    assert measure.headroom(TAIL_VOLTS, devices, saturation, 1) == pytest.approx(0.6 - 0.19)
+    assert measure.headroom(TAIL_VOLTS, devices, saturation, 2) == pytest.approx(0.5 - 0.170913)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_headroom_is_the_least_over_the_units_in_both_orders(reverse):
+    devices = [unit("x1", "xdut.tail1"), unit("x2", "xdut.tail1")]
+    saturation = {"xdut.x1": 0.17, "xdut.x2": 0.21}
+    if reverse:
+        devices, saturation = devices[::-1], {"xdut.x1": 0.21, "xdut.x2": 0.17}
+    assert measure.headroom(TAIL_VOLTS, devices, saturation, 1) == pytest.approx(0.6 - 0.21)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_unit_written_source_first_counts(reverse):
+    devices = [unit("x1", "xdut.tail1"), unit("x2", "0", "xdut.tail1")]
+    values = [0.17, 0.21][::-1] if reverse else [0.17, 0.21]
+    saturation = {"xdut.x1": values[0], "xdut.x2": values[1]}
+    assert measure.headroom(TAIL_VOLTS, devices, saturation, 1) == pytest.approx(0.6 - 0.21)
+
+
+@pytest.mark.parametrize("devices", [
+    [],
+    [unit("x1", "xdut.tail2")],
+    [unit("x1", "xdut.tail1", "xdut.ref")],
+    [unit("x1", "xdut.tail1", "xdut.tail1")],
+    [measure.Device("xdut.x1", "sg13_lv_nmos",
+                    {"d": "xdut.tail1", "g": "xdut.ref", "s": "0", "b": "0"})],
+])
+def test_no_unit_on_the_tail_net_fails(devices):
+    saturation = {d.path: 0.17 for d in devices}
+    with pytest.raises(measure.MeasureError, match="no sg13_hv_nmos"):
+        measure.headroom(TAIL_VOLTS, devices, saturation, 1)
+
+
+def test_a_unit_without_vdss_fails():
+    devices = [unit("x1", "xdut.tail1"), unit("x2", "xdut.tail1")]
+    with pytest.raises(measure.MeasureError, match="no vdss"):
+        measure.headroom(TAIL_VOLTS, devices, {"xdut.x1": 0.17}, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -639,10 +714,10 @@ def test_rest_figures_just_past_and_inside_their_rows(step, past):
 
 @pytest.mark.parametrize("step, past", [(-0.002, True), (0.002, False)])
 def test_headroom_just_past_and_inside_its_row(step, past):
-    devices, vectors = tail("xtail.xmout1_1")
+    devices = [unit("xtail.xmout1_1", "xdut.tail1")]
     limit = row_limit("tail1_headroom", "min")
-    saturation = {"n.xdut.xtail.xmout1_1": 0.6 - limit - step}
-    figure = measure.headroom(vectors, devices, saturation, 1)
+    saturation = {"xdut.xtail.xmout1_1": 0.6 - limit - step}
+    figure = measure.headroom(TAIL_VOLTS, devices, saturation, 1)
     assert (figure < limit) is past
 
 

@@ -20,9 +20,8 @@ Xdut      inp inn outp outn iref vcc 0  driver
 op
 let idd_ma = i(vsense) * 1e3
 print idd_ma
-* Tail headroom from the first unit of each tail output
-show n.xdut.xtail.xmout1_1.nsg13_hv_nmos : vdss
-show n.xdut.xtail.xmout2_1.nsg13_hv_nmos : vdss
+* Tail headroom from every unit of each tail output
+show n : vdss
 set filetype = ascii
 write dc.raw
 .endc

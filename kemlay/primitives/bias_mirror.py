@@ -28,9 +28,7 @@ from kemlay.pattern import centroid_grid, grid_shape
 # track that carried it sat 1 mV below the others in an extracted 1:4 mirror.
 #
 # Units are named M<net>_<n> and dummies MDUMMY_<n>, counted along the rows
-# from the lower left, so MOUT1_1 is the lowest leftmost unit of OUT1. The
-# driver's dc bench and kemlay.measure find the tail's first units by these
-# names.
+# from the lower left, so MOUT1_1 is the lowest leftmost unit of OUT1.
 
 RUN_GAP        = 0.90     # Activ to Activ between runs, a tie in the middle
 TIE_MARGIN     = 0.30     # run Activ to tie Activ
