@@ -10,9 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kemlay import cli, tech
+from kemlay import cli
 from kemlay.primitives.bias_mirror import bias_mirror, parse_ratios
 from kemlay.primitives.hbt_array import hbt_array
+from kemlay.values import TNOM, nominal_capacitance, nominal_resistance
 
 ROOT      = Path(__file__).resolve().parent.parent
 DECKS     = ROOT / "benches" / "primitives"
@@ -26,7 +27,6 @@ VALUE     = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
 
 FORCE           = 0.04     # of vdd across each resistor, 0.1 V at tt
 FREQUENCY       = 10e6     # Hz of the capacitance bench
-TNOM            = 27.0
 
 
 class BenchError(RuntimeError):
@@ -86,32 +86,6 @@ def matching_pct(values):
     if len(values) < 2:
         raise BenchError("matching needs two values or more")
     return worst([error_pct(v, values[0]) for v in values[1:]])
-
-
-# ------------------------------------------------------------------------------
-# Nominal values in closed form
-# ------------------------------------------------------------------------------
-
-def nominal_resistance(params, corner, temp):
-    """Sheet resistance times squares plus two heads, at corner and temp."""
-    w, l = params["w"], params["l"]
-    sheet = tech.corner_parameter("cornerRES.lib", f"res_{corner}", "rsh_rppd")
-    model = lambda name: tech.model_value("resistors_mod.lib", ".subckt rppd", name)
-    rise = temp - TNOM
-    body  = sheet * l / w * (1 + model("tc1") * rise + model("tc2") * rise ** 2)
-    heads = 2 * model("rzspec") / (w * 1e-6) * (1 + model("tc1rc") * rise)
-    return params.get("series", 1) / params.get("parallel", 1) * (body + heads)
-
-
-def nominal_capacitance(params, corner, temp):
-    """Area times capacitance per area plus perimeter, for every unit."""
-    w, l = params["w"], params["l"]
-    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
-    model = lambda name: tech.model_value("capacitors_mod.lib", ".model cmim_core", name)
-    rise = temp - TNOM
-    unit = (area * w * l + model("CJSW") * 2 * (w + l)) \
-        * (1 + model("TC1") * rise + model("TC2") * rise ** 2)
-    return params.get("rows", 1) * params.get("columns", 1) * unit
 
 
 # ------------------------------------------------------------------------------

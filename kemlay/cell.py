@@ -51,6 +51,35 @@ class Device:
 
 
 @dataclass
+class Terminal:
+    """Where a path meets a device or leaves for another cell."""
+    layer:  str
+    box:    db.DBox
+
+    def transformed(self, trans):
+        return Terminal(self.layer, self.box.transformed(trans))
+
+
+@dataclass
+class PathRecord:
+    """One device's emitter or collector path, for kemlay.paths. through
+    holds the ballast's two heads, which the path crosses at no resistance."""
+    name:     str
+    kind:     str             # emitter or collector
+    start:    Terminal
+    end:      Terminal
+    ballast:  float           # ohm of the device's ballast
+    array:    str
+    port:     str             # the array's port at the end
+    through:  tuple = ()
+
+    def transformed(self, trans):
+        return PathRecord(self.name, self.kind, self.start.transformed(trans),
+                          self.end.transformed(trans), self.ballast, self.array,
+                          self.port, tuple(t.transformed(trans) for t in self.through))
+
+
+@dataclass
 class Placed:
     """A PCell instance with its terminals in the cell's coordinates."""
     instance:   db.Instance
@@ -75,6 +104,7 @@ class Cell:
         self.devices   = []
         self.device_names = set()
         self.conductors = []
+        self.paths     = []
         self.finished  = False
         self.indexes   = {}
         self.cut_cells = {}
@@ -227,6 +257,7 @@ class Cell:
             port.pin = port.pin.transformed(shift)
         for conductor in self.conductors:
             conductor.box = conductor.box.transformed(shift)
+        self.paths = [p.transformed(shift) for p in self.paths]
         boundary = self.bbox()
         self.draw("prBoundary", boundary)
         middle = self.devices_centre()

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from kemlay import current, netlist, tech
+from kemlay import current, netlist, paths, tech
 from kemlay.primitives import PRIMITIVES
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -139,16 +139,29 @@ def load_sets(path, sizing=None):
 
 
 def build(path, folder, command):
-    """Every set drawn and checked, with the current check's summary."""
+    """Every set drawn and checked, with the summaries of the current check
+    and of the path check. A path past its limits fails the build once every
+    set's paths are written."""
     sets = load_sets(path)
     lines = [f"Written by: {command}", ""]
+    traced, breached = list(lines), []
     for name, params in sets.items():
         params = dict(params)
         primitive = params.pop("primitive")
         params["name"] = name
-        _, line = draw(primitive, params, folder, command)
+        cell, line = draw(primitive, params, folder, command)
         lines.append(line)
-    (Path(folder) / "current.txt").write_text("\n".join(lines) + "\n")
+        if cell.paths:
+            judged = paths.judge(paths.check(cell, cell.paths))
+            traced += [array.text() for array in judged]
+            breached += paths.breaches(judged)
+    folder = Path(folder)
+    (folder / "current.txt").write_text("\n".join(lines) + "\n")
+    (folder / "paths.txt").write_text("\n".join(traced) + "\n")
+    if breached:
+        text = "\n  ".join(breached)
+        raise paths.PathError(f"emitter paths past their limits, as "
+                              f"{folder / 'paths.txt'} lists:\n  {text}")
     return sorted(sets)
 
 

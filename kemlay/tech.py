@@ -176,6 +176,11 @@ def technology_lef(kit=KIT):
     return kit_root(kit) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
 
+def interconnect_typical(kit=KIT):
+    """The kit's interconnect technology file of the typical corner."""
+    return kit_root(kit) / "libs.tech" / "parasitics" / "itf" / f"{TECHNOLOGY}_typ.itf"
+
+
 def models_root(kit=KIT):
     return kit_root(kit) / "libs.tech" / "ngspice" / "models"
 

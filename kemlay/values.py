@@ -4,7 +4,7 @@
 
 import math
 
-from kemlay import bench, tech
+from kemlay import tech
 
 # ------------------------------------------------------------------------------
 # Ranges of the search
@@ -16,6 +16,7 @@ BALLAST_L       = (0.5, 10.0)      # um of one emitter ballast
 MAX_CHAINS      = 8
 MAX_SERIES      = 8
 MIM_SIDE        = (5.0, 75.0)      # um, square units up to MIM.g
+TNOM            = 27.0             # C of the benches' nominal values
 
 
 class GeometryError(ValueError):
@@ -23,13 +24,35 @@ class GeometryError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# Closed forms of the characterisation benches, at 27 C
+# Closed forms of the characterisation benches
 # ------------------------------------------------------------------------------
+
+def nominal_resistance(params, corner, temp):
+    """Sheet resistance times squares plus two heads, at corner and temp."""
+    w, l = params["w"], params["l"]
+    sheet = tech.corner_parameter("cornerRES.lib", f"res_{corner}", "rsh_rppd")
+    model = lambda name: tech.model_value("resistors_mod.lib", ".subckt rppd", name)
+    rise = temp - TNOM
+    body  = sheet * l / w * (1 + model("tc1") * rise + model("tc2") * rise ** 2)
+    heads = 2 * model("rzspec") / (w * 1e-6) * (1 + model("tc1rc") * rise)
+    return params.get("series", 1) / params.get("parallel", 1) * (body + heads)
+
+
+def nominal_capacitance(params, corner, temp):
+    """Area times capacitance per area plus perimeter, for every unit."""
+    w, l = params["w"], params["l"]
+    area = tech.corner_parameter("cornerCAP.lib", f"cap_{corner}", "cap_carea")
+    model = lambda name: tech.model_value("capacitors_mod.lib", ".model cmim_core", name)
+    rise = temp - TNOM
+    unit = (area * w * l + model("CJSW") * 2 * (w + l)) \
+        * (1 + model("TC1") * rise + model("TC2") * rise ** 2)
+    return params.get("rows", 1) * params.get("columns", 1) * unit
+
 
 def rppd_ohms(w, l, series=1, parallel=1, corner="typ"):
     """Body plus two heads of each segment, chains in parallel."""
     params = dict(w=w, l=l, series=series, parallel=parallel)
-    return bench.nominal_resistance(params, corner, bench.TNOM)
+    return nominal_resistance(params, corner, TNOM)
 
 
 def rppd_length(ohms, w, corner="typ"):
@@ -46,7 +69,7 @@ def rppd_length(ohms, w, corner="typ"):
 
 def cmim_farads(w, l, units=1, corner="typ"):
     """Area and perimeter capacitance of units of w by l um."""
-    return bench.nominal_capacitance(dict(w=w, l=l, rows=units), corner, bench.TNOM)
+    return nominal_capacitance(dict(w=w, l=l, rows=units), corner, TNOM)
 
 
 # ------------------------------------------------------------------------------

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kemlay import devices as kit
-from kemlay import guard_ring, rating, route, tech
-from kemlay.cell import Cell
+from kemlay import guard_ring, rating, route, tech, values
+from kemlay.cell import Cell, PathRecord, Terminal
 
 # ------------------------------------------------------------------------------
 # Geometry
@@ -165,6 +165,7 @@ class Unit:
     collector:  db.DBox = None      # collector strap, bottom to pad top
     base:       db.DBox = None      # base strap, pad bottom to top
     stub:       db.DBox = None      # bottom head pad of the ballast
+    heads:      tuple = ()          # ballast heads, device side first
 
     def strap(self, kind):
         return {"C": self.collector, "B": self.base, "E": self.stub}[kind]
@@ -210,6 +211,7 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
     tracks      = _place_tracks(row, nets, sizes, body_bottom)
     _join_straps(cell, row, tracks, amounts)
     _tap_tracks(cell, row, tracks, amounts)
+    _record_paths(cell, row, values.rppd_ohms(ballast_w, ballast_l))
     _tie_substrate(cell, row, ring)
     return cell.finish()
 
@@ -316,6 +318,22 @@ def _tap_tracks(cell, row, tracks, amounts):
                     amounts[kind], positions)
 
 
+def _record_paths(cell, row, ballast):
+    """Each device's emitter and collector path to its port's pin, for
+    kemlay.paths."""
+    for unit in row.units:
+        for kind, terminal, metal in (("emitter", "E", "Metal2"),
+                                      ("collector", "C", "Metal1")):
+            port = cell.ports[f"{terminal}{unit.side}"]
+            through = tuple(Terminal("Metal1", head) for head in unit.heads) \
+                if kind == "emitter" else ()
+            cell.paths.append(PathRecord(
+                f"Q{unit.label} {kind}", kind,
+                Terminal(metal, unit.npn.terminals[terminal]),
+                Terminal(port.metal, port.pin), ballast, cell.name, port.name,
+                through))
+
+
 def _tie_substrate(cell, row, ring):
     """Contacts on the row's shared ring side, the dummies tied to it, and
     the guard ring or tie strip."""
@@ -391,6 +409,7 @@ def _ballast(cell, unit, w, l, bottom, room, current):
     x0 = tech.snap(emitter.center().x - w / 2)
     resistor = kit.rppd(cell, name, x0, bottom, w, l, f"e{unit.label.lower()}",
                         f"E{unit.side}", "VSS")
+    unit.heads = (resistor.terminals["A"], resistor.terminals["B"])
     cell.rate(name, "rppd", resistor.terminals["R"], current, "y")
     # Each head's pad grows away from the body
     pads = []

@@ -20,7 +20,8 @@ The primitives and their ports are listed below.
 
 A cell drawn with a pn guard ring has one more port, NW, for its n-well ring.
 Each primitive that carries bias current takes that current as a parameter,
-and `make build` refuses a cell whose tracks and vias fall short of it. The
+and `make build` refuses a cell whose tracks and vias fall short of it, and an
+hbt_array whose emitter paths take too large a share of its ballast. The
 library manual, doc/kemlay.rst, gives their parameters and figures, and
 doc/design_review.rst follows the findings of the plan's reviews.
 
