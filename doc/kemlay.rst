@@ -14,7 +14,8 @@ by ``make build``.
 A primitive that carries bias current takes it as the parameter current and
 draws its tracks, straps and via groups for it. ``make build`` checks the
 current density of every cell it draws and refuses one that falls short
-(section 6).
+(section 6). It also checks the resistance of every hbt_array's emitter and
+collector paths against the devices' ballast (section 7).
 
 The figure tables of this manual are written by ``make doc`` from the runs of
 ``signoff run signoff/primitives.toml``, on the extracted netlists at the five
@@ -547,7 +548,105 @@ measured apart. bias_mirror draws the Via1 of a run's strips as one array and
 rates the busiest strip of each net and finger width for all of them, since
 the strips of a finger width are drawn alike.
 
-7. Faults
+7. Path resistance
+==================
+
+7.1 Check
+---------
+
+Magic, which extracts the sign-off's netlists, gives the wires that reach an
+npn13G2 no resistance, so no extracted figure holds the tracks of an
+hbt_array. Kemlay computes them from the drawn layout instead. Each hbt_array
+records two paths for each device. The emitter path runs from the npn13G2's
+emitter pin on Metal2 to the upper head of its ballast, and on from the lower
+head through the strap and the emitter track to the pin of its port. The rppd
+between the heads is the ballast and is not counted, and the contacts under
+the heads belong to the head resistance of the kit's rppd model. The
+collector path runs from the collector pin on Metal1 to the pin of its port.
+Each pin and head counts as one potential, as the device's model takes it,
+and each path is taken alone, with no current in the others.
+
+The check flattens the cell and follows the net of each terminal through
+Metal1 to TopMetal1 and their cuts. It divides each metal of a net into cells
+on a grid through every edge of its shapes, 0.2 um wide at an edge and
+growing to 1 um away from one. Neighbouring cells are joined by the sheet
+resistance, each drawn cut joins the cells under and over its centre, and
+the network is solved between the path's two ends. A straight strap between
+two terminals comes out exact. With the cells set to a uniform 0.05 um at
+commit d537636, the figures of hbt_array_min, _pair, _output and _stage1
+moved by at most 0.6 %.
+
+7.2 Kit figures
+---------------
+
+The sheet and cut resistances are read from the kit's interconnect
+technology file of the typical corner. The SG13G2 Process Specification gives
+the same targets in section 2.13, "Resistances, Line Width Deltas, Temperature
+Coefficients", and in section 2.14, "Contact & Via Resistances", measured at
+27 C (section 1.2, "Process Control"). The ballast is the rppd's value at the
+typical corner and 27 C (section 6.3), and no temperature coefficient is
+applied. The figures are given in the next table.
+
+=====================  ====================
+Layer                  Resistance
+=====================  ====================
+Metal1                 0.110 ohm a square
+Metal2 to Metal5       0.088 ohm a square
+TopMetal1              0.018 ohm a square
+Via1 to Via4           9 ohm a cut
+TopVia1                2.2 ohm a cut
+=====================  ====================
+
+A cut whose area differs from the file's counts in inverse proportion to its
+area. A layer figure that the file lacks, or a line of it that cannot be
+read, fails the check and the build.
+
+7.3 Limits
+----------
+
+The largest emitter path of an array may be at most 5 % of its devices'
+ballast, and the largest less the least at most 2 % of it. The collector
+paths are reported without a limit. ``make build`` checks every hbt_array set,
+writes the figures of each to build/primitives/paths.txt, and fails with
+every breach listed when a set passes a limit. A layout that places arrays
+checks them with kemlay.paths.placed, which moves an array's records by its
+instance's transformation and ends each path where its net leaves for the
+next cell.
+
+7.4 Figures
+-----------
+
+The figures of the sign-off sets from ``make build`` at commit d537636 are
+given in ohm in the next table, with each share of the ballast in brackets.
+
+===================  ========  ================  ===============  ==========  ==========
+Set                  Ballast   Largest emitter   Emitter spread   Largest     Collector
+                                                                  collector   spread
+===================  ========  ================  ===============  ==========  ==========
+hbt_array_min         400.0    27.505 (6.88 %)   0 (0.00 %)       4.668       0
+hbt_array_pair        165.0    5.607 (3.40 %)    1.252 (0.76 %)   2.756       1.217
+hbt_array_large        82.5    2.783 (3.37 %)    0.466 (0.57 %)   1.123       0.451
+hbt_array_pn          165.0    4.951 (3.00 %)    0 (0.00 %)       1.851       0
+hbt_array_bare        165.0    5.014 (3.04 %)    0 (0.00 %)       1.425       0
+hbt_array_offgrid_1  3466.9    16.111 (0.46 %)   1.541 (0.04 %)   3.238       1.646
+hbt_array_offgrid_2   646.5    6.192 (0.96 %)    0.568 (0.09 %)   1.703       0.547
+hbt_array_offgrid_3  1127.1    12.782 (1.13 %)   5.773 (0.51 %)   5.675       5.238
+hbt_array_offgrid_4  1674.1    27.988 (1.67 %)   4.782 (0.29 %)   5.983       4.615
+hbt_array_offgrid_5  1146.4    7.984 (0.70 %)    2.349 (0.20 %)   3.261       2.300
+hbt_array_output       45.7    3.112 (6.81 %)    1.237 (2.71 %)   1.985       1.229
+hbt_array_stage1      169.7    13.639 (8.04 %)   5.505 (3.24 %)   6.410       5.268
+===================  ========  ================  ===============  ==========  ==========
+
+Three sets go past the limits, and the build fails on them. In
+hbt_array_min three single cuts, a Via1 at each ballast head and a Via2 onto
+the track, make up 27 ohm of the emitter path. In the driver's two pairs the
+spread comes from the emitter track along the row, whose end devices lie
+farthest from its tap. Timed around the check at
+that commit on a machine shared with other jobs, it took 0.9 s of CPU for the
+twelve sets, and 15 s and 51 s for hbt_array_64 and hbt_array_pair_64 of
+section 6.4.
+
+8. Faults
 =========
 
 The fault guard_ring_removed draws the bias mirror with neither its ring, nor
