@@ -132,11 +132,13 @@ def strap(cell, metal, box):
 # Via pads
 # ------------------------------------------------------------------------------
 
-def via_pad(cell, name, box, kept, current, metals, inset, cut="Via1"):
+def via_pad(cell, name, box, kept, current, metals, inset, cut="Via1", least=1):
     """Pad of box's width, lengthened away from its kept edge (bottom or top)
-    until its centred array holds the cuts the current needs; draws the
-    metals and the cuts, rates the cuts under name and returns the pad."""
-    length = pad_length(cut, box.width(), rating.cuts(cut, current), inset)
+    until its centred array holds the cuts the current needs, and at least
+    least of them; draws the metals and the cuts, rates the cuts under name
+    and returns the pad."""
+    cuts = max(rating.cuts(cut, current), least)
+    length = pad_length(cut, box.width(), cuts, inset)
     if kept == "bottom":
         pad = db.DBox(box.left, box.bottom, box.right, max(box.top, box.bottom + length))
     elif kept == "top":

@@ -2,16 +2,19 @@
 # test_hbt_array.py : hbt_array rated, tapped at the middle, ordered, on grid
 # ==============================================================================
 
+import math
+
 import klayout.db as db
 import pytest
 
-from kemlay import current, rating, route, tech
+from kemlay import current, paths, rating, route, tech
 from kemlay.cell import Cell
 from kemlay.devices import NPN_ICMAX
 from kemlay.pattern import centroid
 from kemlay.primitives import hbt_array
 from kemlay.primitives.hbt_array import (BETA_RATED, STACK, halves, largest_half,
-                                         sequence, side_most, track_layers)
+                                         emitter_widths, path_cuts, sequence, side_most,
+                                         track_layers)
 
 OUTPUT  = {"devices": 4, "nx": 3, "ballast_w": 8.0, "ballast_l": 0.87,
            "pattern": "ABBA", "current": 8e-3}
@@ -246,3 +249,79 @@ def test_side_just_inside_and_just_past_the_track_bound():
     assert max(f.use for f in halves_of_e) == pytest.approx(0.999, abs=1e-3)
     with pytest.raises(ValueError, match=r"exceeds the 124.7 mA .* 19 of them .*Slt.c"):
         hbt_array(current=most * 1.001, **params)
+
+
+# ------------------------------------------------------------------------------
+# Sizes from path resistance
+# ------------------------------------------------------------------------------
+# By hand from the SG13G2 Process Specification, sections 2.13 and 2.14: 9 ohm
+# a Via1 or Via2 cut, 0.088 ohm a square of Metal3 and of Metal4
+
+def test_cut_group_by_hand_just_inside_and_just_past():
+    # Each group to 0.5 % of the ballast: 2 ohm of 400 ohm takes five cuts
+    assert path_cuts("Via1", 400.0) == 5
+    assert path_cuts("Via2", 400.0) == 5
+    # Four cuts hold 2.25 ohm, which is 0.5 % of 450 ohm
+    assert path_cuts("Via1", 450.0 * 1.001) == 4
+    assert path_cuts("Via1", 450.0 * 0.999) == 5
+
+
+def test_emitter_track_by_hand():
+    # 10 um at 1 % of 50 ohm takes 1.76 um of Metal3 alone
+    assert track_layers(1e-4, 10.0, 50.0) == (("Metal3",), 1.76)
+    # 62.425 um at 1 % of 45.7 ohm takes 6.01 um of Metal3 and Metal4 at 0.044 ohm
+    assert track_layers(1e-4, 62.425, 45.7) == (STACK, 6.015)
+    # A current that needs more keeps its own width
+    wide = track_layers(20e-3, 10.0, 50.0)
+    assert wide == (STACK, tech.snap_up(rating.stacked_width(STACK, 20e-3)))
+
+
+def test_pair_crossing_by_hand():
+    # 0.044 ohm a square over 300 um, crossed by 4 um straps of 0.088 ohm a
+    # square 0.6 um apart, within 1.5 % of 75 ohm: 13.2 / w + 0.022 (w + 0.6)
+    # at most 1.125 ohm from 19.06 um to 31.47 um
+    least, most = emitter_widths(0.044, 300.0, 75.0, 4.0)
+    for width in (least, most):
+        assert 13.2 / width + 0.022 * (width + 0.6) == pytest.approx(1.125)
+    assert least == pytest.approx(19.06, abs=0.01)
+    assert most == pytest.approx(31.47, abs=0.01)
+    # At 100 ohm the run alone, 1 % of it, sets the least
+    assert emitter_widths(0.044, 300.0, 100.0, 4.0)[0] == pytest.approx(13.2)
+    assert emitter_widths(0.044, 30.0, 60.0) == (pytest.approx(2.2), math.inf)
+
+
+def test_pair_crossing_just_inside_and_just_past():
+    # The least run and crossing, 2 sqrt(13.2 x 0.022) + 0.0132 = 1.0910 ohm,
+    # is 1.5 % of 72.73 ohm
+    least, most = emitter_widths(0.044, 300.0, 72.73 * 1.001, 4.0)
+    assert least <= most
+    least, most = emitter_widths(0.044, 300.0, 72.73 * 0.999, 4.0)
+    assert most < least
+    with pytest.raises(ValueError, match="straps across it"):
+        track_layers(1e-4, 300.0, 72.73 * 0.999, 4.0)
+
+
+def test_emitter_track_just_past_the_slit_free_width_is_refused():
+    reach = route.slit_free() * 0.5 / 0.044
+    assert track_layers(1e-4, reach * 0.999, 50.0)[1] <= route.slit_free()
+    with pytest.raises(ValueError, match="farthest device .*Slt.c"):
+        track_layers(1e-4, reach * 1.001, 50.0)
+
+
+@pytest.mark.parametrize("params", [
+    {"devices": 1, "nx": 1, "ballast_w": 0.5, "ballast_l": 0.5, "current": 0.17e-3},
+    {"devices": 2, "nx": 10, "ballast_w": 21.25, "ballast_l": 0.5, "current": 1e-3},
+    {"devices": 6, "nx": 4, "ballast_w": 1.5, "ballast_l": 0.71, "pattern": "ABBA",
+     "current": 2.1e-3},
+])
+def test_emitter_paths_meet_the_limits_with_margin(params):
+    # The least ballast of the ranges, 9.41 ohm, is the second set's
+    cell = hbt_array(**params)
+    judged = paths.require(cell, cell.paths)[0]
+    assert judged.largest("emitter").ohms < 0.6 * paths.EMITTER_MOST * judged.ballast
+    assert judged.spread("emitter") < 0.75 * paths.EMITTER_SPREAD * judged.ballast
+
+
+def test_row_too_long_for_its_ballast_is_refused():
+    with pytest.raises(ValueError, match="farthest device"):
+        hbt_array(devices=16, nx=10, ballast_w=21.25, ballast_l=0.5, current=1e-3)

@@ -2,6 +2,8 @@
 # test_paths.py : path resistance of drawn straps and hbt_array
 # ==============================================================================
 
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -216,7 +218,11 @@ def test_placed_path_ends_where_its_net_leaves():
         paths.placed([record("A", start, end, 1e3)], trans, ends={"C": leaves})
 
 
-def test_build_fails_past_a_limit(tmp_path, capsys):
+def test_build_fails_past_a_limit(tmp_path, capsys, monkeypatch):
+    # One cut a group, as the cuts were sized for current alone, leaves three
+    # single 9 ohm cuts on the single device's path
+    monkeypatch.setattr(sys.modules["kemlay.primitives.hbt_array"], "path_cuts",
+                        lambda cut, ballast: 1)
     sets = tmp_path / "cells.toml"
     sets.write_text("[single]\nprimitive = \"hbt_array\"\ndevices = 1\nnx = 1\n"
                     "ballast_w = 0.5\nballast_l = 0.5\ncurrent = 0.17e-3\n"

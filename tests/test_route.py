@@ -128,6 +128,16 @@ def test_via_pad_grows_away_from_its_kept_edge():
         assert finding.layers == ("Via1",) and finding.drawn == (3,)
 
 
+def test_via_pad_holds_the_least_count_past_its_current():
+    box = db.DBox(0, 0, 0.6, 0.3)
+    per_cut = rating.figure("Via1")[1]
+    for least, count in ((1, 2), (5, 5)):
+        cell = Cell("pad", [])
+        route.via_pad(cell, "A", box, "bottom", 1.5 * per_cut, ("Metal1",),
+                      (0.05, 0.01), least=least)
+        assert cell.region("Via1").count() == count
+
+
 def test_via_pad_short_enough_keeps_its_box():
     cell = Cell("pad", [])
     box = db.DBox(0, 0, 0.6, 2.0)

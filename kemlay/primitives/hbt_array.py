@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kemlay import devices as kit
-from kemlay import guard_ring, rating, route, tech, values
+from kemlay import guard_ring, paths, rating, route, tech, values
 from kemlay.cell import Cell, PathRecord, Terminal
 
 # ------------------------------------------------------------------------------
@@ -116,18 +116,57 @@ def centred(centre, width):
     return left, left + tech.snap_up(width)
 
 
-def track_layers(current):
-    """Metal3 alone up to STACK_ABOVE, Metal3 and Metal4 past it, and no
-    track so wide that it would need slits."""
-    single = tech.snap_up(rating.width("Metal3", current))
-    if single <= STACK_ABOVE + 1e-9:
-        return ("Metal3",), max(TRACK, single)
-    width = max(TRACK, tech.snap_up(rating.stacked_width(STACK, current)))
+def track_layers(current, reach=0.0, ballast=None, strap=None):
+    """Metal3 alone up to STACK_ABOVE, Metal3 and Metal4 past it, wide enough
+    for the current and, for an emitter track, for the ballast (see
+    emitter_widths), and no track so wide that it would need slits."""
+    figures = paths.kit_figures()
+    for layers in (("Metal3",), STACK):
+        sheet = 1 / sum(1 / figures[layer] for layer in layers)
+        if layers == STACK:
+            carried = rating.stacked_width(STACK, current)
+        else:
+            carried = rating.width("Metal3", current)
+        carried = max(TRACK, tech.snap_up(carried))
+        least, most = 0.0, math.inf
+        if ballast is not None:
+            least, most = emitter_widths(sheet, reach, ballast, strap)
+        width = max(carried, tech.snap_up(least))
+        if len(layers) == 1 and width <= min(STACK_ABOVE, most) + 1e-9:
+            return layers, width
     if width > route.slit_free() + 1e-9:
-        raise ValueError(f"{current * 1e3:.4g} mA needs {width:g} um tracks of "
-                         f"Metal3 and Metal4, past the {route.slit_free():g} um "
-                         "drawn without slits (rule Slt.c)")
+        cause = f"{current * 1e3:.4g} mA"
+        if width > carried:
+            cause = (f"at most {TRACK_SHARE * ballast:.4g} ohm over the {reach:.4g} "
+                     "um from the tap to the farthest device")
+        raise ValueError(f"{cause} needs {width:g} um tracks of Metal3 and "
+                         f"Metal4, past the {route.slit_free():g} um drawn "
+                         "without slits (rule Slt.c)")
+    if width > most + 1e-9:
+        raise ValueError(f"no emitter track keeps {PAIR_SHARE * ballast:.4g} ohm "
+                         f"over the {reach:.4g} um from the tap to the farthest "
+                         f"device with the other side's {strap:g} um straps "
+                         "across it")
     return STACK, width
+
+
+def emitter_widths(sheet, reach, ballast, strap=None):
+    """Least and most width of an emitter track of a given sheet resistance.
+    Its run from the tap to the farthest device is held to TRACK_SHARE of the
+    ballast. In a pair the other side's Metal2 straps, strap um wide, cross
+    the track, and run and crossing together are held to PAIR_SHARE."""
+    run = sheet * reach
+    least = run / (TRACK_SHARE * ballast)
+    if strap is None:
+        return least, math.inf
+    # run / w + metal2 * (w + space) / strap at most the share, in w
+    metal2 = paths.kit_figures()["Metal2"] / strap
+    budget = PAIR_SHARE * ballast - metal2 * CROSSING_SPACE
+    root = budget ** 2 - 4 * run * metal2
+    if budget <= 0 or root < 0:
+        return least, -math.inf
+    low = (budget - math.sqrt(root)) / (2 * metal2)
+    return max(least, low), (budget + math.sqrt(root)) / (2 * metal2)
 
 
 def halves(positions, middle):
@@ -150,6 +189,39 @@ def side_most(sides):
     half = sum(rating.capacity(layer, route.slit_free()) for layer in STACK)
     per_side = len(sides) // len(set(sides))
     return half * per_side / (largest_half(sides) * currents(1.0)["E"])
+
+
+# ------------------------------------------------------------------------------
+# Sizes from path resistance
+# ------------------------------------------------------------------------------
+# Each group of cuts on an emitter path, the Via1 at either ballast head and
+# the Via2 onto the track, is held to a tenth of the largest path's limit, and
+# the track from its tap to the farthest device to half the spread limit
+# (Kemlay architecture, section 2.3). A pair's second emitter track lies below
+# the first, so that its straps cross the first track and add to its paths
+# alone. The rest is left to the short straps.
+
+CUT_SHARE      = paths.EMITTER_MOST / 10          # of the ballast, each cut group
+TRACK_SHARE    = paths.EMITTER_SPREAD / 2         # tap to farthest device
+PAIR_SHARE     = paths.EMITTER_SPREAD * 3 / 4     # with a pair's crossing straps
+CROSSING_SPACE = 0.60     # um, rule Mn.f, the most that lies between two tracks
+HEAD_GAP    = 0.13     # rppd PCell, body to its head's Metal1
+HEAD_SIDE   = 0.02     # rppd PCell, head's Metal1 inside the body's sides
+
+
+def cut_ohms(cut):
+    """Ohm of one drawn cut, from the kit figures of the path check."""
+    return paths.kit_figures()[cut] / route.cut_rules(cut)[0] ** 2
+
+
+def path_cuts(cut, ballast):
+    """Cuts of one group that keep it to CUT_SHARE of the ballast."""
+    return math.ceil(cut_ohms(cut) / (CUT_SHARE * ballast) - 1e-9)
+
+
+def head_room():
+    """Length the upper head's pad takes before it meets the row's tie."""
+    return EXTBLOCK + BALLAST_SPACE - HEAD_GAP + NPN_RING_PSD - tech.rule("M1_b")
 
 
 # ------------------------------------------------------------------------------
@@ -204,14 +276,15 @@ def hbt_array(name="hbt_array", devices=4, nx=1, ballast_w=1.0, ballast_l=1.0,
         + guard_ring.ports(ring)
     cell    = Cell(name, ports)
     amounts = currents(current / devices)
+    ballast = values.rppd_ohms(ballast_w, ballast_l)
 
     row         = _place_devices(cell, sides, nets, nx)
-    body_bottom = _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts)
-    sizes       = _size_tracks(row, nets, amounts)
+    body_bottom = _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts, ballast)
+    sizes       = _size_tracks(row, nets, amounts, ballast)
     tracks      = _place_tracks(row, nets, sizes, body_bottom)
     _join_straps(cell, row, tracks, amounts)
     _tap_tracks(cell, row, tracks, amounts)
-    _record_paths(cell, row, values.rppd_ohms(ballast_w, ballast_l))
+    _record_paths(cell, row, ballast)
     _tie_substrate(cell, row, ring)
     return cell.finish()
 
@@ -244,32 +317,44 @@ def _place_devices(cell, sides, nets, nx):
     return Row(units, dummies, box, middle)
 
 
-def _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts):
-    """Straps of each device and its ballast below the row; returns the
-    bottom of the ballasts' bodies."""
+def _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts, ballast):
+    """Straps of each device and its ballast below the row, lowered where
+    the upper head's pad needs more room; returns the bottom of the
+    ballasts' bodies."""
     pitch = device_pitch(nx)
     base_width = max(BASE_STRAP, tech.snap_up(rating.width("Metal2", amounts["B"])))
-    body_bottom = tech.snap(row.box.bottom - BALLAST_SPACE - EXTBLOCK - ballast_l)
+    heads = path_cuts("Via1", ballast)
+    pad = route.pad_length("Via1", ballast_w - 2 * HEAD_SIDE,
+                           max(heads, rating.cuts("Via1", amounts["E"])), VIA1_INSET)
+    drop = tech.snap_up(max(0.0, pad - head_room()))
+    body_bottom = tech.snap(row.box.bottom - BALLAST_SPACE - EXTBLOCK - ballast_l - drop)
     for unit in row.units:
         unit.collector = _collector(cell, unit, pitch, amounts["C"])
         unit.base = _base(cell, unit, base_width, nx, amounts["B"])
         unit.stub = _ballast(cell, unit, ballast_w, ballast_l, body_bottom,
-                             pitch - base_width - 2 * STRAP_ROOM, amounts["E"])
+                             pitch - base_width - 2 * STRAP_ROOM, amounts["E"], heads)
     return body_bottom
 
 
-def _size_tracks(row, nets, amounts):
+def _size_tracks(row, nets, amounts, ballast):
     """Layers and width of each kind of track: the larger half of each
-    track, and the Via2 of one device."""
+    track, and the Via2 of one device; emitter tracks also for their
+    resistance."""
     sizes = {}
     for kind, amount in amounts.items():
         largest = max(max(halves([u.strap(kind).center().x for u in row.units
                                   if u.side == side], row.middle)) for side in nets)
-        layers, height = track_layers(largest * amount)
+        reach, resisted, strap, least = 0.0, None, None, 1
+        if kind == "E":
+            reach = max(abs(u.stub.center().x - row.middle) for u in row.units)
+            resisted, least = ballast, path_cuts("Via2", ballast)
+            if len(nets) > 1:
+                strap = min(u.stub.width() for u in row.units)
+        layers, height = track_layers(largest * amount, reach, resisted, strap)
         for unit in row.units:
+            cuts = max(rating.cuts("Via2", amount), least)
             height = max(height, route.pad_length("Via2", unit.strap(kind).width(),
-                                                  rating.cuts("Via2", amount),
-                                                  tech.rule("Vn_c1")))
+                                                  cuts, tech.rule("Vn_c1")))
         sizes[kind] = (layers, height)
     return sizes
 
@@ -400,9 +485,9 @@ def _base(cell, unit, width, nx, current):
                          "top", current, ("Metal1",), VIA1_INSET)
 
 
-def _ballast(cell, unit, w, l, bottom, room, current):
-    """rppd under the emitter with its heads and the emitter strap; returns
-    the lower head's pad."""
+def _ballast(cell, unit, w, l, bottom, room, current, least):
+    """rppd under the emitter with its heads, each with at least least
+    Via1, and the emitter strap; returns the lower head's pad."""
     npn = unit.npn
     emitter = npn.terminals["E"]
     name = f"R{unit.label}"
@@ -417,7 +502,7 @@ def _ballast(cell, unit, w, l, bottom, room, current):
                        (resistor.terminals["B"], "top")):
         cell.rate(name, "Cont", head, current)
         pads.append(route.via_pad(cell, name, head, kept, current,
-                                  ("Metal1", "Metal2"), VIA1_INSET))
+                                  ("Metal1", "Metal2"), VIA1_INSET, least=least))
     top, lower = pads
     width = max(emitter.width(), tech.snap_up(rating.width("Metal2", current)))
     left, right = centred(emitter.center().x, min(width, room))
