@@ -64,7 +64,8 @@ VSS        Metal1          bottom  guard ring, substrate ties, dummies
 NW         Metal1          bottom  n-well ring of a pn ring
 =========  ==============  ======  ============================================
 
-A track whose current needs more than 2 um of Metal3 is drawn on Metal3 and
+A track that needs more than 2 um of Metal3, for its current or, on an
+emitter track, for its resistance (section 1.5), is drawn on Metal3 and
 Metal4 together, joined by Via3 along its length. The parameters and their
 ranges are given in the next table.
 
@@ -81,6 +82,9 @@ ring        p, pn or None                 guard ring
 current     0 A to 128.0 mA, 0.5 mA by    collector current, a side for a pair
             default (section 1.3)
 ==========  ============================  ======================================
+
+Inside these ranges the array also refuses a row too long for its ballast,
+as section 1.5 describes.
 
 1.3 Current rating
 ------------------
@@ -136,6 +140,32 @@ signoff/pending.
 .. include:: figures/hbt_output_spread.rst
 
 .. include:: figures/hbt_stage1_spread.rst
+
+1.5 Emitter paths
+-----------------
+
+The emitter path of each device is sized for the limits of section 7.3 as
+well as for its current, in closed form from the kit figures of section 7.2
+and the ballast R. Its three groups of cuts, the Via1 at either head of the
+ballast and the Via2 onto the emitter track, each hold at least as many cuts
+as one cut's resistance over 0.5 % of R, rounded up, so that each group
+takes at most a tenth of the largest path's limit. The pads of the upper
+heads grow toward the row, and the ballasts move down where such a pad needs
+more than the 1.5 um that the row's tie leaves it. The emitter track is at
+least as wide as Metal3's sheet resistance times its run from the tap to the
+farthest device over 1 % of R, half the spread limit. Where that passes the
+width of Metal3 alone (section 1.2), the track is drawn on Metal3 and Metal4
+and sized for their sheets in parallel, half the figure.
+
+In a pair the emitter track of side B lies below that of side A, so the
+Metal2 straps of side B cross side A's track and the space beside it, which
+adds to side B's paths alone. The run and that crossing together are held to
+1.5 % of R, three quarters of the spread limit, which gives a quadratic in
+the track's width. The array refuses a set whose emitter track would be
+wider than the widest drawn without slits (section 1.3), or that no width
+keeps within that share. A single array thus needs at least 0.157 ohm of
+ballast for each um from the tap to its farthest device. The figures of the
+sign-off sets are given in section 7.4.
 
 2. bias_mirror
 ==============
@@ -615,35 +645,39 @@ next cell.
 7.4 Figures
 -----------
 
-The figures of the sign-off sets from ``make build`` at commit d537636 are
+The figures of the sign-off sets from ``make build`` at commit ab8ae10 are
 given in ohm in the next table, with each share of the ballast in brackets.
 
 ===================  ========  ================  ===============  ==========  ==========
 Set                  Ballast   Largest emitter   Emitter spread   Largest     Collector
                                                                   collector   spread
 ===================  ========  ================  ===============  ==========  ==========
-hbt_array_min         400.0    27.505 (6.88 %)   0 (0.00 %)       4.668       0
-hbt_array_pair        165.0    5.607 (3.40 %)    1.252 (0.76 %)   2.756       1.217
-hbt_array_large        82.5    2.783 (3.37 %)    0.466 (0.57 %)   1.123       0.451
-hbt_array_pn          165.0    4.951 (3.00 %)    0 (0.00 %)       1.851       0
-hbt_array_bare        165.0    5.014 (3.04 %)    0 (0.00 %)       1.425       0
+hbt_array_min         400.0    6.098 (1.52 %)    0 (0.00 %)       4.668       0
+hbt_array_pair        165.0    3.210 (1.95 %)    1.250 (0.76 %)   2.756       1.217
+hbt_array_large        82.5    1.447 (1.75 %)    0.466 (0.57 %)   1.123       0.451
+hbt_array_pn          165.0    2.181 (1.32 %)    0 (0.00 %)       1.851       0
+hbt_array_bare        165.0    2.233 (1.35 %)    0 (0.00 %)       1.425       0
 hbt_array_offgrid_1  3466.9    16.111 (0.46 %)   1.541 (0.04 %)   3.238       1.646
 hbt_array_offgrid_2   646.5    6.192 (0.96 %)    0.568 (0.09 %)   1.703       0.547
 hbt_array_offgrid_3  1127.1    12.782 (1.13 %)   5.773 (0.51 %)   5.675       5.238
-hbt_array_offgrid_4  1674.1    27.988 (1.67 %)   4.782 (0.29 %)   5.983       4.615
+hbt_array_offgrid_4  1674.1    18.919 (1.13 %)   4.782 (0.29 %)   5.983       4.615
 hbt_array_offgrid_5  1146.4    7.984 (0.70 %)    2.349 (0.20 %)   3.261       2.300
-hbt_array_output       45.7    3.112 (6.81 %)    1.237 (2.71 %)   1.985       1.229
-hbt_array_stage1      169.7    13.639 (8.04 %)   5.505 (3.24 %)   6.410       5.268
+hbt_array_output       45.7    1.104 (2.41 %)    0.542 (1.19 %)   1.985       1.229
+hbt_array_stage1      169.7    4.344 (2.56 %)    1.718 (1.01 %)   6.410       5.268
 ===================  ========  ================  ===============  ==========  ==========
 
-Three sets go past the limits, and the build fails on them. In
-hbt_array_min three single cuts, a Via1 at each ballast head and a Via2 onto
-the track, make up 27 ohm of the emitter path. In the driver's two pairs the
-spread comes from the emitter track along the row, whose end devices lie
-farthest from its tap. Timed around the check at
-that commit on a machine shared with other jobs, it took 0.9 s of CPU for the
-twelve sets, and 15 s and 51 s for hbt_array_64 and hbt_array_pair_64 of
-section 6.4.
+Every set meets the limits. At commit d537636, before the sizing of section
+1.5, three sets went past them. In hbt_array_min three single cuts, a Via1
+at each ballast head and a Via2 onto the track, made up 27 ohm of a 27.505
+ohm path. In the driver's two pairs the emitter track, sized for its current
+alone, set a spread of 2.71 % in hbt_array_output and 3.24 % in
+hbt_array_stage1. The sizing leaves the sets' widths alone and adds to their
+heights, most in hbt_array_output, from 25.75 um to 34.84 um, whose emitter
+tracks grow to 6.01 um of Metal3 and Metal4. hbt_array_stage1 grows from
+21.09 um to 23.45 um, with emitter tracks of 1.62 um of Metal3 and Metal4
+in place of 0.92 um of Metal3. Timed around the check at commit d537636 on a
+machine shared with other jobs, it took 0.9 s of CPU for the twelve sets,
+and 15 s and 51 s for hbt_array_64 and hbt_array_pair_64 of section 6.4.
 
 8. Faults
 =========
