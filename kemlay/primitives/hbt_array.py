@@ -161,7 +161,8 @@ def emitter_widths(sheet, reach, ballast, strap=None):
         return least, math.inf
     # run / w + metal2 * (w + space) / strap at most the share, in w
     metal2 = paths.kit_figures()["Metal2"] / strap
-    budget = PAIR_SHARE * ballast - metal2 * CROSSING_SPACE
+    # The widest space between two tracks, rule Mn.f's
+    budget = PAIR_SHARE * ballast - metal2 * max(TRACK_SPACE, tech.rule("Mn_f"))
     root = budget ** 2 - 4 * run * metal2
     if budget <= 0 or root < 0:
         return least, -math.inf
@@ -198,15 +199,14 @@ def side_most(sides):
 # the Via2 onto the track, is held to a tenth of the largest path's limit, and
 # the track from its tap to the farthest device to half the spread limit
 # (Kemlay architecture, section 2.3). A pair's second emitter track lies below
-# the first, so that its straps cross the first track and add to its paths
-# alone. The rest is left to the short straps.
+# the first, so that the second side's straps cross the first track, which
+# adds to that side's paths alone. The rest is left to the short straps.
 
-CUT_SHARE      = paths.EMITTER_MOST / 10          # of the ballast, each cut group
-TRACK_SHARE    = paths.EMITTER_SPREAD / 2         # tap to farthest device
-PAIR_SHARE     = paths.EMITTER_SPREAD * 3 / 4     # with a pair's crossing straps
-CROSSING_SPACE = 0.60     # um, rule Mn.f, the most that lies between two tracks
-HEAD_GAP    = 0.13     # rppd PCell, body to its head's Metal1
-HEAD_SIDE   = 0.02     # rppd PCell, head's Metal1 inside the body's sides
+CUT_SHARE    = paths.EMITTER_MOST / 10        # of the ballast, each cut group
+TRACK_SHARE  = paths.EMITTER_SPREAD / 2       # tap to farthest device
+PAIR_SHARE   = paths.EMITTER_SPREAD * 3 / 4   # with a pair's crossing straps
+HEAD_GAP     = 0.13     # rppd PCell, body to its head's Metal1
+HEAD_SIDE    = 0.02     # rppd PCell, head's Metal1 inside the body's sides
 
 
 def cut_ohms(cut):
