@@ -6,8 +6,9 @@
 * source multiplies them onto the carrier, split evenly between its halves.
 .include ${header}
 .include ${netlist}
-* reltol as in tone.sp, so that both paths of the EVM cross-check agree
-.options reltol=1e-4
+* reltol and solver as in tone.sp, so that both paths of the EVM
+* cross-check agree
+.options reltol=1e-4 klu
 
 Vsupply   vdd    0      {vdd}
 Iref      vdd    iref   {iref}

@@ -8,8 +8,11 @@
 .include ${header}
 .include ${netlist}
 * Newton's default reltol of 1e-3 leaves 1.4 % of a cubic's index, and
-* 1e-4 leaves 0.04 % (tests/test_tone.py).
-.options reltol=1e-4 ${options}
+* 1e-4 leaves 0.04 % (tests/test_tone.py). ngspice's default solver,
+* SPARSE 1.3, spent 147 s of CPU on one transient of the extracted driver at
+* fast_cold under the hold on IREF below, and KLU 6.3 s, with the same
+* 1550 time points and no step rejected.
+.options reltol=1e-4 klu ${options}
 
 Vsupply   vdd    0      {vdd}
 Iref      vdd    iref   {iref}

@@ -11,8 +11,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import schematic                                            # noqa: E402
-from kemlay import cli, current, guard_ring, rating, route, tech, values  # noqa: E402
-from kemlay.cell import Cell                                # noqa: E402
+from kemlay import cli, current, guard_ring, paths, rating, route, tech, values  # noqa: E402
+from kemlay.cell import Cell, Terminal                      # noqa: E402
 
 R0, R90, R270 = db.DTrans.R0, db.DTrans.R90, db.DTrans.R270
 
@@ -204,6 +204,7 @@ def layout(sizing):
     # Stage-1 collectors, loads and level shift
     # --------------------------------------------------------------------------
 
+    collector = {stage1.label: {}, stage2.label: {}}
     for side, sign in (("p", 1), ("n", -1)):
         net = f"c1{side}"
         low, high = (1.5, 1.5 + COLLECTOR_1) if sign > 0 else (-1.5 - COLLECTOR_1, -1.5)
@@ -212,6 +213,8 @@ def layout(sizing):
         end = stage2.ports["BA" if side == "p" else "BB"].box
         wire(driver, net, "Metal4", box(start.left, low, end.right, high),
              tail1 / 2, "x")
+        collector[stage1.label]["CA" if side == "p" else "CB"] = Terminal(
+            "Metal3", box(load_bar.left, low, load_bar.right, high))
         for target, amount in ((start, tail1 / 2), (load_bar, tail1 / 2),
                                (end, tail2 / 2 / BETA_LEAST)):
             spot = box(target.left, low, target.right, high)
@@ -257,6 +260,8 @@ def layout(sizing):
         load_bar = load2.ports["B1" if side == "p" else "B2"].box
         land(driver, net, box(load_bar.left, low, load_bar.right, high),
              "Metal3", "TopMetal1", tail2 / 2)
+        collector[stage2.label]["CA" if side == "p" else "CB"] = Terminal(
+            "Metal3", box(load_bar.left, low, load_bar.right, high))
         plate = output_part.ports["T1" if side == "p" else "T2"].box
         riser = box(line.right - 3.0, min(low, plate.bottom), line.right,
                     max(high, plate.top))
@@ -267,6 +272,10 @@ def layout(sizing):
     # --------------------------------------------------------------------------
     # Emitters to the tail mirror
     # --------------------------------------------------------------------------
+    # Each HBT's paths are checked up to where its net leaves the route for
+    # the next cell, the tail mirror's output bar and the load's bar.
+
+    leaves = {stage1.label: {}, stage2.label: {}}
 
     for stage, net, amount, line, height in ((stage1, "tail1", tail1, tail1_line, tail1_height),
                                              (stage2, "tail2", tail2, tail2_line, tail2_height)):
@@ -294,6 +303,10 @@ def layout(sizing):
                                            line.top), amount, "x")
         reach = box(return_x.left, return_x.top - 1.0, return_x.right, line.top)
         driver.draw("Metal4", reach)
+        leaves[stage.label].update(
+            EA=Terminal("Metal4", box(return_x.left, return_x.top - 1.0,
+                                      return_x.right, return_x.top)))
+        leaves[stage.label]["EB"] = leaves[stage.label]["EA"]
         cap = box(return_x.left, line.bottom, return_x.right, line.top)
         for cut, metal in (("Via4", "Metal5"), ("TopVia1", "TopMetal1")):
             driver.draw(metal, cap)
@@ -301,6 +314,11 @@ def layout(sizing):
             driver.rate(net, cut, cap, amount)
         driver.rate(net, "Metal4", box(return_x.left, return_x.top, return_x.right,
                                        line.bottom), amount, "y")
+
+    for stage in (stage1, stage2):
+        driver.paths += paths.placed(stage.cell.paths, stage.trans,
+                                     f"driver.{stage.label}",
+                                     {**leaves[stage.label], **collector[stage.label]})
 
     # --------------------------------------------------------------------------
     # Bias node
@@ -498,6 +516,14 @@ def build(path, folder, command):
     cell.write_gds(folder / "driver.gds")
     lines = [f"Written by: {command}", "", current.summary(cell, findings)]
     (folder / "layout_current.txt").write_text("\n".join(lines) + "\n")
+    judged = paths.judge(paths.check(cell, cell.paths))
+    unlisted, shown = paths.sort_out(judged, paths.listed(cli.PENDING.read_text()))
+    traced = [f"Written by: {command}", ""] + [a.text() for a in judged] + shown
+    (folder / "paths.txt").write_text("\n".join(traced) + "\n")
+    if unlisted:
+        text = "\n  ".join(unlisted)
+        raise paths.PathError(f"emitter paths past their limits, as "
+                              f"{folder / 'paths.txt'} lists:\n  {text}")
     return cell
 
 
@@ -510,7 +536,7 @@ def main(argv=None):
     try:
         build(args.sizing, args.out, command)
     except (LayoutError, schematic.SizingError, values.GeometryError, tech.KitError,
-            current.CurrentError, OSError) as error:
+            current.CurrentError, paths.PathError, OSError) as error:
         print(f"layout.py: {error}", file=sys.stderr)
         return 2
     return 0
