@@ -149,3 +149,37 @@ def test_every_port_of_every_set_has_a_side(built):
         assert all(p.side in ("left", "right", "bottom", "top")
                    for p in cell.ports.values()), name
         assert tech.on_grid(cell.ports[cell.port_order[0]].box.left), name
+
+
+# ------------------------------------------------------------------------------
+# Placing one cell in another
+# ------------------------------------------------------------------------------
+
+def small_cell():
+    cell = Cell("small", ["A"])
+    cell.draw("Metal1", db.DBox(0, 0, 4.0, 2.0))
+    cell.port("A", "Metal2", db.DBox(3.0, 0, 4.0, 2.0), "right")
+    cell.rate("A", "Metal2", db.DBox(3.0, 0, 4.0, 2.0), 1e-3, "x")
+    return cell.finish()
+
+
+@pytest.mark.parametrize("rotation, port, flow", [
+    (db.DTrans.R0,   db.DBox(13.0, 20.0, 14.0, 22.0), "x"),
+    (db.DTrans.R90,  db.DBox(10.0, 23.0, 12.0, 24.0), "y"),
+    (db.DTrans.R270, db.DBox(10.0, 20.0, 12.0, 21.0), "y")])
+def test_placed_cell_lands_with_its_lower_left_at_the_point(rotation, port, flow):
+    child = small_cell()
+    parent = Cell("parent", [])
+    placed = parent.place("Xsmall", child, rotation, 10.0, 20.0)
+    assert placed.box.left == pytest.approx(10.0)
+    assert placed.box.bottom == pytest.approx(20.0)
+    assert placed.ports["A"].box == port
+    rated = [c for c in parent.conductors if c.name == "Xsmall A"]
+    assert len(rated) == 1 and rated[0].flow == flow and rated[0].box == port
+
+
+def test_unfinished_cell_is_not_placed():
+    child = Cell("open", ["A"])
+    child.port("A", "Metal2", db.DBox(0, 0, 1.0, 1.0), "right")
+    with pytest.raises(ValueError, match="not finished"):
+        Cell("parent", []).place("Xopen", child, db.DTrans.R0, 0.0, 0.0)

@@ -400,17 +400,20 @@ def layout(sizing):
     # --------------------------------------------------------------------------
 
     frame = guard_ring.draw(driver, "p", driver.bbox())
-    outer = frame.outer
+    # The ring's implant reaches past its Activ, so the stubs run to the outline
+    outer = driver.bbox()
     over_shift = max((stage1, stage2), key=lambda p: overlap(p.box, shift.box, "x"))
     for first, second in ((input_part, base_part), (base_part, stage1), (stage1, load1),
                           (load1, stage2), (stage2, load2), (load2, output_part),
                           (base_part, drop), (bypass, input_part), (over_shift, shift),
                           (output_part, supply)):
         bridge(driver, first.box, second.box)
-    ring = db.DBox(outer.left, outer.bottom, frame.inner.left + RING_REACH, outer.top)
+    ring = db.DBox(frame.outer.left, frame.outer.bottom, frame.inner.left + RING_REACH,
+                   frame.outer.top)
     for part in (input_part, bypass, tail):
         bridge(driver, ring, part.box)
-    ring = db.DBox(outer.left, outer.bottom, outer.right, frame.inner.bottom + RING_REACH)
+    ring = db.DBox(frame.outer.left, frame.outer.bottom, frame.outer.right,
+                   frame.inner.bottom + RING_REACH)
     bridge(driver, ring, tail.box)
     for port, part, name, side in (("INP", input_part, "B1", "left"),
                                    ("INN", input_part, "B2", "left"),
