@@ -60,6 +60,72 @@ stage's degeneration times its devices a side.
 Every part meets its current rating. The output stage's six Nx=4 devices a
 side carry about 1.6 mA each.
 
+1.3 Layout
+----------
+
+designs/driver/layout.py places and routes the driver from sizing.toml
+alone, and ``make build`` writes build/driver/driver.gds beside the netlist.
+It places the very cells that schematic.py draws for the netlist, so each
+part's layout and its subcircuit come from one call, and nothing of the kit
+is placed but the SG13_dev PCells inside them. The layout is shown below.
+
+.. image:: pictures/driver.png
+
+The signal runs from left to right through the input capacitors, stage 1,
+stage 2 and the output capacitors, about a horizontal axis. Each pair is one
+interleaved hbt_array turned upright, with its middle tap on the axis, so
+that both sides share the axis as their centroid. The loads, the base
+resistors and both capacitor pairs are centred on the axis as well. The
+lines of side A run above the axis and those of side B below it, at mirrored
+heights. Inside a primitive the two sides' bars lie side by side, so a line
+of side A crosses the outer bar of side B where the order of the bars asks
+for it. The tail mirror lies below the axis, and its four outputs rise into
+a channel under the pairs, from which each tail runs on TopMetal1 to its
+pair's middle tap. The bias network sits above the axis left of stage 1,
+and the VCC rail runs along the top on TopMetal1 with the decoupling
+capacitor under it. A p ring surrounds the whole, and every part's ring is
+joined to its neighbour's or to the outer ring by Metal1.
+
+Every route is rated for the current of its sized branch, and the current
+check of the library (Kemlay manual, section 6) runs on the whole driver in
+``make build`` and refuses a short route. The sized currents lie above those
+of the dc bench at the hottest corners, where the supply current is at most
+23.31 mA against the 23.8 mA that the mirror's units give at 100 uA each. The
+check finds 691 conductors within their ratings at 125 C, the most used the
+tail mirror's own stage-2 output at its rating.
+
+The ports are listed in the next table with the metal that carries each
+label.
+
+======  ==========  =======
+Port    Metal       Side
+======  ==========  =======
+INP     Metal5      left
+INN     Metal5      left
+IREF    Metal5      left
+OUTP    Metal5      right
+OUTN    Metal5      right
+VCC     TopMetal1   top
+VSS     TopMetal1   bottom
+======  ==========  =======
+
+The path-resistance check of the library (Kemlay manual, section 7) runs on
+both pairs in ``make build``, up to where each net leaves the route, the tail
+mirror's output bar for the emitters and the load's bar for the collectors.
+Its figures are given in the next table.
+
+=======  =======  =====================  ==================  =====================
+Pair     Ballast  Largest emitter path   Emitter spread      Largest collector path
+=======  =======  =====================  ==================  =====================
+stage 1  169.7    6.334 (3.73 %)         1.713 (1.01 %)      7.782
+stage 2  45.7     2.215 (4.84 %)         0.533 (1.16 %)      2.524
+=======  =======  =====================  ==================  =====================
+
+The figures are in ohm, with the share of the device's ballast, against at
+most 5 % for the largest emitter path and 2 % for the spread. Most of stage
+2's largest path is the tail's route from the mirror, which every device of
+the pair shares.
+
 2. Ports
 ========
 

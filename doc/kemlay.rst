@@ -637,10 +637,14 @@ The largest emitter path of an array may be at most 5 % of its devices'
 ballast, and the largest less the least at most 2 % of it. The collector
 paths are reported without a limit. ``make build`` checks every hbt_array set,
 writes the figures of each to build/primitives/paths.txt, and fails with
-every breach listed when a set passes a limit. A layout that places arrays
-checks them with kemlay.paths.placed, which moves an array's records by its
-instance's transformation and ends each path where its net leaves for the
-next cell.
+every breach listed when a set passes a limit. An array that signoff/pending
+lists under paths:ARRAY is printed as a listed miss instead, and a listed
+array that meets its limits fails the build, so that its row leaves the list.
+A layout that places arrays checks them with kemlay.paths.placed, which moves
+an array's records by its instance's transformation and ends each path where
+its net leaves for the next cell. The driver's layout script does so for both
+pairs in ``make build``, and the driver datasheet, section 1.3, gives their
+figures.
 
 7.4 Figures
 -----------

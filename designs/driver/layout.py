@@ -27,6 +27,8 @@ LINE         = 1.0      # signal line of a few mA at most
 BASE_LINE    = 0.6      # base lines, as wide as the bars they land on
 COLLECTOR_1  = 2.5      # stage-1 collector lines, five Via3 rows
 RAIL         = 5.0      # VCC rail height
+TAIL1_WIDTH  = 6.0      # stage-1 tail on TopMetal1
+TAIL2_WIDTH  = 10.0     # stage-2 tail on TopMetal1
 STUB         = 2.0      # port stubs
 BETA_LEAST   = 50       # rating of base landings, far under npn13G2's gain
 TIE_LENGTH   = 4.0      # plate to ring tie along its bar
@@ -160,10 +162,13 @@ def layout(sizing):
     pairs_bottom = min(stage1.box.bottom, stage2.box.bottom, output_part.box.bottom,
                        load2.box.bottom)
     # Channel lines from the top down: bias, tail2, tail1, IREF
+    # Tails wider than their current needs, for the path check's share of
+    # the ballast: 3.4 um of TopMetal1 left stage 2's largest emitter path at
+    # 4.84 % of its ballast, and past 5 % in both fault copies
     tail2_height = tech.snap_up(max(rating.width("TopMetal1", tail2),
-                                    route.metal_width("TopMetal1"), 3.4))
+                                    route.metal_width("TopMetal1"), TAIL2_WIDTH))
     tail1_height = tech.snap_up(max(rating.width("TopMetal1", tail1),
-                                    route.metal_width("TopMetal1"), 3.4))
+                                    route.metal_width("TopMetal1"), TAIL1_WIDTH))
     top_metal_space = tech.rule("TM1_b")
     bias_line = box(0, pairs_bottom - GAP - LINE, 1, pairs_bottom - GAP)
     tail2_line = box(0, bias_line.bottom - 1.0 - tail2_height, 1, bias_line.bottom - 1.0)

@@ -32,8 +32,10 @@ netlists/driver/driver.spice, is written by designs/driver/schematic.py from
 the sizes in designs/driver/sizing.toml, and its benches are the ngspice
 decks of benches/driver. The compression and EVM benches are commands of
 kemlay.tone, which write their decks from the templates there and take the
-64-QAM record of kemlay.qam. The layout is not built yet, so the driver is
-signed off at schematic level. Its datasheet is doc/driver.rst.
+64-QAM record of kemlay.qam. designs/driver/layout.py places and routes the
+same cells into build/driver/driver.gds from the same sizes, and the driver
+is signed off on the netlist extracted from that layout. Its datasheet is
+doc/driver.rst.
 
 ## 3. Flow
 
@@ -47,7 +49,7 @@ netlist into build/, and `make netlists` copies the netlists into netlists/,
 where the sign-off holds them equal to the built ones. The benches are the
 ngspice decks of benches/ and the commands of kemlay.bench, kemlay.measure and
 kemlay.tone, which print the figures. The sign-off runs them on the extracted
-primitives and on the driver's schematic at the locked corners and judges each
+primitives and on the extracted driver at the locked corners and judges each
 figure against its row, and `make doc` writes the figure tables of the manual
 and the datasheet from those runs.
 
@@ -76,7 +78,7 @@ bench misses a row.
 
 Several studies run outside CI. `make cases` runs the review cases of
 benches/cases, `make timing` times one transient of the extracted output pair
-on the extracted tail mirror, and `make random SEED=1` draws parameter sets
+on the extracted tail mirror and one of the whole extracted driver, and `make random SEED=1` draws parameter sets
 inside the manual's ranges and judges them by DRC and LVS.
 `make draw-timing` prints the CPU seconds that every sign-off set and the
 largest sets of the manual's ranges take to draw, check and write.
