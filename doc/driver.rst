@@ -5,17 +5,19 @@ Two-stage HBT driver
 The driver is a two-stage inductorless differential class-A amplifier for a
 64-QAM transmit path, built only from Kemlay primitives. This datasheet
 describes it as sized stage by stage over the five corners (Kemlay
-architecture, section 3.3, and the driver sizing record) at schematic
-level. The layout is not built yet, so no figure here includes extraction.
+architecture, section 3.3, and the driver sizing record), laid out from the
+same cells, and signed off on the netlist extracted from its layout.
 
 The netlist netlists/driver/driver.spice is written by
-designs/driver/schematic.py from designs/driver/sizing.toml alone. ``make
-build`` writes it again into build/driver, and the sign-off holds the
-committed copy to it. The figures of sections 3 to 6 come from one run of
-``signoff run signoff/driver.toml`` on that netlist at commit 549ceec, at the
-five corners of the specification and with ten fixed-seed mismatch samples
-where a row asks for them. The corner table and the plots are written by
-``make doc`` from that run.
+designs/driver/schematic.py, and the layout build/driver/driver.gds by
+designs/driver/layout.py, both from designs/driver/sizing.toml alone. ``make
+build`` writes both into build/driver, and the sign-off holds the committed
+netlist to the built one. The figures of sections 3 to 6 come from one run of
+``signoff run signoff/driver.toml`` at commit RUNCOMMIT on the netlist that
+Magic extracts from the layout with wire capacitance, at the five corners of
+the specification and with ten fixed-seed mismatch samples where a row asks
+for them. The schematic's figures beside them come from the run at commit
+549ceec. The corner tables and the plots are written by ``make doc``.
 
 1. Design
 =========
@@ -94,20 +96,8 @@ of the dc bench at the hottest corners, where the supply current is at most
 check finds 691 conductors within their ratings at 125 C, the most used the
 tail mirror's own stage-2 output at its rating.
 
-The ports are listed in the next table with the metal that carries each
-label.
-
-======  ==========  =======
-Port    Metal       Side
-======  ==========  =======
-INP     Metal5      left
-INN     Metal5      left
-IREF    Metal5      left
-OUTP    Metal5      right
-OUTN    Metal5      right
-VCC     TopMetal1   top
-VSS     TopMetal1   bottom
-======  ==========  =======
+Every port is labelled on metal in the top cell and reaches the outline
+on its side, as section 2 gives.
 
 The path-resistance check of the library (Kemlay manual, section 7) runs on
 both pairs in ``make build``, up to where each net leaves the route, the tail
@@ -117,31 +107,34 @@ Its figures are given in the next table.
 =======  =======  =====================  ==================  =====================
 Pair     Ballast  Largest emitter path   Emitter spread      Largest collector path
 =======  =======  =====================  ==================  =====================
-stage 1  169.7    6.334 (3.73 %)         1.713 (1.01 %)      7.782
-stage 2  45.7     2.215 (4.84 %)         0.533 (1.16 %)      2.524
+stage 1  169.7    5.685 (3.35 %)         1.713 (1.01 %)      7.782
+stage 2  45.7     1.584 (3.46 %)         0.534 (1.17 %)      2.524
 =======  =======  =====================  ==================  =====================
 
 The figures are in ohm, with the share of the device's ballast, against at
-most 5 % for the largest emitter path and 2 % for the spread. Most of stage
-2's largest path is the tail's route from the mirror, which every device of
-the pair shares.
+most 5 % for the largest emitter path and 2 % for the spread, from ``make
+build`` at 9797680. The tails run on TopMetal1 6 um and 10 um wide, wider
+than their currents need, since the route from the mirror is shared by every
+device of a pair and adds to each path. At 3.4 um, stage 2's largest path
+was 4.84 % of its ballast, and both fault copies of section 8 went past 5 %.
 
 2. Ports
 ========
 
-The ports of the subcircuit driver are given in the next table.
+The ports of the subcircuit driver are given in the next table, with the
+metal and the side of the layout that carry each one.
 
-======  ==========================================================
-Port    Use
-======  ==========================================================
-INP     positive input, coupled to the stage-1 base of side A
-INN     negative input
-OUTP    positive output, coupled from the stage-2 collector of side A
-OUTN    negative output
-IREF    reference current into the tail mirror, 100 uA
-VCC     supply
-VSS     ground, substrate and every guard ring
-======  ==========================================================
+======  ==========  ======  ==========================================================
+Port    Metal       Side    Use
+======  ==========  ======  ==========================================================
+INP     Metal5      left    positive input, coupled to the stage-1 base of side A
+INN     Metal5      left    negative input
+OUTP    Metal5      right   positive output, coupled from the stage-2 collector of side A
+OUTN    Metal5      right   negative output
+IREF    Metal5      left    reference current into the tail mirror, 100 uA
+VCC     TopMetal1   top     supply
+VSS     TopMetal1   bottom  ground, substrate and every guard ring
+======  ==========  ======  ==========================================================
 
 3. Normal operation
 ===================
@@ -153,12 +146,18 @@ corner without mismatch are given in the next table.
 
 .. include:: figures/driver_corners.rst
 
-With ten mismatch samples at tt, the transducer gain spans 24.37 dB to
-24.71 dB and the supply current 22.94 mA to 23.32 mA. Against the
-specification's binding rows, the schematic meets gain, idd, noise_out, nf,
-evm and eps at every corner (section 6).
-The stretch rows for the -3 dB bandwidth and for the index at 0 dBm are
-missed at every corner, and the stretch noise figure of 4 dB is met.
+With ten mismatch samples at tt, the transducer gain spans 22.38 dB to
+22.52 dB and the supply current 22.98 mA to 23.34 mA. After extraction the
+driver meets gain, idd, noise_out, nf, evm and eps at every corner (section
+6). The least gain is 20.06 dB at slow_hot, 0.06 dB over the row, where the
+schematic gave 22.23 dB. The wiring capacitance of the layout lowers the
+-3 dB bandwidth at slow_hot from 3.89 GHz to 3.58 GHz, and with it the gain
+at f0, which lies at two thirds of that bandwidth. The stretch rows for the
+bandwidth and for the index at 0 dBm are missed, and the stretch noise
+figure of 4 dB is met. The schematic's figures at each corner are given in
+the next table, from the run at 549ceec.
+
+.. include:: figures/driver_corners_schematic.rst
 
 4. Device voltages and power-up
 ===============================
@@ -186,18 +185,21 @@ rest. That disagreement with the specification is listed in signoff/pending
 under kit:sg13_hv_nmos_vdb_max.
 
 The dc bench holds the rest point at five corners with ten samples at each.
-Over those 50 runs the largest Vce is 0.995 V at cold_high_r sample 9 and the
-largest forward base-collector voltage 0.194 V at cold_high_r sample 8. The
-least headroom above saturation is 0.603 V for the stage-1 tail and 0.384 V
-for the stage-2 tail, at slow_hot samples 3 and 8.
+Over those 50 runs after extraction the largest Vce is 0.928 V and the
+largest forward base-collector voltage 0.184 V, both at cold_high_r sample 3,
+against 0.995 V and 0.194 V on the schematic. The least headroom above
+saturation is 0.603 V for the stage-1 tail and 0.386 V for the stage-2 tail,
+at slow_hot samples 7 and 2, as on the schematic within 2 mV. The headroom is
+the least over every unit of a tail's output.
 
 At the drive that delivers the QAM record's peak envelope power, -1.40 dBm,
-the tone bench holds every HBT carrying current to BVCEO, with 1.106 V at
+the tone bench holds every HBT carrying current to BVCEO, with 1.108 V at
 cold_high_r. The stage-2 base-collector junction is forward biased there by
-0.264 V to 0.274 V at the five corners, inside the 0.3 V of the row, but by
-0.276 V to 0.382 V on the ten samples at tt and at slow_hot, the most at
-slow_hot sample 9, 12 of them over. Direct coupling sets that junction
-(design review, DR2), and the miss is listed in signoff/pending.
+0.266 V to 0.276 V at the five corners, inside the 0.3 V of the row, but by
+0.275 V to 0.331 V on the ten samples at tt and at slow_hot, the most at
+slow_hot sample 5, 7 of them over. The schematic gave 0.382 V with 12 over.
+Direct coupling sets that junction (design review, DR2), and the miss is
+listed in signoff/pending.
 
 The power_up bench sweeps IREF from 1 uA to 100 uA in steps of 1 uA at the
 corner's supply and again at 2.625 V. It runs IREF = 0 on its own, at the
@@ -217,8 +219,11 @@ of INP, INN, OUTP and OUTN from 0.1 GHz to 100 GHz, and converts the
 four-port matrix to its differential and common-mode parts, referred to
 100 ohm and 25 ohm. mu_min is the least Edwards-Sinsky factor of both.
 
-The differential mode is unconditionally stable at every corner. The common
-mode is not. Its factor falls below 1 between 1.0 GHz and 4.5 GHz, because
+The differential mode is unconditionally stable at every corner after
+extraction, its least factor 1.011 to 1.018, where the schematic gave 1.33
+to 1.46. The common mode is not, at -2.09 to -2.66 after extraction against
+-2.10 to -2.61 on the schematic. Its factor falls below 1 between 1.0 GHz
+and 4.5 GHz on the schematic, because
 the drain capacitance of the stage-1 tail loads both emitters in common mode
 and gives the stage-1 bases a negative input resistance. The case deck
 benches/cases/stability_tail_capacitance.sp (``make cases``) shows it. On
@@ -236,17 +241,19 @@ The compression index is eps = abs(H - Hhat) / abs(H) of the second
 reference, "A computationally efficient approach for the design of RF power
 amplifiers", section "Power amplifier design", with H the small-signal gain
 and Hhat the first-harmonic gain at the drive that delivers -5 dBm. The
-sized driver meets the row eps on its ten samples at tt, 1.015 % to
-1.099 %, and at every corner, the most 1.560 % at hot_low_r, where the first
-cut gave 2.289 %. The compression is AM/AM, with the phase within 0.06 degree
-at every corner. At 0 dBm the index is 2.82 % to 5.90 %, over the 5 % of the
-stretch row at hot_low_r alone.
+extracted driver meets the row eps on its ten samples at tt, 1.131 % to
+1.194 %, and at every corner, the most 1.753 % at hot_low_r, where the
+schematic gave 1.560 % and the first cut 2.289 %. The compression is AM/AM,
+with the phase within 0.08 degree at every corner. At 0 dBm the index is
+3.13 % to 6.66 %, over the 5 % of the stretch row at slow_hot and
+hot_low_r.
 
 The qam bench measures the gain at 12 drive levels and passes the record
-through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.219 %
-to 0.444 %, the most at hot_low_r, inside the row's 1.0 %. The record's peak
-lies 6.60 dB above its mean, and there the gain has fallen by 0.16 dB to
-0.33 dB. The curves and the constellation at tt are shown below.
+through those AM/AM and AM/PM curves. Its EVM at -8 dBm average is 0.244 %
+to 0.500 %, the most at hot_low_r, inside the row's 1.0 %, where the
+schematic gave 0.219 % to 0.444 %. The record's peak lies 6.60 dB above its
+mean, and there the gain has fallen by 0.18 dB to 0.37 dB. The curves and
+the constellation at tt are shown below.
 
 .. image:: pictures/driver_am_am.png
 
@@ -365,3 +372,38 @@ qam        evm_pct, am_am_db, am_pm_deg,     a linear RC network under 0.05 %, t
 The noise bench counts the load's noise in vout_nv and leaves it out of
 nf_db, since the next stage's noise is no part of this one's. It runs .noise
 twice, with a noisy and a noiseless resistor of each load swapped by alter.
+
+8. Extraction, faults and cost
+==============================
+
+The sign-off extracts the layout with Magic, with wire capacitance and no
+wire resistance (Kemlay architecture, section 3.4). The extracted netlist
+holds 354 devices, 272 sg13_hv_nmos, 28 npn13G2, 44 rppd and 10 cap_cmim, and
+400 capacitors. One tone transient of 48 carrier cycles at 32 points a cycle
+on it took 6.8 s of CPU at tt, with the benches' options
+(benches/timing/driver_transient.sp, ``make timing``, at commit 9797680 on a
+machine with a load of about 2), against 5.05 s for the first cut's
+schematic on an idle machine.
+
+ngspice's default solver, SPARSE 1.3, spent 147 s of CPU on one transient of
+the tone bench at fast_cold on the extracted netlist, with the same 1550
+time points as at tt and no step rejected. KLU took 6.3 s on the same deck,
+and SPARSE 8.7 s on the deck without the hold on IREF. The tone and qam decks
+therefore solve with KLU. Before that change, two of the qam bench's five
+corners ran past the sign-off's time-out of 30 minutes.
+
+Both driver faults of Kemlay architecture, section 1.3, are planted in a
+copy of the project, rebuilt with ``make build``, extracted and run on the
+rows they must fail, in the run at 9797680. The results are given in the
+next table.
+
+=====================  ========  ======================================  ==========
+Fault                  Row       Figure on the copy                      Caught
+=====================  ========  ======================================  ==========
+mirror_ratio_doubled   idd       41.02 mA to 42.23 mA on ten samples     yes
+emitter_area_halved    eps       1.019 % to 1.085 % on ten samples       no
+=====================  ========  ======================================  ==========
+
+The output devices run at about 0.8 mA a unit of Nx with their area halved,
+far under the fT plateau, so eps stays inside its row, and the miss is listed
+in signoff/pending.

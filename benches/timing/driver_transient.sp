@@ -3,7 +3,7 @@
 * ==============================================================================
 * The tone bench's transient on the extracted driver at tt and 27 C, 48
 * carrier cycles at 32 points a cycle, at about the drive that delivers
-* -5 dBm, without the bench's hold on IREF.
+* -5 dBm, with the bench's options and without its hold on IREF.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -11,6 +11,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../extracted/driver.spice
 .temp 27
+.options reltol=1e-4 klu
 
 * ------------------------------------------------------------------------------
 * Supply, reference, source and loads
