@@ -13,7 +13,7 @@ designs/driver/schematic.py, and the layout build/driver/driver.gds by
 designs/driver/layout.py, both from designs/driver/sizing.toml alone. ``make
 build`` writes both into build/driver, and the sign-off holds the committed
 netlist to the built one. The figures of sections 3 to 6 come from one run of
-``signoff run signoff/driver.toml`` at commit RUNCOMMIT on the netlist that
+``signoff run signoff/driver.toml`` at commit 9797680 on the netlist that
 Magic extracts from the layout with wire capacitance, at the five corners of
 the specification and with ten fixed-seed mismatch samples where a row asks
 for them. The schematic's figures beside them come from the run at commit
