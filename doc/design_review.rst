@@ -143,8 +143,7 @@ The cases are listed in the next table.
      - Built: the power_up bench of signoff/driver.toml, whose rows
        off_hv_nmos and power_up_hv_nmos hold every sg13_hv_nmos to 3.3 V
        with IREF = 0 and over the IREF sweep at five corners, on the
-       schematic. Not built yet: the same rows on the extracted driver, in
-       planned:driver_layout.
+       netlist extracted from the layout since commit 9797680.
    * - S2
      - vce_max_v, vbc_peak_v and mu_min are stretch rows, held only at
        schematic level. Extraction adds collector-base and interstage
@@ -161,9 +160,9 @@ The cases are listed in the next table.
        voltages. vbc_peak_v comes from the tone bench, in the rows vbc_peak,
        with ten samples at tt and at slow_hot, and vbc_peak_corners at five
        corners (rows DR2 and C2), beside vce_peak for Vce at the record's
-       peak. All are held to the schematic until the layout exists. mu_min
-       and both vbc_peak rows miss on the schematic (signoff/pending). Not
-       built yet: the extracted driver, in planned:driver_layout.
+       peak. All are judged on the extracted netlist since commit 9797680.
+       mu_min and vbc_peak miss there, listed in signoff/pending, and
+       vbc_peak_corners is met.
 
 3. Findings of the review of the changed plan
 =============================================
@@ -318,7 +317,10 @@ are listed in the next table.
      - medium
      - The driver is extracted with "c", and Kemlay's own path-resistance
        check holds each HBT's paths against its ballast.
-     - Not built yet: planned:driver_layout.
+     - kemlay.paths and tests/test_paths.py, run by ``make build`` on every
+       hbt_array set and on both pairs of the driver (Kemlay manual,
+       section 7, and driver datasheet, section 1.3), with the row
+       tool:npn_wire_resistance in signoff/pending.
    * - T6
      - 113 of the tail's 216 sg13_hv_nmos are dummy units in a ring, and
        each costs transient time whether it conducts or not.

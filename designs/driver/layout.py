@@ -86,18 +86,18 @@ def centre_y(part, port):
 def drawn_parts(sizing):
     """Every part of the schematic drawn, by label; the geometry is the one
     the netlist holds, since both come from schematic.draw."""
-    cells, nets, amps = {}, {}, schematic.currents(sizing)
-    for label, subcircuit, primitive, params, binding in schematic.parts(sizing):
+    cells, amps = {}, schematic.currents(sizing)
+    for label, subcircuit, primitive, params, _ in schematic.parts(sizing):
         cell, _, findings = schematic.draw(subcircuit, primitive, params)
         short = current.shortfalls(findings)
         if short:
             raise LayoutError(f"{subcircuit} short of its rating: {short[0].text()}")
-        cells[label], nets[label] = cell, binding
-    return cells, nets, amps
+        cells[label] = cell
+    return cells, amps
 
 
 def layout(sizing):
-    cells, nets, amps = drawn_parts(sizing)
+    cells, amps = drawn_parts(sizing)
     if "Xcommon" in cells or "Xdamper" in cells:
         # No lever of the driver sizing record, section 1, was kept
         raise LayoutError("the layout has no place for a [common] network")
@@ -183,7 +183,7 @@ def layout(sizing):
     # Input bases
     # --------------------------------------------------------------------------
 
-    for side, sign in (("p", 1), ("n", -1)):
+    for side in ("p", "n"):
         plate = input_part.ports["T1" if side == "p" else "T2"].box
         bar = base_part.ports["B1" if side == "p" else "B2"].box
         pair_bar = stage1.ports["BA" if side == "p" else "BB"].box
@@ -200,10 +200,9 @@ def layout(sizing):
                                         bar.top), base, "x")
         # Down onto the base resistor's bar and the pair's base bar
         for target in (bar, pair_bar):
-            spot = box(max(target.left, riser.right if target is bar else target.left),
-                       bar.bottom, target.right, bar.top)
-            spot = box(spot.left, spot.bottom, spot.right, spot.top)
-            land(driver, net, spot, "Metal3", "Metal5", base)
+            left = max(target.left, riser.right) if target is bar else target.left
+            land(driver, net, box(left, bar.bottom, target.right, bar.top),
+                 "Metal3", "Metal5", base)
 
     # --------------------------------------------------------------------------
     # Stage-1 collectors, loads and level shift
