@@ -17,6 +17,12 @@ current density of every cell it draws and refuses one that falls short
 (section 6). It also checks the resistance of every hbt_array's emitter and
 collector paths against the devices' ballast (section 7).
 
+A block is built from finished cells with Cell.place, which copies a cell's
+tree into the block's layout at a point and a rotation of 0, 90, 180 or 270
+degrees, and moves its ports and rated conductors with it, so that the
+current check runs on the whole block. The driver's layout script builds the
+driver this way (driver datasheet, section 1.3).
+
 The figure tables of this manual are written by ``make doc`` from the runs of
 ``signoff run signoff/primitives.toml``, on the extracted netlists at the five
 locked corners. hbt_array and bias_mirror are extracted with wire resistance
