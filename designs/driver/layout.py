@@ -25,7 +25,7 @@ GAP          = 4.0      # between neighbouring cells
 RISER_ROOM   = 8.0      # cell to cell, where a riser runs between them
 LINE         = 1.0      # signal line of a few mA at most
 BASE_LINE    = 0.6      # base lines, as wide as the bars they land on
-COLLECTOR_1  = 2.5      # stage-1 collector lines, five Via3 rows
+COLLECTOR_1  = 2.5      # stage-1 collector lines, six Via3 rows
 RAIL         = 5.0      # VCC rail height
 TAIL1_WIDTH  = 6.0      # stage-1 tail on TopMetal1
 TAIL2_WIDTH  = 10.0     # stage-2 tail on TopMetal1
@@ -49,14 +49,14 @@ def box(left, bottom, right, top):
     return db.DBox(tech.snap(left), tech.snap(bottom), tech.snap(right), tech.snap(top))
 
 
-def wire(cell, net, metal, shape, current, flow):
+def wire(cell, net, metal, shape, amount, flow):
     """A straight piece of route, rated for its current along flow."""
     cell.draw(metal, shape)
-    cell.rate(net, metal, shape, current, flow)
+    cell.rate(net, metal, shape, amount, flow)
     return shape
 
 
-def land(cell, net, shape, low, high, current, wide=None):
+def land(cell, net, shape, low, high, amount, wide=None):
     """Via stack from low to high metal. The first cut array fills shape,
     which lies on the bar below; the upper pads and cuts fill wide."""
     low_index, high_index = route.METALS.index(low), route.METALS.index(high)
@@ -71,7 +71,7 @@ def land(cell, net, shape, low, high, current, wide=None):
         if level == low_index and wide is not None:
             cell.draw(route.METALS[level + 1], shape)
         route.cut_array(cell, cut, where)
-        cell.rate(net, cut, where, current)
+        cell.rate(net, cut, where, amount)
 
 
 def centre_y(part, port):
