@@ -86,8 +86,9 @@ sizing: | $(VENV)/installed
 # Manual
 # ------------------------------------------------------------------------------
 
-# Figures come from the last sign-off run, pictures from the last build, and
-# the tone benches' settings from kemlay.tone itself
+# Figures come from the last sign-off run, pictures from the last build, the
+# tone benches' settings from kemlay.tone itself, and the driver's CPU budget
+# from the measured costs in benches/timing/budget.toml
 doc: | $(VENV)/installed $(VENV)/doc-installed
 	$(PYTHON) -m kemlay.datasheet tone doc/figures
 	$(PYTHON) -m kemlay.report build/signoff/primitives/spec $(BUILD)/current.txt doc/figures
@@ -96,6 +97,7 @@ doc: | $(VENV)/installed $(VENV)/doc-installed
 	$(PYTHON) doc/driver_plots.py build/signoff/driver/spec/qam/tt doc/pictures
 	$(PYTHON) doc/sizing_tables.py designs/driver/sizing_record.json \
 	    designs/driver/sizing_random_record.json doc/figures
+	$(PYTHON) benches/timing/budget.py -o doc/figures/driver_budget.rst
 
 $(VENV)/doc-installed: pyproject.toml | $(VENV)/installed
 	$(VENV)/bin/pip install --quiet --editable '.[test,doc]'
