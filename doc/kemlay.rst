@@ -14,7 +14,14 @@ by ``make build``.
 A primitive that carries bias current takes it as the parameter current and
 draws its tracks, straps and via groups for it. ``make build`` checks the
 current density of every cell it draws and refuses one that falls short
-(section 6).
+(section 6). It also checks the resistance of every hbt_array's emitter and
+collector paths against the devices' ballast (section 7).
+
+A block is built from finished cells with Cell.place, which copies a cell's
+tree into the block's layout at a point and a rotation of 0, 90, 180 or 270
+degrees, and moves its ports and rated conductors with it, so that the
+current check runs on the whole block. The driver's layout script builds the
+driver this way (driver datasheet, section 1.3).
 
 The figure tables of this manual are written by ``make doc`` from the runs of
 ``signoff run signoff/primitives.toml``, on the extracted netlists at the five
@@ -63,7 +70,8 @@ VSS        Metal1          bottom  guard ring, substrate ties, dummies
 NW         Metal1          bottom  n-well ring of a pn ring
 =========  ==============  ======  ============================================
 
-A track whose current needs more than 2 um of Metal3 is drawn on Metal3 and
+A track that needs more than 2 um of Metal3, for its current or, on an
+emitter track, for its resistance (section 1.5), is drawn on Metal3 and
 Metal4 together, joined by Via3 along its length. The parameters and their
 ranges are given in the next table.
 
@@ -80,6 +88,9 @@ ring        p, pn or None                 guard ring
 current     0 A to 128.0 mA, 0.5 mA by    collector current, a side for a pair
             default (section 1.3)
 ==========  ============================  ======================================
+
+Inside these ranges the array also refuses a row too long for its ballast,
+as section 1.5 describes.
 
 1.3 Current rating
 ------------------
@@ -135,6 +146,32 @@ signoff/pending.
 .. include:: figures/hbt_output_spread.rst
 
 .. include:: figures/hbt_stage1_spread.rst
+
+1.5 Emitter paths
+-----------------
+
+The emitter path of each device is sized for the limits of section 7.3 as
+well as for its current, in closed form from the kit figures of section 7.2
+and the ballast R. Its three groups of cuts, the Via1 at either head of the
+ballast and the Via2 onto the emitter track, each hold at least as many cuts
+as one cut's resistance over 0.5 % of R, rounded up, so that each group
+takes at most a tenth of the largest path's limit. The pads of the upper
+heads grow toward the row, and the ballasts move down where such a pad needs
+more than the 1.5 um that the row's tie leaves it. The emitter track is at
+least as wide as Metal3's sheet resistance times its run from the tap to the
+farthest device over 1 % of R, half the spread limit. Where that passes the
+width of Metal3 alone (section 1.2), the track is drawn on Metal3 and Metal4
+and sized for their sheets in parallel, half the figure.
+
+In a pair the emitter track of side B lies below that of side A, so the
+Metal2 straps of side B cross side A's track and the space beside it, which
+adds to side B's paths alone. The run and that crossing together are held to
+1.5 % of R, three quarters of the spread limit, which gives a quadratic in
+the track's width. The array refuses a set whose emitter track would be
+wider than the widest drawn without slits (section 1.3), or that no width
+keeps within that share. A single array thus needs at least 0.157 ohm of
+ballast for each um from the tap to its farthest device. The figures of the
+sign-off sets are given in section 7.4.
 
 2. bias_mirror
 ==============
@@ -546,7 +583,113 @@ measured apart. bias_mirror draws the Via1 of a run's strips as one array and
 rates the busiest strip of each net and finger width for all of them, since
 the strips of a finger width are drawn alike.
 
-7. Faults
+7. Path resistance
+==================
+
+7.1 Check
+---------
+
+Magic, which extracts the sign-off's netlists, gives the wires that reach an
+npn13G2 no resistance, so no extracted figure holds the tracks of an
+hbt_array. Kemlay computes them from the drawn layout instead. Each hbt_array
+records two paths for each device. The emitter path runs from the npn13G2's
+emitter pin on Metal2 to the upper head of its ballast, and on from the lower
+head through the strap and the emitter track to the pin of its port. The rppd
+between the heads is the ballast and is not counted, and the contacts under
+the heads belong to the head resistance of the kit's rppd model. The
+collector path runs from the collector pin on Metal1 to the pin of its port.
+Each pin and head counts as one potential, as the device's model takes it,
+and each path is taken alone, with no current in the others.
+
+The check flattens the cell and follows the net of each terminal through
+Metal1 to TopMetal1 and their cuts. It divides each metal of a net into cells
+on a grid through every edge of its shapes, 0.2 um wide at an edge and
+growing to 1 um away from one. Neighbouring cells are joined by the sheet
+resistance, each drawn cut joins the cells under and over its centre, and
+the network is solved between the path's two ends. A straight strap between
+two terminals comes out exact. With the cells set to a uniform 0.05 um at
+commit d537636, the figures of hbt_array_min, _pair, _output and _stage1
+moved by at most 0.6 %.
+
+7.2 Kit figures
+---------------
+
+The sheet and cut resistances are read from the kit's interconnect
+technology file of the typical corner. The SG13G2 Process Specification gives
+the same targets in section 2.13, "Resistances, Line Width Deltas, Temperature
+Coefficients", and in section 2.14, "Contact & Via Resistances", measured at
+27 C (section 1.2, "Process Control"). The ballast is the rppd's value at the
+typical corner and 27 C (section 6.3), and no temperature coefficient is
+applied. The figures are given in the next table.
+
+=====================  ====================
+Layer                  Resistance
+=====================  ====================
+Metal1                 0.110 ohm a square
+Metal2 to Metal5       0.088 ohm a square
+TopMetal1              0.018 ohm a square
+Via1 to Via4           9 ohm a cut
+TopVia1                2.2 ohm a cut
+=====================  ====================
+
+A cut whose area differs from the file's counts in inverse proportion to its
+area. A layer figure that the file lacks, or a line of it that cannot be
+read, fails the check and the build.
+
+7.3 Limits
+----------
+
+The largest emitter path of an array may be at most 5 % of its devices'
+ballast, and the largest less the least at most 2 % of it. The collector
+paths are reported without a limit. ``make build`` checks every hbt_array set,
+writes the figures of each to build/primitives/paths.txt, and fails with
+every breach listed when a set passes a limit. An array that signoff/pending
+lists under paths:ARRAY is printed as a listed miss instead, and a listed
+array that meets its limits fails the build, so that its row leaves the list.
+A layout that places arrays checks them with kemlay.paths.placed, which moves
+an array's records by its instance's transformation and ends each path where
+its net leaves for the next cell. The driver's layout script does so for both
+pairs in ``make build``, and the driver datasheet, section 1.3, gives their
+figures.
+
+7.4 Figures
+-----------
+
+The figures of the sign-off sets from ``make build`` at commit ab8ae10 are
+given in ohm in the next table, with each share of the ballast in brackets.
+
+===================  ========  ================  ===============  ==========  ==========
+Set                  Ballast   Largest emitter   Emitter spread   Largest     Collector
+                                                                  collector   spread
+===================  ========  ================  ===============  ==========  ==========
+hbt_array_min         400.0    6.098 (1.52 %)    0 (0.00 %)       4.668       0
+hbt_array_pair        165.0    3.210 (1.95 %)    1.250 (0.76 %)   2.756       1.217
+hbt_array_large        82.5    1.447 (1.75 %)    0.466 (0.57 %)   1.123       0.451
+hbt_array_pn          165.0    2.181 (1.32 %)    0 (0.00 %)       1.851       0
+hbt_array_bare        165.0    2.233 (1.35 %)    0 (0.00 %)       1.425       0
+hbt_array_offgrid_1  3466.9    16.111 (0.46 %)   1.541 (0.04 %)   3.238       1.646
+hbt_array_offgrid_2   646.5    6.192 (0.96 %)    0.568 (0.09 %)   1.703       0.547
+hbt_array_offgrid_3  1127.1    12.782 (1.13 %)   5.773 (0.51 %)   5.675       5.238
+hbt_array_offgrid_4  1674.1    18.919 (1.13 %)   4.782 (0.29 %)   5.983       4.615
+hbt_array_offgrid_5  1146.4    7.984 (0.70 %)    2.349 (0.20 %)   3.261       2.300
+hbt_array_output       45.7    1.104 (2.41 %)    0.542 (1.19 %)   1.985       1.229
+hbt_array_stage1      169.7    4.344 (2.56 %)    1.718 (1.01 %)   6.410       5.268
+===================  ========  ================  ===============  ==========  ==========
+
+Every set meets the limits. At commit d537636, before the sizing of section
+1.5, three sets went past them. In hbt_array_min three single cuts, a Via1
+at each ballast head and a Via2 onto the track, made up 27 ohm of a 27.505
+ohm path. In the driver's two pairs the emitter track, sized for its current
+alone, set a spread of 2.71 % in hbt_array_output and 3.24 % in
+hbt_array_stage1. The sizing leaves the sets' widths alone and adds to their
+heights, most in hbt_array_output, from 25.75 um to 34.84 um, whose emitter
+tracks grow to 6.01 um of Metal3 and Metal4. hbt_array_stage1 grows from
+21.09 um to 23.45 um, with emitter tracks of 1.62 um of Metal3 and Metal4
+in place of 0.92 um of Metal3. Timed around the check at commit d537636 on a
+machine shared with other jobs, it took 0.9 s of CPU for the twelve sets,
+and 15 s and 51 s for hbt_array_64 and hbt_array_pair_64 of section 6.4.
+
+8. Faults
 =========
 
 The fault guard_ring_removed draws the bias mirror with neither its ring, nor

@@ -11,8 +11,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import schematic                                            # noqa: E402
-from kemlay import cli, current, guard_ring, rating, route, tech, values  # noqa: E402
-from kemlay.cell import Cell                                # noqa: E402
+from kemlay import cli, current, guard_ring, paths, rating, route, tech, values  # noqa: E402
+from kemlay.cell import Cell, Terminal                      # noqa: E402
 
 R0, R90, R270 = db.DTrans.R0, db.DTrans.R90, db.DTrans.R270
 
@@ -27,6 +27,8 @@ LINE         = 1.0      # signal line of a few mA at most
 BASE_LINE    = 0.6      # base lines, as wide as the bars they land on
 COLLECTOR_1  = 2.5      # stage-1 collector lines, five Via3 rows
 RAIL         = 5.0      # VCC rail height
+TAIL1_WIDTH  = 6.0      # stage-1 tail on TopMetal1
+TAIL2_WIDTH  = 10.0     # stage-2 tail on TopMetal1
 STUB         = 2.0      # port stubs
 BETA_LEAST   = 50       # rating of base landings, far under npn13G2's gain
 TIE_LENGTH   = 4.0      # plate to ring tie along its bar
@@ -84,18 +86,18 @@ def centre_y(part, port):
 def drawn_parts(sizing):
     """Every part of the schematic drawn, by label; the geometry is the one
     the netlist holds, since both come from schematic.draw."""
-    cells, nets, amps = {}, {}, schematic.currents(sizing)
-    for label, subcircuit, primitive, params, binding in schematic.parts(sizing):
+    cells, amps = {}, schematic.currents(sizing)
+    for label, subcircuit, primitive, params, _ in schematic.parts(sizing):
         cell, _, findings = schematic.draw(subcircuit, primitive, params)
         short = current.shortfalls(findings)
         if short:
             raise LayoutError(f"{subcircuit} short of its rating: {short[0].text()}")
-        cells[label], nets[label] = cell, binding
-    return cells, nets, amps
+        cells[label] = cell
+    return cells, amps
 
 
 def layout(sizing):
-    cells, nets, amps = drawn_parts(sizing)
+    cells, amps = drawn_parts(sizing)
     if "Xcommon" in cells or "Xdamper" in cells:
         # No lever of the driver sizing record, section 1, was kept
         raise LayoutError("the layout has no place for a [common] network")
@@ -160,10 +162,13 @@ def layout(sizing):
     pairs_bottom = min(stage1.box.bottom, stage2.box.bottom, output_part.box.bottom,
                        load2.box.bottom)
     # Channel lines from the top down: bias, tail2, tail1, IREF
+    # Tails wider than their current needs, for the path check's share of
+    # the ballast: 3.4 um of TopMetal1 left stage 2's largest emitter path at
+    # 4.84 % of its ballast, and past 5 % in both fault copies
     tail2_height = tech.snap_up(max(rating.width("TopMetal1", tail2),
-                                    route.metal_width("TopMetal1"), 3.4))
+                                    route.metal_width("TopMetal1"), TAIL2_WIDTH))
     tail1_height = tech.snap_up(max(rating.width("TopMetal1", tail1),
-                                    route.metal_width("TopMetal1"), 3.4))
+                                    route.metal_width("TopMetal1"), TAIL1_WIDTH))
     top_metal_space = tech.rule("TM1_b")
     bias_line = box(0, pairs_bottom - GAP - LINE, 1, pairs_bottom - GAP)
     tail2_line = box(0, bias_line.bottom - 1.0 - tail2_height, 1, bias_line.bottom - 1.0)
@@ -178,7 +183,7 @@ def layout(sizing):
     # Input bases
     # --------------------------------------------------------------------------
 
-    for side, sign in (("p", 1), ("n", -1)):
+    for side in ("p", "n"):
         plate = input_part.ports["T1" if side == "p" else "T2"].box
         bar = base_part.ports["B1" if side == "p" else "B2"].box
         pair_bar = stage1.ports["BA" if side == "p" else "BB"].box
@@ -195,15 +200,15 @@ def layout(sizing):
                                         bar.top), base, "x")
         # Down onto the base resistor's bar and the pair's base bar
         for target in (bar, pair_bar):
-            spot = box(max(target.left, riser.right if target is bar else target.left),
-                       bar.bottom, target.right, bar.top)
-            spot = box(spot.left, spot.bottom, spot.right, spot.top)
-            land(driver, net, spot, "Metal3", "Metal5", base)
+            left = max(target.left, riser.right) if target is bar else target.left
+            land(driver, net, box(left, bar.bottom, target.right, bar.top),
+                 "Metal3", "Metal5", base)
 
     # --------------------------------------------------------------------------
     # Stage-1 collectors, loads and level shift
     # --------------------------------------------------------------------------
 
+    collector = {stage1.label: {}, stage2.label: {}}
     for side, sign in (("p", 1), ("n", -1)):
         net = f"c1{side}"
         low, high = (1.5, 1.5 + COLLECTOR_1) if sign > 0 else (-1.5 - COLLECTOR_1, -1.5)
@@ -212,6 +217,8 @@ def layout(sizing):
         end = stage2.ports["BA" if side == "p" else "BB"].box
         wire(driver, net, "Metal4", box(start.left, low, end.right, high),
              tail1 / 2, "x")
+        collector[stage1.label]["CA" if side == "p" else "CB"] = Terminal(
+            "Metal3", box(load_bar.left, low, load_bar.right, high))
         for target, amount in ((start, tail1 / 2), (load_bar, tail1 / 2),
                                (end, tail2 / 2 / BETA_LEAST)):
             spot = box(target.left, low, target.right, high)
@@ -257,6 +264,8 @@ def layout(sizing):
         load_bar = load2.ports["B1" if side == "p" else "B2"].box
         land(driver, net, box(load_bar.left, low, load_bar.right, high),
              "Metal3", "TopMetal1", tail2 / 2)
+        collector[stage2.label]["CA" if side == "p" else "CB"] = Terminal(
+            "Metal3", box(load_bar.left, low, load_bar.right, high))
         plate = output_part.ports["T1" if side == "p" else "T2"].box
         riser = box(line.right - 3.0, min(low, plate.bottom), line.right,
                     max(high, plate.top))
@@ -267,6 +276,10 @@ def layout(sizing):
     # --------------------------------------------------------------------------
     # Emitters to the tail mirror
     # --------------------------------------------------------------------------
+    # Each HBT's paths are checked up to where its net leaves the route for
+    # the next cell, the tail mirror's output bar and the load's bar.
+
+    leaves = {stage1.label: {}, stage2.label: {}}
 
     for stage, net, amount, line, height in ((stage1, "tail1", tail1, tail1_line, tail1_height),
                                              (stage2, "tail2", tail2, tail2_line, tail2_height)):
@@ -294,6 +307,10 @@ def layout(sizing):
                                            line.top), amount, "x")
         reach = box(return_x.left, return_x.top - 1.0, return_x.right, line.top)
         driver.draw("Metal4", reach)
+        leaves[stage.label].update(
+            EA=Terminal("Metal4", box(return_x.left, return_x.top - 1.0,
+                                      return_x.right, return_x.top)))
+        leaves[stage.label]["EB"] = leaves[stage.label]["EA"]
         cap = box(return_x.left, line.bottom, return_x.right, line.top)
         for cut, metal in (("Via4", "Metal5"), ("TopVia1", "TopMetal1")):
             driver.draw(metal, cap)
@@ -301,6 +318,11 @@ def layout(sizing):
             driver.rate(net, cut, cap, amount)
         driver.rate(net, "Metal4", box(return_x.left, return_x.top, return_x.right,
                                        line.bottom), amount, "y")
+
+    for stage in (stage1, stage2):
+        driver.paths += paths.placed(stage.cell.paths, stage.trans,
+                                     f"driver.{stage.label}",
+                                     {**leaves[stage.label], **collector[stage.label]})
 
     # --------------------------------------------------------------------------
     # Bias node
@@ -382,17 +404,20 @@ def layout(sizing):
     # --------------------------------------------------------------------------
 
     frame = guard_ring.draw(driver, "p", driver.bbox())
-    outer = frame.outer
+    # The ring's implant reaches past its Activ, so the stubs run to the outline
+    outer = driver.bbox()
     over_shift = max((stage1, stage2), key=lambda p: overlap(p.box, shift.box, "x"))
     for first, second in ((input_part, base_part), (base_part, stage1), (stage1, load1),
                           (load1, stage2), (stage2, load2), (load2, output_part),
                           (base_part, drop), (bypass, input_part), (over_shift, shift),
                           (output_part, supply)):
         bridge(driver, first.box, second.box)
-    ring = db.DBox(outer.left, outer.bottom, frame.inner.left + RING_REACH, outer.top)
+    ring = db.DBox(frame.outer.left, frame.outer.bottom, frame.inner.left + RING_REACH,
+                   frame.outer.top)
     for part in (input_part, bypass, tail):
         bridge(driver, ring, part.box)
-    ring = db.DBox(outer.left, outer.bottom, outer.right, frame.inner.bottom + RING_REACH)
+    ring = db.DBox(frame.outer.left, frame.outer.bottom, frame.outer.right,
+                   frame.inner.bottom + RING_REACH)
     bridge(driver, ring, tail.box)
     for port, part, name, side in (("INP", input_part, "B1", "left"),
                                    ("INN", input_part, "B2", "left"),
@@ -498,6 +523,14 @@ def build(path, folder, command):
     cell.write_gds(folder / "driver.gds")
     lines = [f"Written by: {command}", "", current.summary(cell, findings)]
     (folder / "layout_current.txt").write_text("\n".join(lines) + "\n")
+    judged = paths.judge(paths.check(cell, cell.paths))
+    unlisted, shown = paths.sort_out(judged, paths.listed(cli.PENDING.read_text()))
+    traced = [f"Written by: {command}", ""] + [a.text() for a in judged] + shown
+    (folder / "paths.txt").write_text("\n".join(traced) + "\n")
+    if unlisted:
+        text = "\n  ".join(unlisted)
+        raise paths.PathError(f"emitter paths past their limits, as "
+                              f"{folder / 'paths.txt'} lists:\n  {text}")
     return cell
 
 
@@ -510,7 +543,7 @@ def main(argv=None):
     try:
         build(args.sizing, args.out, command)
     except (LayoutError, schematic.SizingError, values.GeometryError, tech.KitError,
-            current.CurrentError, OSError) as error:
+            current.CurrentError, paths.PathError, OSError) as error:
         print(f"layout.py: {error}", file=sys.stderr)
         return 2
     return 0
