@@ -91,9 +91,11 @@ The findings are listed in the next table.
      - Built: the step times that .ci/run prints on every run, with all the
        driver's benches, tone, tone_0dbm and qam among them, and the
        16-symbol EVM comparison in the tests. The tail's outputs use 80 um
-       fingers, which halves their MOS count. The transient benches still
-       take more than their lines, listed in signoff/pending under
-       budget:driver_transients.
+       fingers, which halves their MOS count. The tone and qam decks solve
+       with KLU, without which the extracted driver's cold corners ran past
+       the time-out. The benches still take 28.1 CPU minutes against their
+       line of 18, listed in signoff/pending under budget:driver_benches
+       (driver datasheet, section 8).
    * - DR6
      - GDS is not committed, so on a clean clone and in a fault copy nothing
        is drawn and no fault can be caught.
@@ -353,9 +355,11 @@ are listed in the next table.
      - The CI budget does not fit a busy machine.
      - high
      - The total is capped at 58 CPU minutes, built from counted runs.
-     - The step times that .ci/run prints. A run on a clean clone of
-       commit 72073f6 held to two cores took 33.1 CPU minutes and 18
-       minutes of wall time, the driver at schematic level.
+     - The step times that .ci/run prints, and the counted lines of
+       benches/timing/budget.py (driver datasheet, section 8). A run on a
+       clean clone of commit ae12517 held to two cores took 57.7 CPU
+       minutes and 34 minutes of wall time, the driver extracted from its
+       layout.
    * - T10
      - A series rppd in the tail costs headroom that is not there.
      - medium

@@ -407,3 +407,19 @@ emitter_area_halved    eps       1.019 % to 1.085 % on ten samples       no
 The output devices run at about 0.8 mA a unit of Nx with their area halved,
 far under the fT plateau, so eps stays inside its row, and the miss is listed
 in signoff/pending.
+
+The CPU time of the driver's sign-off is counted as runs a row times the
+cost of one run, measured on the extracted netlist with the tone and qam
+decks on KLU (benches/timing/budget.toml, which names the commands, the
+commit 66e40b9 and the load). eps and vbc_peak_v come from one tone run a
+sample. The 0 dBm index cannot come from the qam sweep, whose top level
+delivers -0.45 dBm to -0.69 dBm, and the locked rows read it from
+tone_0dbm. The counts, the costs and the lines of Kemlay architecture,
+section 5, are given in the next tables, which ``make doc`` writes.
+
+.. include:: figures/driver_budget.rst
+
+The benches take 28.1 CPU minutes against their line of 18, listed in
+signoff/pending under budget:driver_benches. The driver step of .ci/run on a
+clean clone of ae12517 held to two cores took 34.5 CPU minutes, within the
+35 of the three lines, and the whole run 57.7 within the plan's 58.
