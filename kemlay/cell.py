@@ -205,7 +205,7 @@ class Cell:
 
     def place(self, label, child, rotation, x, y):
         """A finished cell copied in with its lower left at (x, y) after the
-        rotation, one of db.DTrans.R0 to db.DTrans.R270; its ports and rated
+        rotation, one of db.DTrans.R0 to db.DTrans.R270. Its ports and rated
         conductors join this cell's, named under the label."""
         child.check_ports()
         turned = child.bbox().transformed(rotation)

@@ -493,7 +493,7 @@ def breaches(judged):
 # Listed misses
 # ------------------------------------------------------------------------------
 # An array whose breach signoff/pending lists under paths:ARRAY is a listed
-# miss, printed and not refused; a listed array within its limits is refused,
+# miss, printed and not refused. A listed array within its limits is refused,
 # so that its row leaves the list.
 
 PENDING_KEY = "paths:"
@@ -514,7 +514,7 @@ def listed(text):
 
 
 def sort_out(judged, rows):
-    """Unlisted breaches, and the lines of listed ones; a listed array that
+    """Unlisted breaches, and the lines of listed ones. A listed array that
     meets its limits raises."""
     unlisted, shown = [], []
     for array in judged:

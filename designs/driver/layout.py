@@ -19,7 +19,7 @@ R0, R90, R270 = db.DTrans.R0, db.DTrans.R90, db.DTrans.R270
 # ------------------------------------------------------------------------------
 # Dimensions
 # ------------------------------------------------------------------------------
-# um; the axis of symmetry is y = 0
+# um, about the axis of symmetry at y = 0
 
 GAP          = 4.0      # between neighbouring cells
 RISER_ROOM   = 8.0      # cell to cell, where a riser runs between them
@@ -58,7 +58,7 @@ def wire(cell, net, metal, shape, amount, flow):
 
 def land(cell, net, shape, low, high, amount, wide=None):
     """Via stack from low to high metal. The first cut array fills shape,
-    which lies on the bar below; the upper pads and cuts fill wide."""
+    which lies on the bar below, and the upper pads and cuts fill wide."""
     low_index, high_index = route.METALS.index(low), route.METALS.index(high)
     if low_index >= high_index:
         raise LayoutError(f"{net}: stack from {low} to {high}")
@@ -84,7 +84,7 @@ def centre_y(part, port):
 # ------------------------------------------------------------------------------
 
 def drawn_parts(sizing):
-    """Every part of the schematic drawn, by label; the geometry is the one
+    """Every part of the schematic drawn, by label. The geometry is the one
     the netlist holds, since both come from schematic.draw."""
     cells, amps = {}, schematic.currents(sizing)
     for label, subcircuit, primitive, params, _ in schematic.parts(sizing):
