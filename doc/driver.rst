@@ -124,17 +124,17 @@ was 4.84 % of its ballast, and both fault copies of section 8 went past 5 %.
 The ports of the subcircuit driver are given in the next table, with the
 metal and the side of the layout that carry each one.
 
-======  ==========  ======  ==========================================================
+======  ==========  ======  ================================================================================
 Port    Metal       Side    Use
-======  ==========  ======  ==========================================================
+======  ==========  ======  ================================================================================
 INP     Metal5      left    positive input, coupled to the stage-1 base of side A
 INN     Metal5      left    negative input
 OUTP    Metal5      right   positive output, coupled from the stage-2 collector of side A
 OUTN    Metal5      right   negative output
 IREF    Metal5      left    reference current into the tail mirror, 100 uA
 VCC     TopMetal1   top     supply
-VSS     TopMetal1   bottom  ground, substrate and every guard ring
-======  ==========  ======  ==========================================================
+VSS     TopMetal1   bottom  ground, substrate, every guard ring, and the return of the source and the loads
+======  ==========  ======  ================================================================================
 
 3. Normal operation
 ===================
@@ -151,10 +151,13 @@ With ten mismatch samples at tt, the transducer gain spans 22.38 dB to
 driver meets gain, idd, noise_out, nf, evm and eps at every corner (section
 6). The least gain is 20.06 dB at slow_hot, 0.06 dB over the row, where the
 schematic gave 22.23 dB. The wiring capacitance of the layout lowers the
--3 dB bandwidth at slow_hot from 3.89 GHz to 3.58 GHz, and with it the gain
-at f0, which lies at two thirds of that bandwidth. The stretch rows for the
-bandwidth and for the index at 0 dBm are missed, and the stretch noise
-figure of 4 dB is met. The schematic's figures at each corner are given in
+frequency where the gain falls 3 dB under its value at f0, at slow_hot from
+3.89 GHz to 3.58 GHz, and with it the gain at f0. The gain peaks below f0,
+and f0 lies past the upper -3 dB edge measured from that peak. The stretch
+rows for the bandwidth and for the index at 0 dBm are missed, and the
+stretch noise figure of 4 dB is met with the source at the corner
+temperature, while with the source at 290 K it is missed at slow_hot and
+hot_low_r. The schematic's figures at each corner are given in
 the next table, from the run at 549ceec.
 
 .. include:: figures/driver_corners_schematic.rst
@@ -222,10 +225,13 @@ four-port matrix to its differential and common-mode parts, referred to
 The differential mode is unconditionally stable at every corner after
 extraction, its least factor 1.011 to 1.018, where the schematic gave 1.33
 to 1.46. The common mode is not, at -2.09 to -2.66 after extraction against
--2.10 to -2.61 on the schematic. Its factor falls below 1 between 1.0 GHz
-and 4.5 GHz on the schematic, because
-the drain capacitance of the stage-1 tail loads both emitters in common mode
-and gives the stage-1 bases a negative input resistance. The case deck
+-2.10 to -2.61 on the schematic. The common mode settles only with the
+source and the loads returned at the VSS pin. An inductance between VSS and
+the ground of the source and loads, such as a bond wire to a board ground,
+lets it oscillate. The common-mode factor falls below 1 between 1.0 GHz and
+4.5 GHz on the schematic, because the drain capacitance of the stage-1 tail
+loads both emitters in common mode and gives the stage-1 bases a negative
+input resistance. The case deck
 benches/cases/stability_tail_capacitance.sp (``make cases``) shows it. On
 ideal tail sources the common mode holds 1.31 at tt, and with the 2.12 pF
 that the stage-1 tail output shows at 100 MHz it falls to -2.94, in a run of

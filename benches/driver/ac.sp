@@ -1,5 +1,5 @@
 * ==============================================================================
-* ac.sp : transducer gain at f0 and its -3 dB bandwidth
+* ac.sp : transducer gain at f0 and over a sweep
 * ==============================================================================
 * The open-circuit source voltage Vs is 1 V, split evenly across the two
 * halves of the 100 ohm differential source.
