@@ -15,7 +15,9 @@ A primitive that carries bias current takes it as the parameter current and
 draws its tracks, straps and via groups for it. ``make build`` checks the
 current density of every cell it draws and refuses one that falls short
 (section 6). It also checks the resistance of every hbt_array's emitter and
-collector paths against the devices' ballast (section 7).
+collector paths against the devices' ballast (section 7). No layout is
+written, a cell's or a block's, that breaks a wide-metal space rule of the
+kit (section 9).
 
 A block is built from finished cells with Cell.place, which copies a cell's
 tree into the block's layout at a point and a rotation of 0, 90, 180 or 270
@@ -157,7 +159,9 @@ ballast and the Via2 onto the emitter track, each hold at least as many cuts
 as one cut's resistance over 0.5 % of R, rounded up, so that each group
 takes at most a tenth of the largest path's limit. The pads of the upper
 heads grow toward the row, and the ballasts move down where such a pad needs
-more than the 1.5 um that the row's tie leaves it. The emitter track is at
+more than the room that the row's tie leaves it. That room is 1.5 um, or
+1.46 um for a pad wider than 1 um, which keeps the space of rule M1.e from
+the tie's 0.5 um of Metal1 (section 9). The emitter track is at
 least as wide as Metal3's sheet resistance times its run from the tap to the
 farthest device over 1 % of R, half the spread limit. Where that passes the
 width of Metal3 alone (section 1.2), the track is drawn on Metal3 and Metal4
@@ -695,3 +699,33 @@ and 15 s and 51 s for hbt_array_64 and hbt_array_pair_64 of section 6.4.
 The fault guard_ring_removed draws the bias mirror with neither its ring, nor
 its tie strip, nor the ties between its runs. The kit's DRC must then fail
 rule LU.b, and the sign-off run catches it on every mirror set.
+
+9. Wide-metal spaces
+====================
+
+The kit's rules M1.e, M1.f, Mn.e and Mn.f hold a wider space beside a wide
+line over a long run. Their values are given in the next table, from the
+kit's DRC deck, where Mn stands for Metal2 to Metal5.
+
+=====  ======  =================  ===============  ===========
+Rule   Metal   Line wider than    Run longer than  Least space
+=====  ======  =================  ===============  ===========
+M1.e   Metal1  0.3 um             1.0 um           0.22 um
+M1.f   Metal1  10 um              10 um            0.6 um
+Mn.e   Mn      0.39 um            1.0 um           0.24 um
+Mn.f   Mn      10 um              10 um            0.6 um
+=====  ======  =================  ===============  ===========
+
+The deck checks each rule as a separation between the metal and its own wide
+part. KLayout shields such a pair by the wide line's own edge, so a space
+between two lines that are both wide is not reported, and the sign-off's
+DRC passes it. kemlay.spacing checks the same separation with the shielding
+off, and Cell.write_gds refuses a layout that breaks a rule, with the count,
+the least space and the places of each breach. Every set of ``make build``
+passes it, and so does the driver.
+
+One set that ``make random SEED=1`` draws inside the ranges of section 2.2
+breaks rule M1.f. It is a bias_mirror of sg13_hv_nmos with w of 11.335 um, l
+of 4.79 um and four fingers, which leaves 0.22 um of Metal1 beside wide
+lines in 14 places. tests/test_spacing.py holds it as a listed
+miss, and the random run reports the set as refused.

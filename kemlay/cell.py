@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kemlay import tech
+from kemlay import spacing, tech
 
 
 # ------------------------------------------------------------------------------
@@ -317,6 +317,7 @@ class Cell:
 
     def write_gds(self, path):
         self.check_ports()
+        spacing.require(self.layout, self.top, self.name)
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()

@@ -11,7 +11,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import schematic                                            # noqa: E402
-from kemlay import cli, current, guard_ring, paths, rating, route, tech, values  # noqa: E402
+from kemlay import (cli, current, guard_ring, paths, rating, route,  # noqa: E402
+                    spacing, tech, values)
 from kemlay.cell import Cell, Terminal                      # noqa: E402
 
 R0, R90, R270 = db.DTrans.R0, db.DTrans.R90, db.DTrans.R270
@@ -543,7 +544,8 @@ def main(argv=None):
     try:
         build(args.sizing, args.out, command)
     except (LayoutError, schematic.SizingError, values.GeometryError, tech.KitError,
-            current.CurrentError, paths.PathError, OSError) as error:
+            current.CurrentError, paths.PathError, spacing.SpacingError,
+            OSError) as error:
         print(f"layout.py: {error}", file=sys.stderr)
         return 2
     return 0

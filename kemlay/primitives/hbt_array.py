@@ -219,9 +219,15 @@ def path_cuts(cut, ballast):
     return math.ceil(cut_ohms(cut) / (CUT_SHARE * ballast) - 1e-9)
 
 
-def head_room():
-    """Length the upper head's pad takes before it meets the row's tie."""
-    return EXTBLOCK + BALLAST_SPACE - HEAD_GAP + NPN_RING_PSD - tech.rule("M1_b")
+def head_room(width):
+    """Length the upper head's pad, width um wide, takes before it meets the
+    row's tie."""
+    # The tie is wider than rule M1.e's width, so a pad that runs beside it
+    # for more than M1.e's length keeps M1.e's space rather than M1.b's.
+    space = tech.rule("M1_b")
+    if width > tech.rule("M1_e_cr") + 1e-9:
+        space = tech.rule("M1_e")
+    return EXTBLOCK + BALLAST_SPACE - HEAD_GAP + NPN_RING_PSD - space
 
 
 # ------------------------------------------------------------------------------
@@ -324,9 +330,10 @@ def _draw_straps(cell, row, nx, ballast_w, ballast_l, amounts, ballast):
     pitch = device_pitch(nx)
     base_width = max(BASE_STRAP, tech.snap_up(rating.width("Metal2", amounts["B"])))
     heads = path_cuts("Via1", ballast)
-    pad = route.pad_length("Via1", ballast_w - 2 * HEAD_SIDE,
+    pad_width = ballast_w - 2 * HEAD_SIDE
+    pad = route.pad_length("Via1", pad_width,
                            max(heads, rating.cuts("Via1", amounts["E"])), VIA1_INSET)
-    drop = tech.snap_up(max(0.0, pad - head_room()))
+    drop = tech.snap_up(max(0.0, pad - head_room(pad_width)))
     body_bottom = tech.snap(row.box.bottom - BALLAST_SPACE - EXTBLOCK - ballast_l - drop)
     for unit in row.units:
         unit.collector = _collector(cell, unit, pitch, amounts["C"])

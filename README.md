@@ -20,9 +20,10 @@ The primitives and their ports are listed below.
 
 A cell drawn with a pn guard ring has one more port, NW, for its n-well ring.
 Each primitive that carries bias current takes that current as a parameter,
-and `make build` refuses a cell whose tracks and vias fall short of it, and an
-hbt_array whose emitter paths take too large a share of its ballast. The
-library manual, doc/kemlay.rst, gives their parameters and figures, and
+and `make build` refuses a cell whose tracks and vias fall short of it, an
+hbt_array whose emitter paths take too large a share of its ballast, and any
+layout that breaks one of the kit's wide-metal space rules. The library
+manual, doc/kemlay.rst, gives their parameters and figures, and
 doc/design_review.rst follows the findings of the plan's reviews.
 
 ## 2. Driver
@@ -98,6 +99,11 @@ judges the primitives and `signoff run signoff/driver.toml` the driver. Only a
 run whose last line reads SIGNOFF PASS is signed off. Every figure not yet met
 and every part of the plan not built yet stands in signoff/pending, which CI
 prints.
+
+The kit's DRC deck, which the sign-off runs, does not report a space
+between two wide lines under rules M1.e, M1.f, Mn.e and Mn.f. The library's
+own check of those four rules stands in, and Kemlay writes no layout that
+breaks them (library manual, section 9).
 
 The kit is found through PDK_ROOT, which must name the folder that holds
 ihp-sg13g2.
