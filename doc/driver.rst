@@ -17,7 +17,11 @@ netlist to the built one. The figures of sections 3 to 6 come from one run of
 Magic extracts from the layout with wire capacitance, at the five corners of
 the specification and with ten fixed-seed mismatch samples where a row asks
 for them. The schematic's figures beside them come from the run at commit
-549ceec. The corner tables and the plots are written by ``make doc``.
+549ceec. The corner tables and the plots are written by ``make doc``. Since
+de63b6e the output pair's ballasts lie 0.04 um lower, for rule M1.e, and a
+run at that commit gave every corner figure of the rows within 0.01 % of the
+run at f4769cf. Its mismatch samples drew other figures, and its misses stand
+in signoff/pending.
 
 1. Design
 =========
