@@ -16,10 +16,11 @@ from kemlay import tech
 # space between two wide lines is not reported. The same separation with
 # shielding off stands in here, with the deck's own values.
 
-RULES = (("M1.e", ("Metal1",), "M1"),
-         ("M1.f", ("Metal1",), "M1"),
-         ("Mn.e", ("Metal2", "Metal3", "Metal4", "Metal5"), "Mn"),
-         ("Mn.f", ("Metal2", "Metal3", "Metal4", "Metal5"), "Mn"))
+UPPER = ("Metal2", "Metal3", "Metal4", "Metal5")
+RULES = (("M1.e", ("Metal1",)),
+         ("M1.f", ("Metal1",)),
+         ("Mn.e", UPPER),
+         ("Mn.f", UPPER))
 
 
 class SpacingError(ValueError):
@@ -38,9 +39,9 @@ class Rule:
 def rules():
     """Every rule on every metal, with the values of the kit's deck."""
     table = []
-    for name, metals, key in RULES:
-        suffix = name.split(".")[1]
-        values = [tech.deck_rule(f"{key}_{suffix}{end}") for end in ("", "_w", "_cr")]
+    for name, metals in RULES:
+        key = name.replace(".", "_")
+        values = [tech.deck_rule(f"{key}{end}") for end in ("", "_w", "_cr")]
         table += [Rule(name, metal, *values) for metal in metals]
     return table
 
@@ -57,9 +58,9 @@ class Breach:
 
     def text(self):
         rule = self.rule
-        first = ", ".join(f"({p.x:.3f}, {p.y:.3f})" for p in self.places[:3])
-        more = len(self.places) - 3
         count = len(self.places)
+        first = ", ".join(f"({p.x:.3f}, {p.y:.3f})" for p in self.places[:3])
+        more = count - 3
         return (f"{rule.name} on {rule.metal}: {count} "
                 f"{'space' if count == 1 else 'spaces'} under "
                 f"{rule.space:g} um beside a line wider than {rule.width:g} um "
